@@ -1,0 +1,72 @@
+* loop: OTA1 return ratio broken at x, both ranges, and settling from x = 0 and x = vdd
+.include $ROOT/benches/fixture.sp
+.param range=0 kick=0
+
+vdd vdd 0 {vdd}
+iin1 0 iin1 dc 0
+iin2 0 iin2 dc 0
+
+* MACRO WITH OTA1 INPUT BROKEN OUT
+* The leaves are wired as in the top, except that OTA1's inverting input
+* (gate and well) sits on xb, joined to x through 1 TH at DC.
+xbias iref range ib1 iin2 ib3 iin1 x sum iout vcm vbl vdd 0 bias
+xinput iin1 x vbl iref vdd 0 input
+xtails ib1 iin2 ib3 tail1 tail2 tail3 vbl iref vdd 0 tails
+xota1 vcm xb tail1 x 0 ota
+xota2 x vcm tail2 sum 0 ota
+xota3 vcm x tail3 sum 0 ota
+xoutsum sum iout 0 outsum
+
+lbreak x xb 1e12
+cbreak xb inject 1
+vinject inject 0 dc 0 ac 1
+
+* START-UP CLAMP
+* A 10 uS pull holds x at ground (kick = -1) or at the rail (kick = 1) in the
+* operating point, then dies away within about 100 us.
+bkick x 0 i = {abs(kick) * 1e-5} * (v(x) - {(kick + 1) * vdd / 2}) * exp(-time / 20u)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* RETURN RATIO
+foreach range 0 1
+  alterparam range = $range
+  reset
+  foreach point 0 1 2
+    let current = 0
+    if $point = 1
+      let current = 4n
+    end
+    if $point = 2
+      let current = -4n
+    end
+    if $range = 1
+      let current = current * 10
+    end
+    alter iin1 dc = $&current
+    ac dec 20 1 100meg
+    let rr = -v(x) / v(xb)
+    let re_rr = real(rr)
+    let im_rr = imag(rr)
+    wrdata ac_{$range}_{$point}.dat re_rr im_rr
+  end
+end
+
+* SETTLING
+foreach range 0 1
+  foreach kick 0 -1 1
+    alterparam range = $range
+    alterparam kick = $kick
+    reset
+    alter lbreak = 1e-9
+    alter cbreak = 1e-18
+    tran 1u 2m 0 1u
+    let vx = v(x)
+    wrdata tran_{$range}_{$kick}.dat vx
+  end
+end
+.endc
+.end

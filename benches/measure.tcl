@@ -1,0 +1,460 @@
+namespace eval measure {
+    namespace export read_table column phasor magnitude phasor_error thd \
+        worst_signed grid_error corner_frequency at phase_margin mean report \
+        require_dc_operating_points
+    variable pi [expr {acos(-1.0)}]
+}
+
+# INPUT CHECKS
+
+# Decimal notation only: Tcl alone would also take nan, inf, hex and
+# octal, none of which ngspice writes for a healthy vector.
+proc measure::number {text} {
+    expr {[regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]
+          && abs([scan $text %g]) <= 1.7976931348623157e308}
+}
+
+proc measure::numbers {caller what values} {
+    if {[catch {llength $values}]} {
+        error "$caller: $what is not a list"
+    }
+    set result {}
+    foreach value $values {
+        if {![number $value]} {
+            error "$caller: $what has a non-numeric value \"$value\""
+        }
+        lappend result [scan $value %g]
+    }
+    return $result
+}
+
+proc measure::scalar {caller what value} {
+    if {![number $value]} {
+        error "$caller: $what \"$value\" is not a number"
+    }
+    return [scan $value %g]
+}
+
+proc measure::same_length {caller first second} {
+    if {[llength $first] != [llength $second]} {
+        error "$caller: lists of unequal length ([llength $first] and [llength $second])"
+    }
+}
+
+proc measure::increasing {caller freqs} {
+    if {[llength $freqs] < 2} {
+        error "$caller: need at least 2 frequencies, got [llength $freqs]"
+    }
+    set previous 0.0
+    foreach f $freqs {
+        if {$f <= $previous} {
+            error "$caller: frequencies must be positive and increasing (at $f)"
+        }
+        set previous $f
+    }
+}
+
+# TABLES
+
+proc measure::read_table {path} {
+    if {![file isfile $path]} {
+        error "read_table: no such file \"$path\""
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields]} {
+            lappend rows $number $fields
+        }
+    }
+    if {![llength $rows]} {
+        error "read_table: $path is empty"
+    }
+
+    set names [lindex $rows 1]
+    foreach name $names {
+        if {[number $name]} {
+            error "read_table: $path has no header line (first line starts \"[lrange $names 0 2]\")"
+        }
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "read_table: $path has a repeated vector name in \"$names\""
+    }
+    if {[llength $rows] == 2} {
+        error "read_table: $path has a header but no data rows"
+    }
+
+    set columns [lrepeat [llength $names] {}]
+    foreach {number fields} [lrange $rows 2 end] {
+        if {[llength $fields] != [llength $names]} {
+            error "read_table: $path line $number has [llength $fields] fields, expected [llength $names]"
+        }
+        set index 0
+        foreach field $fields {
+            if {![number $field]} {
+                error "read_table: $path line $number has a non-numeric field \"$field\""
+            }
+            lset columns $index end+1 [scan $field %g]
+            incr index
+        }
+    }
+
+    set table [dict create]
+    foreach name $names values $columns {
+        dict set table $name $values
+    }
+    return $table
+}
+
+proc measure::column {table name} {
+    if {[catch {dict exists $table $name} present]} {
+        error "column: table is not a dict"
+    }
+    if {!$present} {
+        error "column: no vector \"$name\" (have [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# WINDOWS
+
+proc measure::interpolate {times values x} {
+    set index 0
+    foreach t $times {
+        if {$t >= $x} {
+            break
+        }
+        incr index
+    }
+    set t1 [lindex $times $index]
+    set v1 [lindex $values $index]
+    if {$t1 == $x || $index == 0} {
+        return $v1
+    }
+    set t0 [lindex $times $index-1]
+    set v0 [lindex $values $index-1]
+    return [expr {$v0 + ($v1 - $v0) * ($x - $t0) / ($t1 - $t0)}]
+}
+
+# Returns the samples strictly inside the window with interpolated points
+# added at both edges.
+proc measure::window {caller times values start stop} {
+    set times [numbers $caller times $times]
+    set values [numbers $caller values $values]
+    same_length $caller $times $values
+    set start [scalar $caller start $start]
+    set stop [scalar $caller stop $stop]
+    if {[llength $times] < 2} {
+        error "$caller: need at least 2 points, got [llength $times]"
+    }
+    if {$start >= $stop} {
+        error "$caller: window $start..$stop is empty"
+    }
+    set previous [lindex $times 0]
+    foreach t $times {
+        if {$t < $previous} {
+            error "$caller: times decrease at $t"
+        }
+        set previous $t
+    }
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$start < $first || $stop > $last} {
+        error "$caller: window $start..$stop is outside the data $first..$last"
+    }
+
+    set clipped_times [list $start]
+    set clipped_values [list [interpolate $times $values $start]]
+    foreach t $times v $values {
+        if {$t > $start && $t < $stop} {
+            lappend clipped_times $t
+            lappend clipped_values $v
+        }
+    }
+    lappend clipped_times $stop
+    lappend clipped_values [interpolate $times $values $stop]
+    return [list $clipped_times $clipped_values]
+}
+
+proc measure::mean {times values start stop} {
+    lassign [window mean $times $values $start $stop] times values
+    set sum 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+    }
+    return [expr {$sum / ([lindex $times end] - [lindex $times 0])}]
+}
+
+# PHASORS
+
+proc measure::phasor {times values frequency start stop} {
+    variable pi
+    set frequency [scalar phasor frequency $frequency]
+    if {$frequency <= 0} {
+        error "phasor: frequency $frequency must be positive"
+    }
+    lassign [window phasor $times $values $start $stop] times values
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
+
+    # A small tolerance keeps a window of exactly one period from failing
+    # on the rounding of stop - start.
+    set periods [expr {$frequency * $span}]
+    if {$periods < 1.0 - 1e-9} {
+        error "phasor: window $span s is shorter than one period of $frequency Hz"
+    }
+    set density [expr {([llength $times] - 1) / $periods}]
+    if {$density < 8} {
+        error "phasor: [format %.3g $density] points per period of $frequency Hz, need 8"
+    }
+
+    set omega [expr {2 * $pi * $frequency}]
+    set real 0.0
+    set imaginary 0.0
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        set half [expr {0.5 * ($t1 - $t0)}]
+        set real [expr {$real + $half * ($v0 * cos($omega * $t0) + $v1 * cos($omega * $t1))}]
+        set imaginary [expr {$imaginary - $half * ($v0 * sin($omega * $t0) + $v1 * sin($omega * $t1))}]
+        set t0 $t1
+        set v0 $v1
+    }
+    return [list [expr {2 * $real / $span}] [expr {2 * $imaginary / $span}]]
+}
+
+proc measure::magnitude {phasor} {
+    set parts [numbers magnitude phasor $phasor]
+    if {[llength $parts] != 2} {
+        error "magnitude: expected {re im}, got \"$phasor\""
+    }
+    lassign $parts real imaginary
+    return [expr {hypot($real, $imaginary)}]
+}
+
+proc measure::phasor_error {times values start stop full_scale terms} {
+    set full_scale [scalar phasor_error full_scale $full_scale]
+    if {$full_scale <= 0} {
+        error "phasor_error: full scale $full_scale must be positive"
+    }
+    if {[catch {llength $terms} count] || $count == 0} {
+        error "phasor_error: no terms given"
+    }
+    set worst 0.0
+    foreach term $terms {
+        set term [numbers phasor_error term $term]
+        if {[llength $term] != 3} {
+            error "phasor_error: term \"$term\" is not {frequency re im}"
+        }
+        lassign $term frequency ideal_real ideal_imaginary
+        lassign [phasor $times $values $frequency $start $stop] real imaginary
+        set deviation [expr {hypot($real - $ideal_real, $imaginary - $ideal_imaginary) / $full_scale * 100}]
+        if {$deviation > $worst} {
+            set worst $deviation
+        }
+    }
+    return $worst
+}
+
+proc measure::thd {times values fundamental start stop harmonics} {
+    if {![string is integer -strict $harmonics] || $harmonics < 2} {
+        error "thd: harmonics \"$harmonics\" must be an integer of at least 2"
+    }
+    set fundamental [scalar thd fundamental $fundamental]
+    set first [magnitude [phasor $times $values $fundamental $start $stop]]
+    if {$first == 0} {
+        error "thd: fundamental at $fundamental Hz has zero amplitude"
+    }
+    set sum 0.0
+    for {set k 2} {$k <= $harmonics} {incr k} {
+        set amplitude [magnitude [phasor $times $values [expr {$k * $fundamental}] $start $stop]]
+        set sum [expr {$sum + $amplitude ** 2}]
+    }
+    return [expr {sqrt($sum) / $first * 100}]
+}
+
+# STATIC ERRORS
+
+proc measure::worst_signed {values} {
+    set values [numbers worst_signed values $values]
+    if {![llength $values]} {
+        error "worst_signed: empty list"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+proc measure::grid_error {in1 in2 out divisor full_scale} {
+    set in1 [numbers grid_error in1 $in1]
+    set in2 [numbers grid_error in2 $in2]
+    set out [numbers grid_error out $out]
+    same_length grid_error $in1 $in2
+    same_length grid_error $in1 $out
+    set divisor [scalar grid_error divisor $divisor]
+    set full_scale [scalar grid_error full_scale $full_scale]
+    if {$divisor == 0} {
+        error "grid_error: divisor is zero"
+    }
+    if {$full_scale <= 0} {
+        error "grid_error: full scale $full_scale must be positive"
+    }
+    if {![llength $out]} {
+        error "grid_error: empty lists"
+    }
+    set errors {}
+    foreach a $in1 b $in2 measured $out {
+        lappend errors [expr {($measured - $a * $b / $divisor) / $full_scale * 100}]
+    }
+    return [worst_signed $errors]
+}
+
+# FREQUENCY RESPONSE
+
+proc measure::log_fraction {f0 f1 f} {
+    expr {log10($f / $f0) / log10($f1 / $f0)}
+}
+
+proc measure::corner_frequency {freqs magnitudes} {
+    set freqs [numbers corner_frequency freqs $freqs]
+    set magnitudes [numbers corner_frequency magnitudes $magnitudes]
+    same_length corner_frequency $freqs $magnitudes
+    increasing corner_frequency $freqs
+    set reference [lindex $magnitudes 0]
+    if {$reference <= 0} {
+        error "corner_frequency: first magnitude $reference must be positive"
+    }
+    set target [expr {20 * log10($reference) - 10 * log10(2)}]
+
+    set f0 [lindex $freqs 0]
+    set db0 [expr {20 * log10($reference)}]
+    foreach f1 [lrange $freqs 1 end] m1 [lrange $magnitudes 1 end] {
+        if {$m1 <= 0} {
+            error "corner_frequency: magnitude $m1 at $f1 Hz must be positive"
+        }
+        set db1 [expr {20 * log10($m1)}]
+        if {$db1 < $target} {
+            set fraction [expr {($target - $db0) / ($db1 - $db0)}]
+            return [expr {$f0 * ($f1 / $f0) ** $fraction}]
+        }
+        set f0 $f1
+        set db0 $db1
+    }
+    error "corner_frequency: magnitude never falls 3 dB below $reference up to $f0 Hz"
+}
+
+proc measure::at {freqs values f} {
+    set freqs [numbers at freqs $freqs]
+    set values [numbers at values $values]
+    same_length at $freqs $values
+    increasing at $freqs
+    set f [scalar at frequency $f]
+    if {$f < [lindex $freqs 0] || $f > [lindex $freqs end]} {
+        error "at: $f Hz is outside [lindex $freqs 0]..[lindex $freqs end] Hz"
+    }
+    set index 0
+    foreach f1 $freqs {
+        if {$f1 >= $f} {
+            break
+        }
+        incr index
+    }
+    set f1 [lindex $freqs $index]
+    set v1 [lindex $values $index]
+    if {$f1 == $f} {
+        return $v1
+    }
+    set f0 [lindex $freqs $index-1]
+    set v0 [lindex $values $index-1]
+    return [expr {$v0 + ($v1 - $v0) * [log_fraction $f0 $f1 $f]}]
+}
+
+proc measure::phase_margin {freqs re im} {
+    variable pi
+    set freqs [numbers phase_margin freqs $freqs]
+    set re [numbers phase_margin re $re]
+    set im [numbers phase_margin im $im]
+    same_length phase_margin $freqs $re
+    same_length phase_margin $freqs $im
+    increasing phase_margin $freqs
+    if {[lindex $re 0] <= 0} {
+        error "phase_margin: Re(RR) = [lindex $re 0] at [lindex $freqs 0] Hz, positive feedback or wrong sign convention"
+    }
+    if {hypot([lindex $re 0], [lindex $im 0]) < 1} {
+        return 180.0
+    }
+
+    # unwrap phase
+    set degrees [expr {180 / $pi}]
+    set previous [expr {atan2([lindex $im 0], [lindex $re 0]) * $degrees}]
+    set phases [list $previous]
+    foreach a [lrange $re 1 end] b [lrange $im 1 end] {
+        set phase [expr {atan2($b, $a) * $degrees}]
+        set phase [expr {$phase - 360 * round(($phase - $previous) / 360)}]
+        lappend phases $phase
+        set previous $phase
+    }
+
+    # unity crossing
+    set f0 [lindex $freqs 0]
+    set m0 [expr {hypot([lindex $re 0], [lindex $im 0])}]
+    set p0 [lindex $phases 0]
+    foreach f1 [lrange $freqs 1 end] a [lrange $re 1 end] b [lrange $im 1 end] \
+            p1 [lrange $phases 1 end] {
+        set m1 [expr {hypot($a, $b)}]
+        if {$m1 < 1} {
+            if {$m1 == 0} {
+                error "phase_margin: return ratio is zero at $f1 Hz"
+            }
+            set fraction [expr {log($m0) / log($m0 / $m1)}]
+            return [expr {180 + $p0 + ($p1 - $p0) * $fraction}]
+        }
+        set f0 $f1
+        set m0 $m1
+        set p0 $p1
+    }
+    error "phase_margin: |RR| never falls below 1 up to $f0 Hz"
+}
+
+# SIMULATOR LOG
+
+# A transient fallback leaves slow bias nodes unsettled, so a DC figure
+# taken from one is not trusted.
+proc measure::require_dc_operating_points {path} {
+    if {![file isfile $path]} {
+        error "require_dc_operating_points: no log $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {[string trim $text] eq ""} {
+        error "require_dc_operating_points: $path is empty"
+    }
+    if {[regexp {Transient op started} $text]} {
+        error "require_dc_operating_points: an operating point fell back to a transient in $path"
+    }
+}
+
+# OUTPUT
+
+proc measure::report {name value} {
+    if {![regexp {^\S+$} $name]} {
+        error "report: figure name \"$name\" must be one word"
+    }
+    if {![number $value]} {
+        error "report: $name value \"$value\" is not a number"
+    }
+    puts "$name = [format %.6g [scan $value %g]]"
+}
+
+package provide measure 1.0

@@ -1,0 +1,8 @@
+source [file join [file dirname [info script]] .. measure.tcl]
+
+foreach input {in1 in2} {
+    set table [measure::read_table [file join $env(SIGNOFF_DIR) $input.dat]]
+    set corner [measure::corner_frequency [measure::column $table frequency] \
+        [measure::column $table magnitude]]
+    measure::report ${input}_khz [expr {$corner / 1e3}]
+}

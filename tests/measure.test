@@ -1,0 +1,322 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+source [file join [file dirname [info script]] .. benches measure.tcl]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] measure-test-[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch
+
+set pi [expr {acos(-1.0)}]
+
+# HELPERS
+
+# Expected result is {values tolerance}; each element of the actual result
+# must lie within the tolerance of its value.
+proc near {expected actual} {
+    lassign $expected values tolerance
+    if {[llength $values] != [llength $actual]} {
+        return 0
+    }
+    foreach value $values result $actual {
+        if {![string is double -strict $result] || abs($result - $value) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near near
+
+# Steps vary between 0.4 and 1.6 times the mean step.
+proc grid {start stop count} {
+    set step [expr {double($stop - $start) / $count}]
+    set times {}
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend times [expr {$start + ($i + 0.4 * sin(1.7 * $i)) * $step}]
+    }
+    return $times
+}
+
+proc sample {times body} {
+    set values {}
+    foreach t $times {
+        lappend values [expr $body]
+    }
+    return $values
+}
+
+proc decades {low high per_decade} {
+    set freqs {}
+    set count [expr {round(log10($high / $low) * $per_decade)}]
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend freqs [expr {$low * 10 ** (double($i) / $per_decade)}]
+    }
+    return $freqs
+}
+
+# Return ratio A0 / product of (1 + j f / pole), as {re im} lists.
+proc return_ratio {freqs gain poles} {
+    set re {}
+    set im {}
+    foreach f $freqs {
+        set a $gain
+        set b 0.0
+        foreach pole $poles {
+            set x [expr {$f / $pole}]
+            set denominator [expr {1 + $x * $x}]
+            lassign [list [expr {($a + $b * $x) / $denominator}] [expr {($b - $a * $x) / $denominator}]] a b
+        }
+        lappend re $a
+        lappend im $b
+    }
+    return [list $re $im]
+}
+
+# TABLES
+
+test read_table-1 {ngspice wrdata layout with padded columns} -body {
+    set path [makeFile "time v(out) i(vdd)\n 0.000000000000000e+00  1.5e-09 -2\n 1.000000000000000e-03  -2.5e-09  4\n" table.txt]
+    set table [measure::read_table $path]
+    list [dict keys $table] [dict get $table time] [dict get $table v(out)] [dict get $table i(vdd)]
+} -result {{time v(out) i(vdd)} {0.0 0.001} {1.5e-9 -2.5e-9} {-2.0 4.0}}
+
+test read_table-2 {missing file} -body {
+    measure::read_table [file join $scratch absent.txt]
+} -returnCodes error -match glob -result {*no such file*absent.txt*}
+
+test read_table-3 {empty file} -body {
+    measure::read_table [makeFile "" empty.txt]
+} -returnCodes error -match glob -result {*empty*}
+
+test read_table-4 {header only} -body {
+    measure::read_table [makeFile "time v(out)" header.txt]
+} -returnCodes error -match glob -result {*no data rows*}
+
+test read_table-5 {row with a missing column} -body {
+    measure::read_table [makeFile "time v(out)\n0 1\n1e-3\n2e-3 3\n" garbled.txt]
+} -returnCodes error -match glob -result {*line 3 has 1 fields, expected 2*}
+
+test read_table-6 {nan in a row} -body {
+    measure::read_table [makeFile "time v(out)\n0 1\n1e-3 nan\n" nan.txt]
+} -returnCodes error -match glob -result {*line 3*non-numeric*nan*}
+
+test read_table-7 {data without a header line} -body {
+    measure::read_table [makeFile "0 1\n1e-3 2\n" bare.txt]
+} -returnCodes error -match glob -result {*no header line*}
+
+test column-1 {named vector} -body {
+    measure::column [dict create time {0 1} v(out) {3 4}] v(out)
+} -result {3 4}
+
+test column-2 {absent vector} -body {
+    measure::column [dict create time {0 1} v(out) {3 4}] v(in)
+} -returnCodes error -match glob -result {*no vector "v(in)"*}
+
+# PHASORS
+
+test phasor-1 {cosine with phase on a non-uniform grid} -body {
+    set times [grid 0 0.05 2000]
+    set values [sample $times {2.5 * cos(2 * $::pi * 50 * $t + 0.4)}]
+    measure::phasor $times $values 50 0.0013 0.0413
+} -match near -result [list [list [expr {2.5 * cos(0.4)}] [expr {2.5 * sin(0.4)}]] 2e-3]
+
+test phasor-2 {sine is minus imaginary} -body {
+    set times [grid 0 0.003 1500]
+    set values [sample $times {sin(2 * $::pi * 1000 * $t)}]
+    measure::phasor $times $values 1000 0.00037 0.00237
+} -match near -result {{0 -1} 2e-3}
+
+test phasor-3 {window beyond the data} -body {
+    set times [grid 0 0.02 400]
+    measure::phasor $times [sample $times {cos(2 * $::pi * 50 * $t)}] 50 0.001 0.03
+} -returnCodes error -match glob -result {*outside the data*}
+
+test phasor-4 {too few points per period} -body {
+    set times [grid 0 0.05 12]
+    measure::phasor $times [sample $times {cos(2 * $::pi * 50 * $t)}] 50 0.001 0.041
+} -returnCodes error -match glob -result {*points per period*}
+
+test phasor-5 {window shorter than a period} -body {
+    set times [grid 0 0.05 1000]
+    measure::phasor $times [sample $times {cos(2 * $::pi * 50 * $t)}] 50 0.001 0.011
+} -returnCodes error -match glob -result {*shorter than one period*}
+
+test phasor-6 {non-numeric sample} -body {
+    measure::phasor {0 1 2 3} {0 1 inf 3} 0.1 0 3
+} -returnCodes error -match glob -result {*non-numeric*inf*}
+
+test magnitude-1 {hypot of re and im} -body {
+    measure::magnitude {3 -4}
+} -result 5.0
+
+test magnitude-2 {missing imaginary part} -body {
+    measure::magnitude {3}
+} -returnCodes error -match glob -result {*expected {re im}*}
+
+set sidebands [grid 0 0.03 6000]
+set modulated [sample $sidebands {1.02 * cos(2 * $::pi * 950 * $t) + 0.5 * sin(2 * $::pi * 1050 * $t)}]
+
+test phasor_error-1 {worst term last} -body {
+    measure::phasor_error $sidebands $modulated 0.0007 0.0207 2 {{950 1 0} {1050 0 -0.47}}
+} -match near -result {1.5 0.02}
+
+test phasor_error-2 {worst term first} -body {
+    measure::phasor_error $sidebands $modulated 0.0007 0.0207 2 {{1050 0 -0.47} {950 1 0}}
+} -match near -result {1.5 0.02}
+
+test phasor_error-3 {sign of the imaginary part counts} -body {
+    measure::phasor_error $sidebands $modulated 0.0007 0.0207 2 {{1050 0 0.5}}
+} -match near -result {50 0.05}
+
+test thd-1 {3 percent second harmonic} -body {
+    set times [grid 0 0.004 4000]
+    set values [sample $times {sin(2 * $::pi * 1000 * $t) + 0.03 * sin(4 * $::pi * 1000 * $t + 0.7)}]
+    measure::thd $times $values 1000 0.00031 0.00331 5
+} -match near -result {3.00 0.05}
+
+test thd-2 {second and third harmonics add in quadrature} -body {
+    set times [grid 0 0.004 4000]
+    set values [sample $times {0.5 * cos(2 * $::pi * 1000 * $t) + 0.015 * sin(4 * $::pi * 1000 * $t) - 0.02 * cos(6 * $::pi * 1000 * $t)}]
+    measure::thd $times $values 1000 0.00031 0.00331 5
+} -match near -result {5.00 0.05}
+
+test thd-3 {no fundamental} -body {
+    set times [grid 0 0.004 400]
+    measure::thd $times [lrepeat [llength $times] 0] 1000 0.0003 0.0033 3
+} -returnCodes error -match glob -result {*zero amplitude*}
+
+# STATIC ERRORS
+
+test worst_signed-1 {negative worst in both orders} -body {
+    list [measure::worst_signed {-5 3}] [measure::worst_signed {3 -5}]
+} -result {-5.0 -5.0}
+
+test worst_signed-2 {positive worst in both orders} -body {
+    list [measure::worst_signed {5 -3}] [measure::worst_signed {-3 5}]
+} -result {5.0 5.0}
+
+test worst_signed-3 {empty list} -body {
+    measure::worst_signed {}
+} -returnCodes error -match glob -result {*empty*}
+
+test grid_error-1 {positive worst before a negative one} -body {
+    measure::grid_error {1 2 3} {2 2 2} {1.1 2 2.95} 2 10
+} -match near -result {1.0 1e-12}
+
+test grid_error-2 {negative worst after a positive one} -body {
+    measure::grid_error {1 2 3} {2 2 2} {1.05 2 2.9} 2 10
+} -match near -result {-1.0 1e-12}
+
+test grid_error-3 {unequal lengths} -body {
+    measure::grid_error {1 2 3} {2 2} {1 2 3} 2 10
+} -returnCodes error -match glob -result {*unequal length*}
+
+# FREQUENCY RESPONSE
+
+test corner_frequency-1 {single pole} -body {
+    set freqs [decades 1 1e6 20]
+    set magnitudes {}
+    foreach f $freqs {
+        lappend magnitudes [expr {3 / hypot(1, $f / 1234.0)}]
+    }
+    expr {[measure::corner_frequency $freqs $magnitudes] / 1234.0}
+} -match near -result {1 0.01}
+
+test corner_frequency-2 {never falls 3 dB} -body {
+    measure::corner_frequency {1 10 100} {1 0.9 0.8}
+} -returnCodes error -match glob -result {*never falls*}
+
+test corner_frequency-3 {frequencies out of order} -body {
+    measure::corner_frequency {1 100 10} {1 0.5 0.1}
+} -returnCodes error -match glob -result {*increasing*}
+
+test corner_frequency-4 {zero reference} -body {
+    measure::corner_frequency {1 10 100} {0 0.5 0.1}
+} -returnCodes error -match glob -result {*must be positive*}
+
+test at-1 {interpolation in log frequency} -body {
+    measure::at {10 100 1000} {1 2 3} [expr {sqrt(10) * 10}]
+} -match near -result {1.5 1e-12}
+
+test at-2 {frequency beyond the sweep} -body {
+    measure::at {10 100 1000} {1 2 3} 2000
+} -returnCodes error -match glob -result {*outside*}
+
+test phase_margin-1 {two poles} -body {
+    set gain 100.0
+    set f1 10.0
+    set f2 1000.0
+    lassign [return_ratio [decades 0.1 1e7 50] $gain [list $f1 $f2]] re im
+    set b [expr {1 / $f1 ** 2 + 1 / $f2 ** 2}]
+    set a [expr {1 / ($f1 * $f2) ** 2}]
+    set crossing [expr {sqrt((-$b + sqrt($b ** 2 - 4 * $a * (1 - $gain ** 2))) / (2 * $a))}]
+    set expected [expr {180 - (atan($crossing / $f1) + atan($crossing / $f2)) * 180 / $::pi}]
+    expr {[measure::phase_margin [decades 0.1 1e7 50] $re $im] - $expected}
+} -match near -result {0 0.2}
+
+test phase_margin-2 {three poles past -180 degrees need unwrapping} -body {
+    set gain 1000.0
+    set pole 10.0
+    lassign [return_ratio [decades 0.1 1e7 50] $gain [list $pole $pole $pole]] re im
+    set crossing [expr {$pole * sqrt($gain ** (2 / 3.0) - 1)}]
+    set expected [expr {180 - 3 * atan($crossing / $pole) * 180 / $::pi}]
+    list [expr {$expected < 0}] [expr {[measure::phase_margin [decades 0.1 1e7 50] $re $im] - $expected}]
+} -match near -result {{1 0} 0.2}
+
+test phase_margin-3 {inverted return ratio} -body {
+    lassign [return_ratio [decades 0.1 1e7 20] -100.0 {10.0 1000.0}] re im
+    measure::phase_margin [decades 0.1 1e7 20] $re $im
+} -returnCodes error -match glob -result {*positive feedback*}
+
+test phase_margin-4 {loop gain below one from the start} -body {
+    lassign [return_ratio [decades 0.1 1e7 20] 0.5 {10.0 1000.0}] re im
+    measure::phase_margin [decades 0.1 1e7 20] $re $im
+} -result 180.0
+
+test phase_margin-5 {never crosses unity} -body {
+    lassign [return_ratio [decades 0.1 100 20] 100.0 {10.0 1000.0}] re im
+    measure::phase_margin [decades 0.1 100 20] $re $im
+} -returnCodes error -match glob -result {*never falls below 1*}
+
+# AVERAGES
+
+test mean-1 {ramp over a window between samples} -body {
+    set times [grid 0 1 50]
+    measure::mean $times [sample $times {3 * $t + 1}] 0.13 0.71
+} -match near -result {2.26 1e-9}
+
+test mean-2 {window before the data} -body {
+    set times [grid 0 1 50]
+    measure::mean $times [sample $times {3 * $t + 1}] -0.1 0.5
+} -returnCodes error -match glob -result {*outside the data*}
+
+# OUTPUT
+
+test report-1 {six significant digits} -body {
+    measure::report modulator.error_pct 1.234567891
+} -output "modulator.error_pct = 1.23457\n"
+
+test report-2 {non-numeric value} -body {
+    measure::report gain nan
+} -returnCodes error -match glob -result {*not a number*}
+
+# SIMULATOR LOG
+
+test log-1 {clean operating points pass} -body {
+    measure::require_dc_operating_points [makeFile "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n" clean.log]
+} -result {}
+
+test log-2 {transient fallback fails} -body {
+    measure::require_dc_operating_points [makeFile "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n" fallback.log]
+} -returnCodes error -match glob -result {*fell back to a transient*}
+
+test log-3 {missing log fails} -body {
+    measure::require_dc_operating_points [file join $scratch none.log]
+} -returnCodes error -match glob -result {*no log*}
+
+test log-4 {empty log fails} -body {
+    measure::require_dc_operating_points [makeFile "" empty.log]
+} -returnCodes error -match glob -result {*empty*}
+
+cleanupTests
+file delete -force $scratch

@@ -1,0 +1,86 @@
+# muldiv: nanowatt current-mode multiplier/divider
+
+muldiv forms I_out = I_in1·I_in2/I_B1 from three identical DTMOS OTAs on the IHP SG13G2 low-voltage devices, from a 0.75 to 0.85 V rail over 0 to 70 C. It serves the always-on telemetry domain of a power-management chip, where it multiplies a load-current sense by a rail-voltage sense for the fuel-gauge integrator. The low range runs on 5 nA bias with 3.2 nA full scale, the high range on 50 nA with 32 nA. Driving ib1_in from outside turns it into a divider.
+
+OTA1, tailed by I_B1 and fed back on itself, is a current-controlled grounded resistor: node x settles at vcm - 2nU_T·artanh(I_in1/I_B1). OTA2 (tail I_B2 + I_in2) and OTA3 (tail I_B3, inputs swapped) see the same voltage, their tanh undoes the artanh, and their summed output (T2 - T3)·I_in1/T1 carries the product. The sensor pins enter through regulated low-voltage inputs held at U_T·ln 10 (60 to 70 mV), so the 1 GOhm sensors lose little current.
+
+## Block diagram
+
+```
+ iref  range                                            vdd
+   |     |                                               |
+ +-+-----+---------------------------------------------+ |
+ | bias: PMOS master (x1/x10), PMOS outputs,            |-+
+ |       self-cascode vcm and input cascode gate        |
+ +--+-------+------+------+------+------+-----+-----+---+
+  ib1_out  ib2    ib3    I_S    I_S'   I_0   I_0'  vcm, vbl
+    :       |      |      |      |      |     |
+ ib1_in  iin2      |    iin1     |      |     |
+ +--+-------+------+--+ +-+------+-+    |     |
+ | tails: three low-  | | input:   |    |     |
+ | voltage input      | | iin1     |    |     |
+ | chains, PMOS tails | | into x   |    |     |
+ +--+-------+------+--+ +----+-----+    |     |
+  T1|     T2|    T3|         | x        |     |
+ +--+---+ +-+----+ +-+----+  |          |     |
+ | ota1 | | ota2 | | ota3 |<-+-- vcm    |     |
+ +------+ +--+---+ +--+---+             |     |
+             +---+----+ sum             |     |
+                 |                      |     |
+             +---+----------------------+-----+--+
+             | outsum: class-A NMOS mirror        |--- iout (0.3 V, 200 fF)
+             +------------------------------------+
+```
+
+## Results
+
+Figures from `signoff run signoff/muldiv.toml` on the committed sources, all on schematic transistors (no layout is drawn yet). The corners are typical (tt, 0.8 V, 27 C), slow_cold (ss, 0.75 V, 0 C) and fast_hot (ff, 0.85 V, 70 C). Rows marked open are listed in signoff/pending with their reasons.
+
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| product_typical | ≤ 8 % | 5.65 | n/a | n/a | met |
+| product_corners | ≤ 8 % | 5.65 | 6.7 | 9.08 | open |
+| error_low | ≤ 8 % | 6.76 | 13.8 | 52.6 | open |
+| error_high | ≤ 8 % | 42.2 | 46.1 | 32.8 | open |
+| feedthrough | -15 to 15 % | -16.1 / 12.4 | not run | not run | open |
+| thd | ≤ 2 % | 1.1 | 0.908 | 3.72 | open |
+| bandwidth_in1 | ≥ 40 kHz | 22 | 24.4 | 19.5 | open |
+| bandwidth_in2 | ≥ 40 kHz | 18.9 | 20.7 | 16.9 | open |
+| loop_stability | ≥ 60 deg | 73.7 | 72.8 | 76.8 | met |
+| ripple_10k | ≤ 64 pA | 26.3 | 27.4 | 17.5 | met |
+| ripple_100k | ≤ 64 pA | 85.8 | 92.3 | 77.1 | stretch |
+| quiescent_power | ≤ 65 nW | 62.5 | n/a | n/a | met |
+| model_agreement | ≤ 3 % | not run | not run | not run | open |
+| divide_model | ≤ 5 % | not run | not run | not run | stretch |
+| headroom_saturation | ≥ 4 UT | 2.84 | 3.18 | 0.753 | open |
+| headroom_pin_iin1 | ≤ 100 mV | 79.4 | 73.8 | 91.2 | met |
+| headroom_pin_iin2 | ≤ 100 mV | 79.4 | 73.8 | 91.1 | met |
+| headroom_pin_ib1_in | ≤ 100 mV | 78.7 | 73.1 | 90 | met |
+| headroom_dtmos_vsg | ≤ 300 mV | 367 | 419 | 301 | open |
+| headroom_nmos_diode | ≥ 4 UT | 3.42 | 5.93 | 1.15 | open |
+| loop_sign | ≥ 1  | 1 | 1 | 1 | met |
+| loop_settling | ≤ 1 mV | 0.00234 | 0.211 | 0.00362 | met |
+
+The feedthrough row gives the lower and upper 3-sigma bounds of 30 fixed-seed mismatch samples. The headroom and loop rows below the specification's are the project's own checks of saturation, pin levels, the DTMOS source-to-gate voltage, the NMOS diode levels, the DC sign of OTA1's return ratio and its settling from x = 0 and x = vdd.
+
+## Use
+
+```
+make sim     # modulator bench at the typical corner, prints its figures
+make test    # measurement tests, ends on 'N passed, N failed'
+```
+
+`make signoff` runs the whole sign-off, `make bench BENCH=loop CORNER=slow_cold` one bench at one corner, and `make sweep` the device sweep.
+
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice and the IHP SG13G2 kit under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| circuit/ | One hand-written subcircuit per block (ota, input, tails, bias, outsum) and the top, muldiv.spice |
+| benches/ | ngspice benches, the shared fixture, and the Tcl measurements (measure.tcl and the post scripts) |
+| signoff/ | The locked limits, the project configuration and the pending list |
+| sweep/ | Device sweep that chose the sizes |
+| tests/ | tcltest tests of the measurements and the planted faults |
+| doc/ | Design review table and design notes |

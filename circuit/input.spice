@@ -9,16 +9,17 @@ XPR nd pb vdd vdd sg13_lv_pmos w=4u l=8u ng=2
 XNC nd vbl pin vss sg13_lv_nmos w=1.8u l=10u ng=6
 
 * SINK AND COPY
-* The sink works at V_DS = UT*ln 10 and carries about 0.94 of its saturated
-* current after DIBL, so the saturated copy is 10/8.5 longer to match.
-XS1A pin nd s1a vss sg13_lv_nmos w=2u l=8.5u
-XS1B s1a nd s1b vss sg13_lv_nmos w=2u l=8.5u
-XS1C s1b nd s1c vss sg13_lv_nmos w=2u l=8.5u
-XS1D s1c nd s1d vss sg13_lv_nmos w=2u l=8.5u
-XS1E s1d nd s1e vss sg13_lv_nmos w=2u l=8.5u
-XS1F s1e nd s1f vss sg13_lv_nmos w=2u l=8.5u
-XS1G s1f nd s1g vss sg13_lv_nmos w=2u l=8.5u
-XS1H s1g nd vss vss sg13_lv_nmos w=2u l=8.5u
+* The sink works at V_DS = UT*ln 10 and carries 0.875 of the current of
+* the saturated copy, within 0.3% from slow_cold to typical. Seven units
+* against eight set the ratio by count; units of unequal length drift
+* apart by 4% over the corners.
+XS1A pin nd s1a vss sg13_lv_nmos w=2u l=10u
+XS1B s1a nd s1b vss sg13_lv_nmos w=2u l=10u
+XS1C s1b nd s1c vss sg13_lv_nmos w=2u l=10u
+XS1D s1c nd s1d vss sg13_lv_nmos w=2u l=10u
+XS1E s1d nd s1e vss sg13_lv_nmos w=2u l=10u
+XS1F s1e nd s1f vss sg13_lv_nmos w=2u l=10u
+XS1G s1f nd vss vss sg13_lv_nmos w=2u l=10u
 
 XS2A x nd s2a vss sg13_lv_nmos w=2u l=10u
 XS2B s2a nd s2b vss sg13_lv_nmos w=2u l=10u

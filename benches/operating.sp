@@ -1,0 +1,38 @@
+* operating: zero-input operating point, supply current by branch and input offset at x
+.include $ROOT/circuit/muldiv.spice
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/nodeset.sp
+.param range=0
+
+vdd vdd 0 {vdd}
+iin1 0 iin1 dc 0
+iin2 0 iin2 dc 0
+xdut iin1 iin2 ib1 ib1 iout iref range vdd 0 muldiv
+
+.control
+set num_threads=1
+op
+
+* SUPPLY BRANCHES
+let master = 1e9 * (@n.xdut.xbias.xma.nsg13_lv_pmos[ids] + @n.xdut.xbias.xmb.nsg13_lv_pmos[ids])
+echo "master_na = $&master"
+let outputs = 1e9 * (@n.xdut.xbias.xo1.nsg13_lv_pmos[ids] + @n.xdut.xbias.xo2.nsg13_lv_pmos[ids] + @n.xdut.xbias.xo3.nsg13_lv_pmos[ids] + @n.xdut.xbias.xo4.nsg13_lv_pmos[ids] + @n.xdut.xbias.xo5.nsg13_lv_pmos[ids] + @n.xdut.xbias.xo6.nsg13_lv_pmos[ids] + @n.xdut.xbias.xo7.nsg13_lv_pmos[ids])
+echo "outputs_na = $&outputs"
+let generators = 1e9 * (@n.xdut.xbias.xv1.nsg13_lv_pmos[ids] + @n.xdut.xbias.xv2.nsg13_lv_pmos[ids] + @n.xdut.xbias.xv3.nsg13_lv_pmos[ids])
+echo "generators_na = $&generators"
+let regulation = 1e9 * (@n.xdut.xinput.xpr.nsg13_lv_pmos[ids] + @n.xdut.xinput.xpx.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpr1.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpr2.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpr3.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpc1.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpc2.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpc3.nsg13_lv_pmos[ids])
+echo "regulation_na = $&regulation"
+let chains = 1e9 * (@n.xdut.xtails.xpd1.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpd2.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpd3.nsg13_lv_pmos[ids])
+echo "chains_na = $&chains"
+let tails = 1e9 * (@n.xdut.xtails.xpt1.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpt2.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpt3.nsg13_lv_pmos[ids])
+echo "tails_na = $&tails"
+let supply = -1e9 * i(vdd)
+echo "supply_na = $&supply"
+
+* OFFSET
+let offset = 1e3 * (v(xdut.x) - v(xdut.vcm))
+echo "x_offset_mv = $&offset"
+let output = 1e12 * i(vload)
+echo "iout_pa = $&output"
+.endc
+.end

@@ -38,28 +38,28 @@ Figures from `signoff run signoff/muldiv.toml` on the committed sources, all on 
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| product_typical | ≤ 8 % | 5.65 | n/a | n/a | met |
-| product_corners | ≤ 8 % | 5.65 | 6.7 | 9.08 | open |
-| error_low | ≤ 8 % | 6.76 | 13.8 | 52.6 | open |
-| error_high | ≤ 8 % | 42.2 | 46.1 | 32.8 | open |
-| feedthrough | -15 to 15 % | -16.1 / 12.4 | not run | not run | open |
-| thd | ≤ 2 % | 1.1 | 0.908 | 3.72 | open |
-| bandwidth_in1 | ≥ 40 kHz | 22 | 24.4 | 19.5 | open |
-| bandwidth_in2 | ≥ 40 kHz | 18.9 | 20.7 | 16.9 | open |
-| loop_stability | ≥ 60 deg | 73.7 | 72.8 | 76.8 | met |
-| ripple_10k | ≤ 64 pA | 26.3 | 27.4 | 17.5 | met |
-| ripple_100k | ≤ 64 pA | 85.8 | 92.3 | 77.1 | stretch |
-| quiescent_power | ≤ 65 nW | 62.5 | n/a | n/a | met |
+| product_typical | ≤ 8 % | 5.88 | n/a | n/a | met |
+| product_corners | ≤ 8 % | 5.88 | 5.5 | 9.73 | open |
+| error_low | ≤ 8 % | 5.17 | 3.94 | 43 | open |
+| error_high | ≤ 8 % | 46.2 | 49.4 | 35 | open |
+| feedthrough | -15 to 15 % | -10.4 / 12.5 | not run | not run | met |
+| thd | ≤ 2 % | 0.735 | 0.656 | 3.82 | open |
+| bandwidth_in1 | ≥ 40 kHz | 27.1 | 29.8 | 23.7 | open |
+| bandwidth_in2 | ≥ 40 kHz | 17.3 | 19 | 15.5 | open |
+| loop_stability | ≥ 60 deg | 80.3 | 79 | 83.9 | met |
+| ripple_10k | ≤ 64 pA | 56.1 | 60.6 | 27.6 | met |
+| ripple_100k | ≤ 64 pA | 83.5 | 90 | 74.1 | stretch |
+| quiescent_power | ≤ 65 nW | 61.2 | n/a | n/a | met |
 | model_agreement | ≤ 3 % | not run | not run | not run | open |
 | divide_model | ≤ 5 % | not run | not run | not run | stretch |
-| headroom_saturation | ≥ 4 UT | 2.84 | 3.18 | 0.753 | open |
-| headroom_pin_iin1 | ≤ 100 mV | 79.4 | 73.8 | 91.2 | met |
-| headroom_pin_iin2 | ≤ 100 mV | 79.4 | 73.8 | 91.1 | met |
-| headroom_pin_ib1_in | ≤ 100 mV | 78.7 | 73.1 | 90 | met |
-| headroom_dtmos_vsg | ≤ 300 mV | 367 | 419 | 301 | open |
-| headroom_nmos_diode | ≥ 4 UT | 3.42 | 5.93 | 1.15 | open |
+| headroom_saturation | ≥ 4 UT | 2.63 | 3.02 | 0.74 | open |
+| headroom_pin_iin1 | ≤ 100 mV | 79.4 | 73.8 | 91.3 | met |
+| headroom_pin_iin2 | ≤ 100 mV | 79.4 | 73.8 | 91.2 | met |
+| headroom_pin_ib1_in | ≤ 100 mV | 78.7 | 73.1 | 90.1 | met |
+| headroom_dtmos_vsg | ≤ 300 mV | 358 | 410 | 292 | open |
+| headroom_nmos_diode | ≥ 4 UT | 1.26 | 3.53 | 0.379 | open |
 | loop_sign | ≥ 1  | 1 | 1 | 1 | met |
-| loop_settling | ≤ 1 mV | 0.00234 | 0.211 | 0.00362 | met |
+| loop_settling | ≤ 1 mV | 0.0024 | 0.22 | 0.00342 | met |
 
 The feedthrough row gives the lower and upper 3-sigma bounds of 30 fixed-seed mismatch samples. The headroom and loop rows below the specification's are the project's own checks of saturation, pin levels, the DTMOS source-to-gate voltage, the NMOS diode levels, the DC sign of OTA1's return ratio and its settling from x = 0 and x = vdd.
 

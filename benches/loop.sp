@@ -1,6 +1,6 @@
 * loop: OTA1 return ratio broken at x, both ranges, and settling from x = 0 and x = vdd
 .include $ROOT/benches/fixture.sp
-.param range=0 kick=0
+.param range=0 kick=0 step=0
 
 vdd vdd 0 {vdd}
 iin1 0 iin1 dc 0
@@ -16,6 +16,23 @@ xota1 vcm xb tail1 x 0 ota
 xota2 x vcm tail2 sum 0 ota
 xota3 vcm x tail3 sum 0 ota
 xoutsum sum iout 0 outsum
+
+* OPERATING POINT GUESS
+* As in the nodeset include, for this bench's own net names.
+.nodeset v(vcm)=0.2 v(vbl)=0.17 v(x)=0.2 v(xb)=0.2 v(sum)=0.2
+.nodeset v(iin1)=0.07 v(iin2)=0.07 v(ib1)=0.07 v(ib3)=0.07 v(iref)=0.5
+.nodeset v(tail1)=0.45 v(tail2)=0.45 v(tail3)=0.45
+.nodeset v(xinput.nd)=0.2 v(xtails.nd1)=0.2 v(xtails.nd2)=0.2 v(xtails.nd3)=0.2
+.nodeset v(xtails.pd1)=0.45 v(xtails.pd2)=0.45 v(xtails.pd3)=0.45
+.nodeset v(xota1.n1)=0.2 v(xota2.n1)=0.2 v(xota3.n1)=0.2
+
+* INPUT STEPS
+* Small steps into the four low-voltage inputs at 3 ms show the damping of
+* their local loops on the sink gates.
+istep1 0 iin1 pwl(0 0 3m 0 3.001m {step})
+istep2 0 iin2 pwl(0 0 3m 0 3.001m {step})
+istepb 0 ib1 pwl(0 0 3m 0 3.001m {step})
+istep3 0 ib3 pwl(0 0 3m 0 3.001m {step})
 
 lbreak x xb 1e12
 cbreak xb inject 1
@@ -67,6 +84,32 @@ foreach range 0 1
     let vx = v(x)
     wrdata tran_{$range}_{$kick}.dat vx
   end
+end
+
+* INPUT LOOPS
+foreach range 0 1
+  alterparam range = $range
+  alterparam kick = 0
+  if $range = 0
+    alterparam step = 0.4n
+  else
+    alterparam step = 4n
+  end
+  reset
+  alter lbreak = 1e-9
+  alter cbreak = 1e-18
+  let current = 4n
+  if $range = 1
+    let current = 40n
+  end
+  alter iin1 dc = $&current
+  alter iin2 dc = $&current
+  tran 0.2u 4m 0 0.2u
+  let gate_in = v(xinput.nd)
+  let gate_1 = v(xtails.nd1)
+  let gate_2 = v(xtails.nd2)
+  let gate_3 = v(xtails.nd3)
+  wrdata step_{$range}.dat gate_in gate_1 gate_2 gate_3
 end
 .endc
 .end

@@ -1,7 +1,7 @@
 namespace eval measure {
     namespace export read_table column phasor magnitude phasor_error thd \
         worst_signed grid_error corner_frequency at phase_margin mean report \
-        require_dc_operating_points
+        require_dc_operating_points overshoot
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -190,6 +190,27 @@ proc measure::mean {times values start stop} {
         set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
     }
     return [expr {$sum / ([lindex $times end] - [lindex $times 0])}]
+}
+
+# STEP RESPONSE
+
+# Overshoot in percent of the step, between the level just before the step
+# and the mean of the last tenth of the window, in whichever direction the
+# step went.
+proc measure::overshoot {times values step stop} {
+    lassign [window overshoot $times $values $step $stop] times values
+    set before [lindex $values 0]
+    set tail [expr {$stop - 0.1 * ($stop - $step)}]
+    set after [mean $times $values $tail $stop]
+    set change [expr {$after - $before}]
+    if {$change == 0} {
+        error "overshoot: no step between $step and $stop"
+    }
+    set peak 0.0
+    foreach value $values {
+        set peak [expr {max($peak, ($value - $after) / $change)}]
+    }
+    return [expr {100.0 * $peak}]
 }
 
 # PHASORS

@@ -31,16 +31,16 @@ No limit of the specification was changed.
        V/1 GOhm in the sensors: 8.4% of full scale at typical and 9.2% at
        fast_hot from the shunt alone.
      - serious
-     - iin1, iin2 and ib1_in enter through low-voltage inputs held at
-       UT*ln 10; x is internal.
+     - iin1, iin2 and ib1_in enter through regulated low-voltage inputs held
+       near 2.5 UT (60 to 90 mV); x is internal.
      - grid_low at every corner; headroom prints each pin voltage.
    * - R3
      - A long NMOS with W/L of 100 passes about 115 nA at V_GS = 0, so a
        5 nA diode of that size sits near 1 mV and its mirror copies over
        100 nA.
      - serious
-     - Device sweep first; NMOS mirrors are series stacks with W/L from 1/80
-       to 1/36; PMOS mirrors where the topology allows.
+     - Device sweep first; NMOS mirrors are series stacks of long units with
+       W/L from 1/40 to 1/20; PMOS mirrors where the topology allows.
      - headroom (least NMOS diode V_GS in UT); quiescent_power.
    * - R4
      - T2/T3 is a product of five independent ratios, and the NMOS A_VT is

@@ -300,6 +300,51 @@ test report-2 {non-numeric value} -body {
     measure::report gain nan
 } -returnCodes error -match glob -result {*not a number*}
 
+# STEP RESPONSE
+
+# Second-order step of damping zeta from 1 to 3 at t = 1, sampled unevenly;
+# the overshoot is exp(-pi zeta / sqrt(1 - zeta^2)).
+proc second_order {zeta sign} {
+    set times [grid 0 20 4000]
+    set values {}
+    set omega 2.0
+    set damped [expr {$omega * sqrt(1 - $zeta * $zeta)}]
+    foreach t $times {
+        if {$t < 1} {
+            lappend values 1.0
+            continue
+        }
+        set u [expr {$t - 1}]
+        set response [expr {1 - exp(-$zeta * $omega * $u) * (cos($damped * $u) \
+            + $zeta / sqrt(1 - $zeta * $zeta) * sin($damped * $u))}]
+        lappend values [expr {1.0 + $sign * 2.0 * $response}]
+    }
+    return [list $times $values]
+}
+
+test overshoot-1 {rising step, zeta 0.5} -body {
+    lassign [second_order 0.5 1] times values
+    measure::overshoot $times $values 1 20
+} -match near -result [list [expr {100 * exp(-$pi * 0.5 / sqrt(0.75))}] 0.3]
+
+test overshoot-2 {falling step gives the same overshoot} -body {
+    lassign [second_order 0.5 -1] times values
+    measure::overshoot $times $values 1 20
+} -match near -result [list [expr {100 * exp(-$pi * 0.5 / sqrt(0.75))}] 0.3]
+
+test overshoot-3 {heavier damping, smaller overshoot} -body {
+    lassign [second_order 0.8 1] times values
+    measure::overshoot $times $values 1 20
+} -match near -result [list [expr {100 * exp(-$pi * 0.8 / sqrt(0.36))}] 0.2]
+
+test overshoot-4 {no step fails} -body {
+    measure::overshoot {0 1 2 3} {1 1 1 1} 1 3
+} -returnCodes error -match glob -result {*no step*}
+
+test overshoot-5 {window outside the data fails} -body {
+    measure::overshoot {0 1 2 3} {1 1 2 2} 1 5
+} -returnCodes error -match glob -result {*outside the data*}
+
 # SIMULATOR LOG
 
 test log-1 {clean operating points pass} -body {

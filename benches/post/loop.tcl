@@ -46,3 +46,20 @@ foreach range {0 1} {
     }
 }
 measure::report settle_mv [expr {$residual * 1e3}]
+
+# INPUT LOOPS
+set worst 0.0
+foreach range {0 1} {
+    set table [data step_$range]
+    set time [measure::column $table time]
+    foreach gate {gate_in gate_1 gate_2 gate_3} {
+        set values [measure::column $table $gate]
+        set change [expr {[measure::mean $time $values 3.9e-3 4e-3] - [measure::mean $time $values 2.9e-3 3e-3]}]
+        set drift [expr {[measure::mean $time $values 2.9e-3 3e-3] - [measure::mean $time $values 2.5e-3 2.6e-3]}]
+        if {abs($drift) > 0.1 * abs($change)} {
+            error "$gate in range $range still moves [expr {$drift * 1e3}] mV before its step"
+        }
+        set worst [expr {max($worst, [measure::overshoot $time $values 3e-3 4e-3])}]
+    }
+}
+measure::report input_overshoot_pct $worst

@@ -59,9 +59,10 @@ Figures from `signoff run signoff/muldiv.toml` on the committed sources, all on 
 | headroom_dtmos_vsg | ≤ 300 mV | 358 | 410 | 292 | open |
 | headroom_nmos_diode | ≥ 4 UT | 1.26 | 3.53 | 0.379 | open |
 | loop_sign | ≥ 1  | 1 | 1 | 1 | met |
-| loop_settling | ≤ 1 mV | 0.0024 | 0.22 | 0.00342 | met |
+| loop_settling | ≤ 1 mV | 0.00073 | 0.22 | 0.00384 | met |
+| input_loop_damping | ≤ 10 % | 0.0122 | 0.0159 | 0.00738 | met |
 
-The feedthrough row gives the lower and upper 3-sigma bounds of 30 fixed-seed mismatch samples. The headroom and loop rows below the specification's are the project's own checks of saturation, pin levels, the DTMOS source-to-gate voltage, the NMOS diode levels, the DC sign of OTA1's return ratio and its settling from x = 0 and x = vdd.
+The feedthrough row gives the lower and upper 3-sigma bounds of 30 fixed-seed mismatch samples. The headroom and loop rows below the specification's are the project's own checks of saturation, pin levels, the DTMOS source-to-gate voltage, the NMOS diode levels, the DC sign of OTA1's return ratio, its settling from x = 0 and x = vdd, and the step overshoot of the four low-voltage input loops.
 
 ## Use
 

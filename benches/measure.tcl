@@ -124,14 +124,20 @@ proc measure::column {table name} {
 
 # WINDOWS
 
-proc measure::interpolate {times values x} {
+# Index of the first point at or past x.
+proc measure::bracket {points x} {
     set index 0
-    foreach t $times {
-        if {$t >= $x} {
+    foreach point $points {
+        if {$point >= $x} {
             break
         }
         incr index
     }
+    return $index
+}
+
+proc measure::interpolate {times values x} {
+    set index [bracket $times $x]
     set t1 [lindex $times $index]
     set v1 [lindex $values $index]
     if {$t1 == $x || $index == 0} {
@@ -383,13 +389,7 @@ proc measure::at {freqs values f} {
     if {$f < [lindex $freqs 0] || $f > [lindex $freqs end]} {
         error "at: $f Hz is outside [lindex $freqs 0]..[lindex $freqs end] Hz"
     }
-    set index 0
-    foreach f1 $freqs {
-        if {$f1 >= $f} {
-            break
-        }
-        incr index
-    }
+    set index [bracket $freqs $f]
     set f1 [lindex $freqs $index]
     set v1 [lindex $values $index]
     if {$f1 == $f} {

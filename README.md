@@ -2,7 +2,7 @@
 
 muldiv forms I_out = I_in1·I_in2/I_B1 from three identical DTMOS OTAs on the IHP SG13G2 low-voltage devices, from a 0.75 to 0.85 V rail over 0 to 70 C. It serves the always-on telemetry domain of a power-management chip, where it multiplies a load-current sense by a rail-voltage sense for the fuel-gauge integrator. The low range runs on 5 nA bias with 3.2 nA full scale, the high range on 50 nA with 32 nA. Driving ib1_in from outside turns it into a divider.
 
-OTA1, tailed by I_B1 and fed back on itself, is a current-controlled grounded resistor: node x settles at vcm - 2nU_T·artanh(I_in1/I_B1). OTA2 (tail I_B2 + I_in2) and OTA3 (tail I_B3, inputs swapped) see the same voltage, their tanh undoes the artanh, and their summed output (T2 - T3)·I_in1/T1 carries the product. The sensor pins enter through regulated low-voltage inputs held at U_T·ln 10 (60 to 70 mV), so the 1 GOhm sensors lose little current.
+OTA1, tailed by I_B1 and fed back on itself, is a current-controlled grounded resistor: node x settles at vcm - 2nU_T·artanh(I_in1/I_B1). OTA2 (tail I_B2 + I_in2) and OTA3 (tail I_B3, inputs swapped) see the same voltage, their tanh undoes the artanh, and their summed output (T2 - T3)·I_in1/T1 carries the product. The sensor pins enter through regulated low-voltage inputs held near 2.5 U_T (60 to 90 mV over the corners and the grid), so the 1 GOhm sensors lose little current.
 
 ## Block diagram
 
@@ -31,6 +31,18 @@ OTA1, tailed by I_B1 and fed back on itself, is a current-controlled grounded re
              | outsum: class-A NMOS mirror        |--- iout (0.3 V, 200 fF)
              +------------------------------------+
 ```
+
+## Blocks
+
+| Cell | Contents |
+|---|---|
+| ota | DTMOS PMOS pair, 2/10 in two fingers, each device in its own n-well tied to its gate; NMOS mirror load of eight 4/10 devices in series (W/L = 1/20) |
+| input | Regulated low-voltage input on iin1: a 1 nA NMOS cascode on vbl holds the pin, a sink of seven 2/10 units in series takes I_S + I_in1, and a copy of eight units draws the same current out of x; a 1 nA source returns the cascode current to x |
+| tails | Three chains built like the input block, each copy feeding a 12/10 PMOS diode whose mirror is the OTA tail source; chain 2 carries iin2 and I_B2 |
+| bias | PMOS master of ten 2/8 units on iref, nine of them switched off by range for the x10 high range, with about 6 pF of accumulation PMOS from its gate to vdd; ten-unit outputs for I_B1, I_B2, I_B3, I_S and I_S', eight-unit outputs for I_0 and I_0'; two stacked NMOS self-cascodes for vcm (about 6.8 U_T) and one for the cascode gate vbl |
+| outsum | NMOS diode of eight 2/10 devices in series on sum, carrying I_0 + I_sum, and its copy on iout against I_0' |
+
+Every NMOS mirror is a series stack of long units, because a 10 um NMOS passes 11 nA per square at V_GS = 0 at fast_hot. The kit's device subcircuits fill in the junction areas and perimeters (checked on one OTA device in an operating-point listing), and the schematics carry the kit's cparasitic on internal nodes as estimated wire load. Every run uses `method=gear reltol=1e-4 abstol=1e-15 rshunt=1e12`. The 1 TOhm shunts and the node guesses in the benches are there so that ngspice reaches the operating point at slow_cold; a DC bench refuses a run that fell back to a transient operating point.
 
 ## Results
 

@@ -69,7 +69,7 @@ No limit of the specification was changed.
        master's 170 nS, so every bias moves by 1.25% under the ripple and
        the output ripple reaches about 49 pA.
      - minor
-     - Accumulation-mode PMOS of about 6 pF from the master gate to vdd.
+     - Accumulation-mode PMOS of about 12 pF from the master gate to vdd.
      - ripple_10k, ripple_100k.
    * - R8
      - Saturation checked at balance says nothing of the grid edges or of
@@ -89,5 +89,9 @@ No limit of the specification was changed.
        about -I_in2.
      - minor
      - None in the circuit, as no reference monitor is asked for; the
-       datasheet states the behaviour.
-     - A one-point run for the datasheet, not yet made.
+       datasheet states the behaviour. In this design the low-voltage inputs
+       also lose their regulation current, so iout is not expected to follow
+       -I_in2.
+     - Open. A one-point run with both inputs at 4 nA gave iout = 0.016 nA
+       at fast_hot; at typical and slow_cold ngspice reached no operating
+       point without the reference, so the datasheet run is not made yet.

@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Writes and runs one ngspice deck per corner and device, then tabulates
-# V_GS at 0.1, 1, 10 and 100 nA, the slope factor and the zero-bias current.
 
 set kit $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 set work [expr {[info exists env(SWEEP_DIR)] ? $env(SWEEP_DIR) : "build/sweep"}]
@@ -8,6 +6,7 @@ file mkdir $work
 file copy -force $kit/.spiceinit $work/.spiceinit
 set env(PDK) ihp-sg13g2
 
+# CORNERS AND LENGTHS
 set corners {typical tt 27 slow_cold ss 0 fast_hot ff 70}
 set lengths {0.13 0.2 0.3 0.5 1 2 5 10}
 set levels {1e-10 1e-9 1e-8 1e-7}

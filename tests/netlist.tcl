@@ -1,7 +1,3 @@
-# NETLIST RULES
-# Kit devices only inside the cells, no multiplier on our own cells, and
-# every kit MOSFET inside the model's valid width and length.
-
 namespace eval netlist {
     variable kit {sg13_lv_nmos sg13_lv_pmos cparasitic}
 }
@@ -18,7 +14,10 @@ proc netlist::value {text} {
     return [expr {$number * $factor}]
 }
 
-# Returns a list of problems, each "file:line: text".
+# CELL RULES
+
+# Returns a list of problems, each "file:line: text". Width and length
+# limits are the PSP model's valid range in the kit.
 proc netlist::check {path own} {
     variable kit
     set handle [open $path]

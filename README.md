@@ -68,7 +68,7 @@ The feedthrough row gives the lower and upper 3-sigma bounds of 30 fixed-seed mi
 
 ```
 make sim     # modulator bench at the typical corner, prints its figures
-make test    # measurement tests, ends on 'N passed, N failed'
+make test    # measurement and netlist-rule tests, ends on 'N passed, N failed'
 ```
 
 `make signoff` runs the whole sign-off, `make bench BENCH=loop CORNER=slow_cold` one bench at one corner, and `make sweep` the device sweep.
@@ -87,7 +87,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 
 Every NMOS mirror is a series stack of long units, because a 10 um NMOS passes 11 nA per square at V_GS = 0 at fast_hot. The kit's device subcircuits fill in the junction areas and perimeters (checked on one OTA device in an operating-point listing), and the schematics carry the kit's cparasitic on internal nodes as estimated wire load. Every run uses `method=gear reltol=1e-4 abstol=1e-15 rshunt=1e12`. The 1 TOhm shunts and the node guesses in the benches are there so that ngspice reaches the operating point at slow_cold; a DC bench refuses a run that fell back to a transient operating point.
 
-## Layout of the repository
+## Repository
 
 | Path | Contents |
 |---|---|
@@ -95,5 +95,5 @@ Every NMOS mirror is a series stack of long units, because a 10 um NMOS passes 1
 | benches/ | ngspice benches, the shared fixture, and the Tcl measurements (measure.tcl and the post scripts) |
 | signoff/ | The locked limits, the project configuration and the pending list |
 | sweep/ | Device sweep that chose the sizes |
-| tests/ | tcltest tests of the measurements and the planted faults |
+| tests/ | tcltest tests of the measurements and of the netlist rules, and the planted faults |
 | doc/ | Design review table and design notes |

@@ -1,6 +1,6 @@
 * loop: OTA1 return ratio broken at x, both ranges, and settling from x = 0 and x = vdd
 .include $ROOT/benches/fixture.sp
-.param range=0 kick=0 step=0
+.param range=0 kick=0 step=0 level=0
 
 vdd vdd 0 {vdd}
 iin1 0 iin1 dc 0
@@ -27,8 +27,11 @@ xoutsum sum iout 0 outsum
 .nodeset v(xota1.n1)=0.2 v(xota2.n1)=0.2 v(xota3.n1)=0.2
 
 * INPUT STEPS
-* Small steps into the four low-voltage inputs at 3 ms show the damping of
-* their local loops on the sink gates.
+* Both inputs ramp to the grid corner over 0.5 ms from zero, where the
+* operating point converges, and small steps into the four low-voltage
+* inputs at 3 ms show the damping of their local loops on the sink gates.
+iramp1 0 iin1 pwl(0 0 0.5m {level})
+iramp2 0 iin2 pwl(0 0 0.5m {level})
 istep1 0 iin1 pwl(0 0 3m 0 3.001m {step})
 istep2 0 iin2 pwl(0 0 3m 0 3.001m {step})
 istepb 0 ib1 pwl(0 0 3m 0 3.001m {step})
@@ -92,18 +95,14 @@ foreach range 0 1
   alterparam kick = 0
   if $range = 0
     alterparam step = 0.4n
+    alterparam level = 4n
   else
     alterparam step = 4n
+    alterparam level = 40n
   end
   reset
   alter lbreak = 1e-9
   alter cbreak = 1e-18
-  let current = 4n
-  if $range = 1
-    let current = 40n
-  end
-  alter iin1 dc = $&current
-  alter iin2 dc = $&current
   tran 0.2u 4m 0 0.2u
   let gate_in = v(xinput.nd)
   let gate_1 = v(xtails.nd1)

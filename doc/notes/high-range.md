@@ -13,4 +13,6 @@ The sink cannot simply be made wider. Its gate is the cascode drain, which must 
 2. OTA load width (OTA load width note). Wider loads cut the low-range error but lowered the OTA load pole.
 3. Sink and copy banks that switch with the range: nine more units in parallel with every unit of the four low-voltage inputs, their gate passed from the sink gate by a PMOS in its own well and grounded by an NMOS in the low range, driven by a range inverter in bias. A grounded bank leaks like the signal, 7 to 8, so the leak cancels between sink and copy. error_high fell from 46, 49 and 35% to 25, 27 and 29% (typical, slow_cold, fast_hot). The remaining error follows I_in2 (-18% at (20, 40) nA against -10% at (40, 20) nA), which points at OTA2 at 90 nA, where the DTMOS pair and its load run in moderate inversion. The banks also cost the bandwidth rows (14 to 16 kHz), pushed ripple_10k to 64.2 pA at slow_cold, over its limit, and left operating points at slow_cold and in two feedthrough samples on the transient fallback. Reverted.
 
+4. For the bandwidth rows, the sink-gate capacitors of the four low-voltage inputs were halved and then removed. The step bench showed no overshoot either way (a first-order rise of about 15 us at (4, 4) nA with no capacitor), so the gate areas alone hold those loops. Without them bandwidth_in1 rose from 27.1 to 31.2 kHz and bandwidth_in2 from 17.3 to 18.9 kHz at typical, while ripple_10k went from 52.4 to 59.1 pA at slow_cold and the loop bench at slow_cold reached no operating point. Reverted: the OTA load and sum poles would still hold both rows under 40 kHz.
+
 **Next.** The banks of attempt 3 fix about half of the error. The rest needs the DTMOS pair and the OTA loads to switch with the range as well, as the plan allows, with the pole budget and the ripple paths reworked around the larger gate areas.

@@ -59,8 +59,8 @@ Figures from `signoff run signoff/muldiv.toml` on the committed sources, all on 
 | headroom_dtmos_vsg | ≤ 300 mV | 358 | 410 | 292 | open |
 | headroom_nmos_diode | ≥ 4 UT | 1.25 | 3.53 | 0.373 | open |
 | loop_sign | ≥ 1 | 1 | 1 | 1 | met |
-| loop_settling | ≤ 1 mV | 0.000569 | 0.000745 | 0.00357 | met |
-| input_loop_damping | ≤ 10 % | 0.0048 | 0.0235 | 0.00323 | met |
+| loop_settling | ≤ 1 mV | 0.00058 | 0.000755 | 0.00265 | met |
+| input_loop_damping | ≤ 10 % | 0.00882 | 0.0155 | 0.00272 | met |
 
 The feedthrough row gives the lower and upper 3-sigma bounds of 30 fixed-seed mismatch samples at typical, where the specification holds it; a run of 300 samples at slow_cold outside CI gave -13.4% and 12.1% from the 275 samples that reached an operating point. The model rows wait for the real-number model. The headroom and loop rows below the specification's are the project's own checks of saturation, pin levels, the DTMOS source-to-gate voltage, the NMOS diode levels, the DC sign of OTA1's return ratio, its settling from x = 0 and x = vdd, and the step overshoot of the four low-voltage input loops.
 

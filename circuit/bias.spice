@@ -61,7 +61,8 @@ XCV vss vcm vss vss sg13_lv_nmos w=10u l=10u
 
 * INPUT CASCODE GATE
 * Three parallel units on three in series (r = 9) put the low-voltage inputs
-* at UT*ln 10, 59 mV at 27 C and 68 mV at 70 C.
+* near UT*ln 10; outside weak inversion the pins sit at 60 to 90 mV over the
+* corners and the grid.
 XV3 vbl iref vdd vdd sg13_lv_pmos w=2u l=8u
 XT3 vbl vbl y1 vss sg13_lv_nmos w=0.9u l=10u ng=3
 XY3A y1 vbl y2 vss sg13_lv_nmos w=0.3u l=10u

@@ -33,8 +33,9 @@ XS2H s2g nd vss vss sg13_lv_nmos w=2u l=10u
 * The cascode current also passes the sink, so an equal source returns it to x.
 XPX x pb vdd vdd sg13_lv_pmos w=4u l=8u ng=2
 
-* LOOP COMPENSATION
-* Accumulation PMOS on the sink gate keeps its pole 15 times below the pin pole.
+* SINK GATE CAPACITOR
+* The gate areas alone keep the loop from overshooting, but without this
+* accumulation PMOS ripple_10k rises by 7 pA at slow_cold.
 XCD vss nd vss vss sg13_lv_pmos w=10u l=10u
 
 * WIRE LOADS

@@ -2,7 +2,8 @@
 .subckt ota inp inn tail out vss
 
 * DTMOS PAIR
-* Each device sits in its own n-well, tied to its gate. 2/10 keeps V_SG near 4 UT at 0.5 nA, fast_hot.
+* Each device sits in its own n-well, tied to its gate. 2/10 puts V_SG near
+* 3.3 UT at 0.5 nA at fast_hot, where OTA1's diode-connected device needs it.
 XP1 n1 inp tail inp sg13_lv_pmos w=2u l=10u ng=2
 XP2 out inn tail inn sg13_lv_pmos w=2u l=10u ng=2
 

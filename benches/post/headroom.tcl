@@ -16,9 +16,9 @@ foreach range {0 1} {
         error "headroom_$range.dat holds [llength $x] grid corners, expected 4"
     }
 
-    foreach index {0 1 2 3} {
+    foreach corner {0 1 2 3} {
         foreach name [dict keys $table] {
-            set v($name) [lindex [set $name] $index]
+            set v($name) [lindex [set $name] $corner]
         }
 
         # SATURATED DEVICES

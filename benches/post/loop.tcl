@@ -29,7 +29,7 @@ if {$sign < 0} {
 measure::report phase_margin_deg $worst
 
 # SETTLING
-# Residual of x 1 ms after the kick against the undisturbed run.
+# Residual of x over 1.9 to 2 ms, against the undisturbed run.
 set residual 0
 foreach range {0 1} {
     set reference [data tran_${range}_0]

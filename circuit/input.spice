@@ -35,7 +35,8 @@ XPX x pb vdd vdd sg13_lv_pmos w=4u l=8u ng=2
 
 * SINK GATE CAPACITOR
 * The gate areas alone keep the loop from overshooting, but without this
-* accumulation PMOS ripple_10k rises by 7 pA at slow_cold.
+* accumulation PMOS and its twins in the chains, ripple_10k rises by 7 pA
+* at slow_cold.
 XCD vss nd vss vss sg13_lv_pmos w=10u l=10u
 
 * WIRE LOADS

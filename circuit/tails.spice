@@ -3,8 +3,9 @@
 
 * Every chain is the input block's regulated sink: a 0.5 nA cascode on vbl
 * holds the input at UT*ln 10 and the sink, seven units against the copy's
-* eight, runs at 0.875 of saturation. The copy feeds a 12/10 PMOS diode and its tail
-* mirror, and a 0.5 nA source on the diode returns the cascode current.
+* eight, runs at 0.875 of saturation. The copy feeds a 12/10 PMOS diode and
+* its tail mirror, and a 0.5 nA source on the diode returns the cascode
+* current.
 * The sink, copy and PMOS mirror are identical in all chains, so the chain
 * gain cancels in (T2 - T3)/T1. Chain 2 sees the 100 fF sensor on iin2, so
 * its cascode runs at 1 nA with twice the width, which keeps the input at

@@ -302,7 +302,8 @@ test report-2 {non-numeric value} -body {
 
 # STEP RESPONSE
 
-# Second-order step of damping zeta from 1 to 3 at t = 1, sampled unevenly;
+# Second-order step of damping zeta at t = 1, from 1 to 3 (sign 1) or to -1
+# (sign -1), sampled unevenly;
 # the overshoot is exp(-pi zeta / sqrt(1 - zeta^2)).
 proc second_order {zeta sign} {
     set times [grid 0 20 4000]

@@ -1,6 +1,6 @@
 namespace eval measure {
     namespace export read_table column phasor magnitude phasor_error thd \
-        worst_signed grid_error corner_frequency at phase_margin mean report \
+        worst_signed grid_error quotient_error corner_frequency at phase_margin mean report \
         require_dc_operating_points overshoot
     variable pi [expr {acos(-1.0)}]
 }
@@ -342,6 +342,30 @@ proc measure::grid_error {in1 in2 out divisor full_scale} {
     set errors {}
     foreach a $in1 b $in2 measured $out {
         lappend errors [expr {($measured - $a * $b / $divisor) / $full_scale * 100}]
+    }
+    return [worst_signed $errors]
+}
+
+# Signed error of a divider against numerator/divisor, in percent of the
+# ideal quotient at each point; the worst magnitude is returned.
+proc measure::quotient_error {divisors outputs numerator} {
+    set divisors [numbers quotient_error divisors $divisors]
+    set outputs [numbers quotient_error outputs $outputs]
+    same_length quotient_error $divisors $outputs
+    set numerator [scalar quotient_error numerator $numerator]
+    if {![llength $outputs]} {
+        error "quotient_error: empty lists"
+    }
+    if {$numerator == 0} {
+        error "quotient_error: numerator is zero"
+    }
+    set errors {}
+    foreach divisor $divisors measured $outputs {
+        if {$divisor == 0} {
+            error "quotient_error: divisor is zero"
+        }
+        set ideal [expr {$numerator / $divisor}]
+        lappend errors [expr {($measured - $ideal) / $ideal * 100}]
     }
     return [worst_signed $errors]
 }

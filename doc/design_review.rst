@@ -95,3 +95,65 @@ No limit of the specification was changed.
      - Open. A one-point run with both inputs at 4 nA gave iout = 0.016 nA
        at fast_hot; at typical and slow_cold ngspice reached no operating
        point without the reference, so the datasheet run is not made yet.
+
+Range-selected units
+--------------------
+
+After the first cut the plan gained range-selected units. One reviewer who had
+no part in it worked cases through the revised plan, the landed netlists and
+the design notes, and two of the plan's claims were measured on the kit's
+models with the mirror error map. Each finding was taken into the
+architecture before the units were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - A low-range load near W/L = 1/350 in 10 um units carries 8.1 nA in
+       OTA2 at (4, 4) nA at an inversion coefficient near 3, sits near
+       0.33 V and leaves the pair device on x with 2.7 UT, so the product
+       comes out 3.5 to 5% of full scale low; such long devices also lose
+       the high-current end to gate current (1/320 copies 9 nA 4% low at
+       fast_hot).
+     - serious
+     - The low-range NMOS sets are stacks of short units, which hold 0.5 to
+       9 nA within a few percent at fast_hot; the low-range vcm rises for
+       the taller diode.
+     - error_low and thd at fast_hot; headroom_saturation and
+       headroom_nmos_diode at slow_cold.
+   * - R12
+     - A deselected set left on the gate node beside a high set of equal
+       area puts about 1400 um2 (4.6 pF) on an OTA load node, so the OTA2
+       load pole at 25 nA falls to about 16 kHz; the high-set gates on the
+       chain-2 sink gate double the modulator's sideband lag in the low
+       range.
+     - serious
+     - Deselected sets leave the gate node through a pass device and a
+       pull-down; the high set is sized from the pole budget.
+     - bandwidth_in1 and bandwidth_in2 at every corner; product_typical.
+   * - R13
+     - A switch stack of about 25 kOhm at slow_cold drops 2.5 mV at 100 nA
+       in the sink path, which the sink at V_DS = 2.1 UT feels and the
+       saturated copy does not, so the high-range product comes out 5.5% of
+       full scale high.
+     - serious
+     - No series switch in the high-range sinks and copies; deselected,
+       their gates are grounded and their leakage cancels between sink and
+       copy; series switches only where the current is low.
+     - error_high at every corner; the deselected-unit leakage row at
+       fast_hot.
+   * - R14
+     - At (-40, +40) nA, slow_cold, 0.75 V, OTA2's device on vcm carries
+       81 nA at a V_SG near 0.41 V, which leaves the tail source 0.08 V
+       (3.4 UT), so T2 and the product drop by 4 to 8% of full scale.
+     - serious
+     - The DTMOS pair switches with the range, ten times the W/L in the
+       high range, with its well capacitance counted on x.
+     - headroom_tail at (-40, +40) nA; headroom_saturation at the grid
+       corners of both ranges; error_high at slow_cold.

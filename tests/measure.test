@@ -211,6 +211,34 @@ test grid_error-3 {unequal lengths} -body {
     measure::grid_error {1 2 3} {2 2} {1 2 3} 2 10
 } -returnCodes error -match glob -result {*unequal length*}
 
+test quotient_error-1 {high quotient at the smallest divisor before a low one} -body {
+    measure::quotient_error {40e-9 50e-9 60e-9} {5.15e-9 3.92e-9 3.3333e-9} 200e-18
+} -match near -result {3.0 1e-6}
+
+test quotient_error-2 {low quotient at the largest divisor after a high one} -body {
+    measure::quotient_error {40e-9 50e-9 60e-9} {5.1e-9 4e-9 3.2e-9} 200e-18
+} -match near -result {-4.0 1e-6}
+
+test quotient_error-3 {twice the quotient is 100 percent} -body {
+    measure::quotient_error {40e-9 60e-9} {10e-9 6.6666667e-9} 200e-18
+} -match near -result {100.0 1e-4}
+
+test quotient_error-4 {inverted output is -200 percent} -body {
+    measure::quotient_error {50e-9} {-4e-9} 200e-18
+} -match near -result {-200.0 1e-9}
+
+test quotient_error-5 {unequal lengths} -body {
+    measure::quotient_error {40e-9 50e-9} {5e-9} 200e-18
+} -returnCodes error -match glob -result {*unequal length*}
+
+test quotient_error-6 {zero divisor} -body {
+    measure::quotient_error {0 50e-9} {5e-9 4e-9} 200e-18
+} -returnCodes error -match glob -result {*divisor is zero*}
+
+test quotient_error-7 {garbled output} -body {
+    measure::quotient_error {40e-9} {5e-9x} 200e-18
+} -returnCodes error -match glob -result {*non-numeric*}
+
 # FREQUENCY RESPONSE
 
 test corner_frequency-1 {single pole} -body {

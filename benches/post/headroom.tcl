@@ -6,6 +6,7 @@ set margin {}
 set pins {iin1 {} iin2 {} ib1_in {}}
 set source_gate {}
 set diode {}
+set tail_margin {}
 
 foreach range {0 1} {
     set table [measure::read_table [file join $env(SIGNOFF_DIR) headroom_$range.dat]]
@@ -44,6 +45,15 @@ foreach range {0 1} {
 
         # NMOS DIODES
         lappend diode $v(load1) $v(load2) $v(load3) $v(sum)
+
+        # TAIL SOURCES AT (-40, +40) NA
+        # Grid corner 2 puts -40 nA on iin1 and +40 nA on iin2, so OTA2
+        # carries 90 nA.
+        if {$range == 1 && $corner == 2} {
+            foreach tail {tail1 tail2 tail3} {
+                lappend tail_margin [expr {$v(supply) - $v($tail)}]
+            }
+        }
     }
 }
 
@@ -52,4 +62,5 @@ foreach {pin values} $pins {
     measure::report pin_${pin}_mv [expr {[tcl::mathfunc::max {*}$values] * 1e3}]
 }
 measure::report vsg_max_mv [expr {[tcl::mathfunc::max {*}$source_gate] * 1e3}]
+measure::report tail_margin_ut [expr {[tcl::mathfunc::min {*}$tail_margin] / $thermal}]
 measure::report nmos_diode_ut [expr {[tcl::mathfunc::min {*}$diode] / $thermal}]

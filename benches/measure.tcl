@@ -1,6 +1,6 @@
 namespace eval measure {
     namespace export read_table column phasor magnitude phasor_error thd \
-        worst_signed grid_error quotient_error corner_frequency at phase_margin mean report \
+        worst_signed grid_error quotient_error statistics corner_frequency at phase_margin mean report \
         require_dc_operating_points overshoot
     variable pi [expr {acos(-1.0)}]
 }
@@ -368,6 +368,21 @@ proc measure::quotient_error {divisors outputs numerator} {
         lappend errors [expr {($measured - $ideal) / $ideal * 100}]
     }
     return [worst_signed $errors]
+}
+
+# Mean and sample standard deviation of a population of figures.
+proc measure::statistics {values} {
+    set values [numbers statistics values $values]
+    set count [llength $values]
+    if {$count < 2} {
+        error "statistics: need at least 2 values, got $count"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
 }
 
 # FREQUENCY RESPONSE

@@ -239,6 +239,22 @@ test quotient_error-7 {garbled output} -body {
     measure::quotient_error {40e-9} {5e-9x} 200e-18
 } -returnCodes error -match glob -result {*non-numeric*}
 
+test statistics-1 {mean and sample sigma} -body {
+    measure::statistics {2 4 4 4 5 5 7 9}
+} -match near -result {{5.0 2.1380899} 1e-6}
+
+test statistics-2 {negative population} -body {
+    measure::statistics {-3 -1}
+} -match near -result {{-2.0 1.4142136} 1e-6}
+
+test statistics-3 {one value is no population} -body {
+    measure::statistics {3}
+} -returnCodes error -match glob -result {*at least 2*}
+
+test statistics-4 {garbled value} -body {
+    measure::statistics {1 2 nan}
+} -returnCodes error -match glob -result {*non-numeric*}
+
 # FREQUENCY RESPONSE
 
 test corner_frequency-1 {single pole} -body {

@@ -1,0 +1,242 @@
+# Bias distributor drawn from the kit's MOS generators, written to build/layout/bias.gds
+set cell bias
+
+# ROWS
+# Each row is one gate net, one device size and one tap. A segment is one
+# diffusion drawn by the generator, given as the nets of its source and drain
+# strips from left to right, so every finger lies between two listed nets.
+# A segment of one net is a dummy finger with its gate, source and drain on
+# that net. A net listed once and used nowhere else is the inner node of a
+# series stack and is left unwired.
+proc mirror {drains} {
+    set strips vdd
+    foreach drain $drains {
+        lappend strips $drain vdd
+    }
+    list vdd $strips vdd
+}
+
+set rows [list \
+    {nmos 0.3 10 ng1 vss {vss {x1 ng1 x1 b1a b1b b1c b1d b1e b1f b1g b1h b1i vss} vss}} \
+    {nmos 0.3 10 ng2 vss {vss {vcm ng2 vcm b2a b2b b2c b2d b2e b2f b2g b2h b2i x1} vss}} \
+    {nmos 0.3 10 vbl vss {vss {vbl y1 vbl y1 y2 y3 vss} vss}} \
+    {nmos 10 10 vcm vss {{vss vss}}} \
+    {nmos 5 10 vbl vss {{vss vss}}} \
+    {nmos 0.3 2 range vss {{lo vss}}} \
+    {pmos 0.3 2 range vdd {{iref nsw} {lo vdd}}} \
+    {pmos 2 8 iref vdd {vdd {ib2 vdd ib3 vdd ib2 vdd ib3 vdd ib2 vdd ib3} vdd}} \
+    {pmos 2 8 iref vdd {vdd {ib3 vdd ib2 vdd ib3 vdd ib2 vdd ib3 vdd ib2} vdd}} \
+    [list pmos 2 8 iref vdd [mirror {ib1 is ib1 is ib1 is ib1 is ib1 is}]] \
+    [list pmos 2 8 iref vdd [mirror {isx i0 isx i0 isx i0 isx i0 isx}]] \
+    {pmos 2 8 iref vdd {vdd {iref vdd i0x vdd i0x vdd i0x vdd i0x vdd nsw vdd nsw vdd nsw vdd nsw vdd nsw} vdd}} \
+    {pmos 2 8 iref vdd {vdd {ng1 vdd ng2} {vdd vbl} vdd}} \
+    {pmos 10 10 vdd iref {{iref iref iref iref iref iref iref iref iref}}} \
+]
+set ports {iref range ib1 ib2 ib3 is isx i0 i0x vcm vbl lo vdd vss}
+
+# GEOMETRY
+# Generator offsets follow from the kit's rule set: the strip pitch is
+# l + 2 x 0.19, and with the gate contact on top only the diffusion centre
+# sits 0.095 under the placement point and the gate strap 0.22 over the
+# diffusion edge.
+set track 0.8     ;# pitch of horizontal Metal2 tracks
+set trunk 1.0     ;# pitch of vertical Metal3 trunks
+set wide 0.3      ;# wire width, under every wide-line threshold
+set gap 1.0       ;# between segments of a row
+set wellgap 3.0   ;# between rows of different wells
+
+proc f {value} {format %.3f $value}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [f [expr {min($x0, $x1)}]] [f [expr {min($y0, $y1)}]] \
+        [f [expr {max($x0, $x1)}]] [f [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc via {cut x y} {
+    lassign [dict get {via1 {m1 m2} via2 {m2 m3}} $cut] lower upper
+    foreach layer [list $lower $upper] {
+        rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc hwire {layer x0 x1 y} {
+    rect $layer [expr {$x0 - 0.15}] [expr {$y - 0.15}] [expr {$x1 + 0.15}] [expr {$y + 0.15}]
+}
+
+proc vwire {layer x y0 y1 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+}
+
+# The generator always draws at the origin of the cell being edited, so
+# every segment becomes a subcell placed by its origin.
+proc fet {type x y w l nf} {
+    global cell
+    set name ${cell}_[incr ::drawn]
+    load $name -silent
+    set options [list w $w l $l nf $nf topc 1 botc 0 conn_gates 1 guard 0 \
+        viasrc 0 viadrn 0 viagate 0 doports 0]
+    sg13g2::sg13_lv_${type}_draw [dict merge [sg13g2::sg13_lv_${type}_defaults] $options]
+    load $cell -silent
+    box values [f $x] [f $y] [f $x] [f $y]
+    getcell $name child 0 0 parent [f $x] [f $y]
+}
+
+# NET CLASSES
+# A net is routed to a trunk when it is a port or appears in more than one row.
+set rowcount [dict create]
+foreach row $rows {
+    lassign $row type w l gate tap segments
+    foreach net [lsort -unique [concat $gate $tap {*}$segments]] {
+        dict incr rowcount $net
+    }
+}
+set globals $ports
+dict for {net count} $rowcount {
+    if {$count > 1 && $net ni $globals} {
+        lappend globals $net
+    }
+}
+set column [dict create]
+foreach net $globals {
+    dict set column $net [expr {-2.0 - [dict size $column] * $trunk}]
+}
+set stubs [dict create]
+set drawn 0
+
+proc totrunk {net x y} {
+    global column stubs
+    hwire m2 [dict get $column $net] $x $y
+    via via2 [dict get $column $net] $y
+    dict lappend stubs $net $y
+}
+
+# DRAWING
+load $cell -silent
+box values 0 0 0 0
+set y 0.0
+set previous ""
+foreach row $rows {
+    lassign $row type w l gate tap segments
+    set pitch [expr {$l + 0.38}]
+    if {$previous ne "" && $tap ne $previous} {
+        set y [expr {$y + $wellgap}]
+    }
+    set previous $tap
+    set base $y
+
+    # strip positions and the nets that get a track
+    set x 1.0
+    set strips {}
+    set placed {}
+    foreach segment $segments {
+        if {[llength $segment] == 1} {
+            lappend segment $segment
+            set dummy 1
+        } else {
+            set dummy 0
+        }
+        lappend placed $x [expr {[llength $segment] - 1}] $dummy
+        foreach net $segment {
+            lappend strips $x $net
+            set x [expr {$x + $pitch}]
+        }
+        set x [expr {$x - $pitch + $gap}]
+    }
+    set right [expr {$x - $gap}]
+    set tracks {}
+    foreach {sx net} $strips {
+        set uses [llength [lsearch -all -exact $strips $net]]
+        if {($uses > 1 || $net in $globals) && $net ni $tracks} {
+            lappend tracks $net
+        }
+    }
+
+    set centre [expr {$base + 0.5 + [llength $tracks] * $track + 0.45 + $w / 2.0}]
+    set strap [expr {$centre + $w / 2.0 + 0.22}]
+    set tie [expr {$strap + $track}]
+    set y [expr {$tie + 0.5}]
+
+    # devices
+    # A dummy's gate contact is joined to its left strip. Every other
+    # segment gets a via on its first gate.
+    set gates {}
+    foreach {x nf dummy} $placed {
+        fet $type [expr {$x + $nf * $pitch / 2.0}] [expr {$centre + 0.095}] $w $l $nf
+        set middle [expr {$x + $pitch / 2.0}]
+        if {$dummy} {
+            vwire m1 $x $centre [expr {$strap + 0.08}] 0.26
+            rect m1 $x [expr {$strap - 0.08}] $middle [expr {$strap + 0.08}]
+        } else {
+            lappend gates $middle
+        }
+    }
+
+    # source and drain tracks
+    foreach net $tracks {
+        set ty [expr {$base + 0.5 + [lsearch -exact $tracks $net] * $track}]
+        set xs {}
+        foreach {sx sn} $strips {
+            if {$sn eq $net} {
+                vwire m1 $sx [expr {$ty - 0.15}] $centre 0.26
+                via via1 $sx $ty
+                lappend xs $sx
+            }
+        }
+        hwire m2 [lindex $xs 0] [lindex $xs end] $ty
+        if {$net in $globals} {
+            totrunk $net [lindex $xs 0] $ty
+        }
+    }
+
+    # inner nodes of series stacks
+    # The generator's strip alone is under the Metal1 area rule (M1.d).
+    foreach {sx net} $strips {
+        if {$net ni $tracks} {
+            vwire m1 $sx [expr {$centre - 0.45}] $centre 0.26
+        }
+    }
+
+    # gate
+    foreach gx $gates {
+        via via1 $gx $strap
+    }
+    hwire m2 [lindex $gates 0] [lindex $gates end] $strap
+    totrunk $gate [lindex $gates 0] $strap
+
+    # well and tie
+    if {$type eq "pmos"} {
+        rect nwell 0.0 [expr {$centre - $w / 2.0 - 0.6}] [expr {$right + 1.0}] [expr {$tie + 0.5}]
+        set diffusion nsd
+        set contact nsc
+    } else {
+        set diffusion psd
+        set contact psc
+    }
+    rect $diffusion 0.4 [expr {$tie - 0.15}] [expr {$right + 0.6}] [expr {$tie + 0.15}]
+    rect $contact 0.5 [expr {$tie - 0.08}] [expr {$right + 0.5}] [expr {$tie + 0.08}]
+    rect m1 0.45 [expr {$tie - 0.13}] [expr {$right + 0.55}] [expr {$tie + 0.13}]
+    via via1 0.7 $tie
+    totrunk $tap 0.7 $tie
+}
+
+# TRUNKS AND PORTS
+dict for {net heights} $stubs {
+    set x [dict get $column $net]
+    set low [tcl::mathfunc::min {*}$heights]
+    set high [expr {max([tcl::mathfunc::max {*}$heights], $low + 1.0)}]
+    vwire m3 $x [expr {$low - 0.15}] [expr {$high + 0.15}]
+    if {$net in $ports} {
+        box values [f [expr {$x - 0.15}]] [f [expr {$high - 0.15}]] [f [expr {$x + 0.15}]] [f [expr {$high + 0.15}]]
+        label $net c m3
+        port make
+    }
+}
+
+# OUTPUT
+select top cell
+file mkdir build/layout
+gds write build/layout/$cell.gds
+quit -noprompt

@@ -1,6 +1,10 @@
 CONFIG := signoff/muldiv.toml
 
-.PHONY: sim test signoff sweep bench clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+PICTURES := $(patsubst layout/%.tcl,doc/layout/%.png,$(wildcard layout/*.tcl))
+
+.PHONY: sim test signoff sweep bench layout pictures clean
 
 # Modulator at the typical corner
 sim:
@@ -10,8 +14,23 @@ sim:
 test:
 	tclsh tests/all.tcl
 
+# Layouts from their Magic scripts
+layout: $(LAYOUTS)
+
+# Magic exits cleanly after a script error, so the GDS itself is the check.
+build/layout/%.gds: layout/%.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	test -f $@
+
+# Layout pictures for the documents
+pictures: $(PICTURES)
+
+doc/layout/%.png: build/layout/%.gds doc/layout/picture.py
+	$(PYTHON_EXE) doc/layout/picture.py $< $@
+
 # Whole sign-off, every configuration
-signoff:
+signoff: layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || exit 1; \
 	done

@@ -2,7 +2,8 @@
 .param range=0
 
 vdd vdd 0 {vdd}
-xdut iref range ib1 ib2 ib3 is isx i0 i0x vcm vbl lo vdd 0 bias
+xdut iref range ib1 ib2 ib3 is isx i0 i0x vcm vbl lo vdd vss bias
+vss vss 0 0
 
 * REFERENCE
 iref iref 0 5n
@@ -39,6 +40,8 @@ let is = i(vis)
 let isx = i(visx)
 let i0 = i(vi0)
 let i0x = i(vi0x)
-wrdata bias_outputs.dat ib1 ib2 ib3 is isx i0 i0x
+let supply = -i(vdd)
+let ground = i(vss)
+wrdata bias_outputs.dat ib1 ib2 ib3 is isx i0 i0x supply ground
 .endc
 .end

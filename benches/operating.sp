@@ -14,12 +14,8 @@ set num_threads=1
 op
 
 * SUPPLY BRANCHES
-let master = 1e9 * (@n.xdut.xbias.xma.nsg13_lv_pmos[ids] + @n.xdut.xbias.xmb.nsg13_lv_pmos[ids])
-echo "master_na = $&master"
-let outputs = 1e9 * (@n.xdut.xbias.xo1.nsg13_lv_pmos[ids] + @n.xdut.xbias.xo2.nsg13_lv_pmos[ids] + @n.xdut.xbias.xo3.nsg13_lv_pmos[ids] + @n.xdut.xbias.xo4.nsg13_lv_pmos[ids] + @n.xdut.xbias.xo5.nsg13_lv_pmos[ids] + @n.xdut.xbias.xo6.nsg13_lv_pmos[ids] + @n.xdut.xbias.xo7.nsg13_lv_pmos[ids])
-echo "outputs_na = $&outputs"
-let generators = 1e9 * (@n.xdut.xbias.xv1.nsg13_lv_pmos[ids] + @n.xdut.xbias.xv2.nsg13_lv_pmos[ids] + @n.xdut.xbias.xv3.nsg13_lv_pmos[ids])
-echo "generators_na = $&generators"
+* The bias cell runs extracted, with no device names to probe; the bias
+* testbench gives its supply and ground currents.
 let regulation = 1e9 * (@n.xdut.xinput.xpr.nsg13_lv_pmos[ids] + @n.xdut.xinput.xpx.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpr1.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpr2.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpr3.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpc1.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpc2.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpc3.nsg13_lv_pmos[ids])
 echo "regulation_na = $&regulation"
 let chains = 1e9 * (@n.xdut.xtails.xpd1.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpd2.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpd3.nsg13_lv_pmos[ids])

@@ -1,8 +1,8 @@
-# Bias distributor drawn from the kit's MOS generators, written to build/layout/bias.gds
 set cell bias
 
 # ROWS
-# Each row is one gate net, one device size and one tap. A segment is one
+# A row is a device type, finger width and length in um, its gate net, its
+# tap net and its segments, drawn bottom to top. A segment is one
 # diffusion drawn by the generator, given as the nets of its source and drain
 # strips from left to right, so every finger lies between two listed nets.
 # A segment of one net is a dummy finger with its gate, source and drain on
@@ -32,7 +32,11 @@ set rows [list \
     {pmos 2 8 iref vdd {vdd {ng1 vdd ng2} {vdd vbl} vdd}} \
     {pmos 10 10 vdd iref {{iref iref iref iref iref iref iref iref iref}}} \
 ]
-set ports {iref range ib1 ib2 ib3 is isx i0 i0x vcm vbl lo vdd vss}
+
+# PORTS
+set handle [open circuit/$cell.spice]
+regexp -line "^\\.subckt $cell (.*)\$" [read $handle] -> ports
+close $handle
 
 # GEOMETRY
 # Generator offsets follow from the kit's rule set: the strip pitch is
@@ -41,7 +45,7 @@ set ports {iref range ib1 ib2 ib3 is isx i0 i0x vcm vbl lo vdd vss}
 # diffusion edge.
 set track 0.8     ;# pitch of horizontal Metal2 tracks
 set trunk 1.0     ;# pitch of vertical Metal3 trunks
-set wide 0.3      ;# wire width, under every wide-line threshold
+set wire 0.3      ;# under every wide-line threshold
 set gap 1.0       ;# between segments of a row
 set wellgap 3.0   ;# between rows of different wells
 
@@ -53,19 +57,25 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# A via is a 0.2 um cut with a wire-wide pad on both metals.
 proc via {cut x y} {
     lassign [dict get {via1 {m1 m2} via2 {m2 m3}} $cut] lower upper
+    set half [expr {$::wire / 2.0}]
     foreach layer [list $lower $upper] {
-        rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
     rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 proc hwire {layer x0 x1 y} {
-    rect $layer [expr {$x0 - 0.15}] [expr {$y - 0.15}] [expr {$x1 + 0.15}] [expr {$y + 0.15}]
+    set half [expr {$::wire / 2.0}]
+    rect $layer [expr {$x0 - $half}] [expr {$y - $half}] [expr {$x1 + $half}] [expr {$y + $half}]
 }
 
-proc vwire {layer x y0 y1 {width 0.3}} {
+proc vwire {layer x y0 y1 {width ""}} {
+    if {$width eq ""} {
+        set width $::wire
+    }
     set half [expr {$width / 2.0}]
     rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
 }

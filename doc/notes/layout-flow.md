@@ -1,0 +1,68 @@
+# Layout flow
+
+The bias cell is drawn by one Magic Tcl script from the kit's MOS generators (sg13g2::sg13_lv_pmos_draw and sg13g2::sg13_lv_nmos_draw). `make layout` runs every script in layout/ and writes build/layout/CELL.gds, and `make pictures` draws doc/layout/CELL.png from that GDS with KLayout. The ota and tails cells are to be drawn the same way.
+
+## Script structure
+
+The script holds no placement or routing by hand. It reads a list of rows and draws every wire from that list.
+
+- A row is one device type, finger width and length, one gate net and one tap net. Rows are stacked bottom to top.
+- A segment is one generator call, written as the nets of its source and drain strips from left to right. Every finger lies between two listed nets, so `{x1 ng1 x1 b1a ... b1i vss}` is the two fingers of XT1 followed by the ten series devices XB1A to XB1J.
+- A segment of one net is a dummy finger whose gate, source and drain are all on that net.
+- A net listed once in a row and used nowhere else is the inner node of a series stack, and is left unwired.
+- Below each row there is one horizontal Metal2 track for every other source or drain net, and each strip drops to its track on Metal1. The gate strap gets a Via1 on the first finger of each segment and its own Metal2 track. A tap row (n+ in the well for PMOS, p+ for NMOS) runs above the gate strap.
+- Every port, and every net used in more than one row, gets a vertical Metal3 trunk left of the rows. Tracks end on the trunks with a Via2. Ports are labelled on their trunks with the names read from the `.subckt` line of the schematic.
+- Wires are 0.3 um wide and tracks 0.8 um apart. The Metal1 wide-line rule starts above 0.3 um and the Metal2 rule above 0.39 um, so neither applies anywhere.
+
+A section is redrawn by editing its row. A stack of a different length is a longer or shorter strip list, and a new width or length is a new row.
+
+| Rows, bottom up | Devices |
+|---|---|
+| 1, 2 | XT1 with XB1A to XB1J, XT2 with XB2A to XB2J, a vss dummy at each end |
+| 3 | XT3 with XY3A to XY3C, a vss dummy at each end |
+| 4, 5 | XCV, XCL |
+| 6, 7 | XIN, then XSW and XIP |
+| 8, 9 | XO2 and XO3 in common centroid |
+| 10 to 13 | XO1 and XO4 interleaved, XO5 and XO6 interleaved, XMA with XMB and XO7, then XV1 to XV3 |
+| 14 | XCM in its own well on iref |
+
+Every matched PMOS row is made of 2/8 unit fingers with a vdd dummy at each end. Inside a segment a drain strip serves two fingers and the strips at the ends serve one. Row 8 therefore runs A B B A A B B A A B (A for ib2, B for ib3), and row 9 is its mirror, so both outputs have five fingers in each row and the same mean position.
+
+## Generator traps
+
+- The draw procedures paint at the origin of the cell being edited, whatever the box says. Each segment is drawn into its own subcell and placed with `getcell NAME child 0 0 parent X Y`.
+- The draw procedures do not apply the defaults, so sg13g2::sg13_lv_pmos_defaults must be merged in first. The low-voltage defaults have `conn_gates 0` and `doports 1`, and the port labels (D, S, G on every finger) would name nets in the extraction. We set `conn_gates 1 doports 0 guard 0 topc 1 botc 0` and turn the generator's vias off.
+- A single finger forces `conn_gates` to 0, which leaves only the contact metal over its gate.
+- With the gate contact on top only, the diffusion centre lies 0.095 um below the placement point, the strip pitch is l + 0.38 um and the gate strap centre is 0.22 um above the diffusion edge. These follow from the kit's rule set (gate_to_diffcont 0.19, gate_to_polycont 0.22, gate_extension 0.18).
+- The generator's w is per finger, while the schematic's w is the total over ng fingers. A w=0.6u ng=2 device is two 0.3 um fingers.
+- Magic's own `units` command is used by the generator, so a script must not define a procedure of that name.
+- In Tcl, `$w / 2` is an integer division when w is written as 5. It misplaced a tap row over a gate contact and gave Cnt.b, Cnt.e, Cnt.f, Gat.d and M1.b errors.
+- In a script named on Magic's command line, `getcell` after loading a second cell stops with "Box tool must be present" unless a box was set in the top cell first.
+
+## DRC
+
+- The contact metal of a 0.3 um finger is 0.26 by 0.16 um, under the Metal1 area rule (M1.d, 0.09 um²). The unwired inner nodes of the series stacks get a short Metal1 stub.
+- The generator's devices pass as drawn. Segments in a row are 1 um apart, strip centre to strip centre.
+- DRC runs on one thread and takes about 6 s for the bias cell.
+
+## LVS
+
+- signoff drops a dummy only when its gate, source and drain are on one net. A finger at the end of a shared diffusion, whose gate is on the row's gate strap, counts as a device and fails the device count. Dummies are therefore separate one-finger segments beside the array, tied to vdd or vss.
+- Parallel fingers merge, so a schematic device with ng fingers matches separate fingers in the layout. Series devices do not merge, so each element of a stack must be its own finger.
+- XCM (source, drain and well on iref, gate on vdd) and the capacitors XCV and XCL are compared as devices, because their gates are on another net.
+- A PMOS well on another net than vdd must be its own n-well with its own tap, at least 3 um from the vdd well here.
+
+## Extraction
+
+- Magic writes `pre_layout=0` on every extracted device and puts all spare diffusion of a net on one device. XCM's source reads 157 um² with a perimeter of 1.7 mm.
+- The extracted bias gives a slightly higher I_B1 than the schematic (table below). Zeroing the junction areas or setting `pre_layout=1` in the extracted netlist leaves the typical value at 5.0585 nA, so neither causes the difference.
+- A testbench that probes a device inside a drawn cell (`@n.xdut.xbias.xma...`) fails once that cell has its layout key, because the extracted devices have other names. The operating testbench leaves the bias out, and the bias testbench prints its supply and ground currents instead.
+
+| Figure (signoff sim, typical unless named) | Schematic | Extracted |
+|---|---|---|
+| I_B1, bias_outputs, typical | 5.015 nA | 5.059 nA |
+| I_B1, bias_outputs, slow_cold | 5.011 nA | 5.044 nA |
+| I_B1, bias_outputs, fast_hot | 5.169 nA | 5.202 nA |
+| grid_low error_pct, top with bias extracted | 5.10 % | 5.57 % |
+
+The bias_outputs figures come from `signoff sim signoff/bias.toml bias_outputs --corner CORNER`, with and without `--schematic`. The grid_low figures come from `signoff sim signoff/muldiv.toml grid_low --corner typical -j 2`, with and without `--schematic`, where only the bias cell has a layout.

@@ -95,20 +95,23 @@ proc fet {type x y w l nf} {
 }
 
 # NET CLASSES
-# A net is routed to a trunk when it is a port or appears in more than one row.
+# A net gets a trunk when it is a port, a gate or a tap, or appears in more
+# than one row.
 set rowcount [dict create]
+set globals $ports
 foreach row $rows {
     lassign $row type w l gate tap segments
     foreach net [lsort -unique [concat $gate $tap {*}$segments]] {
         dict incr rowcount $net
     }
+    lappend globals $gate $tap
 }
-set globals $ports
 dict for {net count} $rowcount {
-    if {$count > 1 && $net ni $globals} {
+    if {$count > 1} {
         lappend globals $net
     }
 }
+set globals [lsort -unique $globals]
 set column [dict create]
 foreach net $globals {
     dict set column $net [expr {-2.0 - [dict size $column] * $trunk}]

@@ -15,6 +15,7 @@ vrange rdrive 0 dc {range*vdd} pwl(0 {range*vdd} 1u {range*vdd})
 rrange rdrive range 1k
 
 * OUTPUT LOADS
+* Each current output sees the integrator input of the specification.
 vib1 ib1 0 0.3
 vib2 ib2 0 0.3
 vib3 ib3 0 0.3
@@ -25,8 +26,10 @@ vi0x i0x 0 0.3
 cib1 ib1 0 200f
 cib2 ib2 0 200f
 cib3 ib3 0 200f
-cvcm vcm 0 100f
-cvbl vbl 0 100f
+cis is 0 200f
+cisx isx 0 200f
+ci0 i0 0 200f
+ci0x i0x 0 200f
 
 .control
 set num_threads=1

@@ -34,7 +34,7 @@ OTA1, tailed by I_B1 and fed back on itself, is a current-controlled grounded re
 
 ## Results
 
-Figures from `signoff run signoff/muldiv.toml` on the committed sources, all on schematic transistors (no layout is drawn yet). The corners are typical (tt, 0.8 V, 27 C), slow_cold (ss, 0.75 V, 0 C) and fast_hot (ff, 0.85 V, 70 C). Rows marked open are listed in signoff/pending with their reasons.
+Figures from `signoff run signoff/muldiv.toml`, all on schematic transistors, taken before the bias cell was drawn. The corners are typical (tt, 0.8 V, 27 C), slow_cold (ss, 0.75 V, 0 C) and fast_hot (ff, 0.85 V, 70 C). Rows marked open are listed in signoff/pending with their reasons.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -69,9 +69,10 @@ The feedthrough row gives the lower and upper 3-sigma bounds of 30 fixed-seed mi
 ```
 make sim     # modulator bench at the typical corner, prints its figures
 make test    # measurement and netlist-rule tests, ends on 'N passed, N failed'
+make layout  # GDS of every drawn cell from its Magic script, into build/layout/
 ```
 
-`make signoff` runs the whole sign-off, `make bench BENCH=loop CORNER=slow_cold` one bench at one corner, and `make sweep` the device sweep.
+`make signoff` builds the layouts and runs the whole sign-off, `make pictures` redraws the layout pictures in doc/layout/, `make bench BENCH=loop CORNER=slow_cold` one bench at one corner, and `make sweep` the device sweep.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice and the IHP SG13G2 kit under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -85,6 +86,8 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | bias | PMOS master of ten 2/8 units on iref, nine of them switched off by range for the x10 high range, with about 12 pF of accumulation PMOS from its gate to vdd; ten-unit outputs for I_B1, I_B2, I_B3, I_S and I_S', eight-unit outputs for I_0 and I_0'; two stacked NMOS self-cascodes for vcm (about 6.8 U_T) and one for the cascode gate vbl |
 | outsum | NMOS diode of eight 2/10 devices in series on sum, carrying I_0 + I_sum, and its copy on iout against I_0' |
 
+The bias cell is drawn from the kit's device generators, with I_B2 and I_B3 as a common-centroid pair, and every top testbench simulates it extracted. Its own configuration checks DRC, LVS and I_B1 at the 5 nA reference, and the note Layout flow describes the script.
+
 Every NMOS mirror is a series stack of long units, because a 10 um NMOS passes 11 nA per square at V_GS = 0 at fast_hot. The kit's device subcircuits fill in the junction areas and perimeters (checked on one OTA device in an operating-point listing), and the schematics carry the kit's cparasitic on internal nodes as estimated wire load. Every run uses `method=gear reltol=1e-4 abstol=1e-15 rshunt=1e12`. The 1 TOhm shunts and the node guesses in the benches are there so that ngspice reaches the operating point at slow_cold; a DC bench refuses a run that fell back to a transient operating point.
 
 ## Repository
@@ -93,7 +96,8 @@ Every NMOS mirror is a series stack of long units, because a 10 um NMOS passes 1
 |---|---|
 | circuit/ | One hand-written subcircuit per block (ota, input, tails, bias, outsum) and the top, muldiv.spice |
 | benches/ | ngspice benches, the shared fixture, and the Tcl measurements (measure.tcl and the post scripts) |
-| signoff/ | The locked limits, the project configuration and the pending list |
+| layout/ | Magic Tcl scripts of the drawn cells (bias), built from the kit's device generators |
+| signoff/ | The locked limits, the project configuration, one configuration per drawn cell and the pending list |
 | sweep/ | Device sweep that chose the sizes |
 | tests/ | tcltest tests of the measurements and of the netlist rules, and the planted faults |
-| doc/ | Design review table and design notes |
+| doc/ | Design review table, design notes and layout pictures |

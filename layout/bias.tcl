@@ -111,12 +111,18 @@ dict for {net count} $rowcount {
         lappend globals $net
     }
 }
-set globals [lsort -unique $globals]
+
+# The master gate, and the master drain behind the range switch, must see
+# capacitance to vdd alone: ground capacitance there turns rail ripple into
+# output current. Their trunks come first and lie over the vdd well.
+set quiet {iref nsw}
+set globals [concat $quiet [lsort -unique [lmap net $globals {expr {$net in $quiet ? [continue] : $net}}]]]
 set column [dict create]
 foreach net $globals {
     dict set column $net [expr {-2.0 - [dict size $column] * $trunk}]
 }
 set stubs [dict create]
+set edge [expr {[dict get $column [lindex $quiet end]] - 0.6}]
 set drawn 0
 
 proc totrunk {net x y} {
@@ -162,14 +168,15 @@ foreach row $rows {
     set tracks {}
     foreach {sx net} $strips {
         set uses [llength [lsearch -all -exact $strips $net]]
-        if {($uses > 1 || $net in $globals) && $net ni $tracks} {
+        if {($uses > 1 || $net in $globals) && $net ni [concat $tracks $tap]} {
             lappend tracks $net
         }
     }
 
     set centre [expr {$base + 0.5 + [llength $tracks] * $track + 0.45 + $w / 2.0}]
     set strap [expr {$centre + $w / 2.0 + 0.22}]
-    set tie [expr {$strap + $track}]
+    set level [expr {$strap + 0.4}]
+    set tie [expr {$strap + 1.2}]
     set y [expr {$tie + 0.5}]
 
     # devices
@@ -204,24 +211,41 @@ foreach row $rows {
         }
     }
 
+    # strips on the tap net
+    # These rise on Metal2 across the gate to the tie, so that no rail track
+    # runs beside an output track under the row.
+    set drop [expr {$centre - $w / 2.0 - 0.35}]
+    foreach {sx net} $strips {
+        if {$net eq $tap} {
+            vwire m1 $sx [expr {$drop - 0.15}] $centre 0.26
+            via via1 $sx $drop
+            vwire m2 $sx $drop $tie
+            via via1 $sx $tie
+        }
+    }
+
     # inner nodes of series stacks
     # The generator's strip alone is under the Metal1 area rule (M1.d).
     foreach {sx net} $strips {
-        if {$net ni $tracks} {
+        if {$net ni [concat $tracks $tap]} {
             vwire m1 $sx [expr {$centre - 0.45}] $centre 0.26
         }
     }
 
     # gate
+    # Metal3 over the row, clear of the rising tap strips
     foreach gx $gates {
         via via1 $gx $strap
+        vwire m2 $gx $strap $level
+        via via2 $gx $level
     }
-    hwire m2 [lindex $gates 0] [lindex $gates end] $strap
-    totrunk $gate [lindex $gates 0] $strap
+    hwire m3 0.4 [lindex $gates end] $level
+    via via2 0.4 $level
+    totrunk $gate 0.4 $level
 
     # well and tie
     if {$type eq "pmos"} {
-        rect nwell 0.0 [expr {$centre - $w / 2.0 - 0.6}] [expr {$right + 1.0}] [expr {$tie + 0.5}]
+        rect nwell $edge $base [expr {$right + 1.0}] [expr {$tie + 0.5}]
         set diffusion nsd
         set contact nsc
     } else {
@@ -230,9 +254,9 @@ foreach row $rows {
     }
     rect $diffusion 0.4 [expr {$tie - 0.15}] [expr {$right + 0.6}] [expr {$tie + 0.15}]
     rect $contact 0.5 [expr {$tie - 0.08}] [expr {$right + 0.5}] [expr {$tie + 0.08}]
-    rect m1 0.45 [expr {$tie - 0.13}] [expr {$right + 0.55}] [expr {$tie + 0.13}]
-    via via1 0.7 $tie
-    totrunk $tap 0.7 $tie
+    rect m1 0.15 [expr {$tie - 0.13}] [expr {$right + 0.55}] [expr {$tie + 0.13}]
+    via via1 0.3 $tie
+    totrunk $tap 0.3 $tie
 }
 
 # TRUNKS AND PORTS

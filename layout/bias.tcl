@@ -245,6 +245,8 @@ foreach row $rows {
 
     # well and tie
     if {$type eq "pmos"} {
+        # The well reaches down over the tracks. An edge just below the
+        # gate ends couples iref to the substrate.
         rect nwell $edge $base [expr {$right + 1.0}] [expr {$tie + 0.5}]
         set diffusion nsd
         set contact nsc

@@ -10,8 +10,10 @@ The script holds no placement or routing by hand. It reads a list of rows and dr
 - A segment is one generator call, written as the nets of its source and drain strips from left to right. Every finger lies between two listed nets, so `{x1 ng1 x1 b1a ... b1i vss}` is the two fingers of XT1 followed by the ten series devices XB1A to XB1J.
 - A segment of one net is a dummy finger whose gate, source and drain are all on that net.
 - A net listed once in a row and used nowhere else is the inner node of a series stack, and is left unwired.
-- Below each row there is one horizontal Metal2 track for every other source or drain net, and each strip drops to its track on Metal1. The gate strap gets a Via1 on the first finger of each segment and its own Metal2 track. A tap row (n+ in the well for PMOS, p+ for NMOS) runs above the gate strap.
-- Every port, and every net used in more than one row, gets a vertical Metal3 trunk left of the rows. Tracks end on the trunks with a Via2. Ports are labelled on their trunks with the names read from the `.subckt` line of the schematic.
+- A tie row (n+ in the well for PMOS, p+ for NMOS) runs above the gate strap. Strips on the tie's net drop briefly on Metal1 and rise on Metal2 across the gate to the tie.
+- Below each row there is one horizontal Metal2 track for every other source or drain net, and each strip drops to its track on Metal1. The gate strap gets a Via1 on the first finger of each segment and a Metal3 track just above it.
+- Every port, gate and tie net, and every net used in more than one row, gets a vertical Metal3 trunk left of the rows. Tracks end on the trunks with a Via2. Ports are labelled on their trunks with the names read from the `.subckt` line of the schematic.
+- The n-well of a PMOS row covers the whole row, its tracks and the first trunks, which carry iref and nsw (see Supply ripple below).
 - Wires are 0.3 um wide and tracks 0.8 um apart. The Metal1 wide-line rule starts above 0.3 um and the Metal2 rule above 0.39 um, so neither applies anywhere.
 
 A section is redrawn by editing its row. A stack of a different length is a longer or shorter strip list, and a new width or length is a new row.
@@ -52,9 +54,26 @@ Every matched PMOS row is made of 2/8 unit fingers with a vdd dummy at each end.
 - XCM (source, drain and well on iref, gate on vdd) and the capacitors XCV and XCL are compared as devices, because their gates are on another net.
 - A PMOS well on another net than vdd must be its own n-well with its own tap, at least 3 um from the vdd well here.
 
+## Supply ripple
+
+The bias wiring capacitance raised ripple_10k, a row that the schematic meets. Its worst case is slow_cold. The figures below are from `signoff sim signoff/muldiv.toml ripple --corner slow_cold -j 2`, with only the bias cell extracted, except the first extracted row, which is from `signoff run signoff/muldiv.toml -j 2`.
+
+| Layout of the bias cell | ripple_10k at slow_cold |
+|---|---|
+| Schematic | 52.4 pA |
+| Extracted, rail tracks beside the output tracks under each row | 74.2 pA |
+| Extracted, rail strips raised to the tie | 66.5 pA |
+| Extracted, well under the tracks and under the iref and nsw trunks (committed) | 60.9 pA |
+
+The limit is 64 pA. The committed layout gives 57.6 pA at typical and 30.3 pA at fast_hot, against 48.3 and 23.2 pA for the schematic. ripple_100k, a stretch row, reads 151 pA at typical against 78 pA.
+
+- Rail ripple reaches the output through the master gate (iref), which must follow vdd. Its only intended capacitance is XCM, to vdd. In the extracted netlist of the second layout, deleting every bias wiring capacitor gave 51.0 pA, and keeping only the 25 fF from iref to vss gave 56.9 pA.
+- That iref to vss capacitance was the fringe of the PMOS gate ends 0.4 um from the edge of a well that stopped below the diffusion. With the well carried down over the tracks it fell to 1 fF, while each output's capacitance to vdd rose from about 3 fF to 4 to 7 fF. The two effects are of the same order per femtofarad, so the next cells should keep every node that carries the rail's ripple (a mirror gate tied to vdd by a capacitor) far from well edges, and every output away from rail wiring.
+- A Metal2 rail track 0.5 um from an output track along a 190 um row adds 10 to 15 fF from vdd to that output.
+
 ## Extraction
 
-- Magic writes `pre_layout=0` on every extracted device and puts all spare diffusion of a net on one device. XCM's source reads 157 um² with a perimeter of 1.7 mm.
+- Magic writes `pre_layout=0` on every extracted device and puts all spare diffusion of a net on one device. One of XCM's fingers reads a source of 155 um² with a perimeter of 1.7 mm.
 - The extracted bias gives a slightly higher I_B1 than the schematic (table below). Zeroing the junction areas or setting `pre_layout=1` in the extracted netlist leaves the typical value at 5.0585 nA, so neither causes the difference.
 - A testbench that probes a device inside a drawn cell (`@n.xdut.xbias.xma...`) fails once that cell has its layout key, because the extracted devices have other names. The operating testbench leaves the bias out, and the bias testbench prints its supply and ground currents instead.
 

@@ -77,6 +77,8 @@ The limit is 64 pA. The committed layout gives 57.6 pA at typical and 30.3 pA at
 - The extracted bias gives a slightly higher I_B1 than the schematic (table below). Zeroing the junction areas or setting `pre_layout=1` in the extracted netlist leaves the typical value at 5.0585 nA, so neither causes the difference.
 - A testbench that probes a device inside a drawn cell (`@n.xdut.xbias.xma...`) fails once that cell has its layout key, because the extracted devices have other names. The operating testbench leaves the bias out, and the bias testbench prints its supply and ground currents instead.
 
+- The extracted bias holds its mismatch statistics but draws other samples, because every finger is a device of its own and the draws follow the netlist. The feedthrough row sits close to its limit, so its 30-sample bound moves with any layout change (14.7 % for the first cut and 15.8 % for the committed layout, from `signoff run signoff/muldiv.toml -j 2`). With 100 samples at typical (`signoff sim signoff/muldiv.toml feedthrough --corner typical --samples 100 -j 2`) the extracted bias gives a sigma of 4.45 % and bounds of -12.6 and 14.2 %, and the schematic a sigma of 3.92 %, with 2 of the 100 runs falling back to a transient operating point.
+
 | Figure (signoff sim, typical unless named) | Schematic | Extracted |
 |---|---|---|
 | I_B1, bias_outputs, typical | 5.015 nA | 5.059 nA |

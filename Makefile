@@ -1,8 +1,8 @@
 CONFIG := signoff/muldiv.toml
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
-PICTURES := $(patsubst layout/%.tcl,doc/layout/%.png,$(wildcard layout/*.tcl))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/rows.tcl,$(wildcard layout/*.tcl)))
+PICTURES := $(patsubst build/layout/%.gds,doc/layout/%.png,$(LAYOUTS))
 
 .PHONY: sim test signoff sweep bench layout pictures clean
 
@@ -18,7 +18,7 @@ test:
 layout: $(LAYOUTS)
 
 # Magic exits cleanly after a script error, so the GDS itself is the check.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/rows.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	test -f $@

@@ -1,5 +1,5 @@
 * Bias distributor: one 5 nA reference into I_B1..I_B3, I_S, I_S', I_0, I_0' at 5 nA or 50 nA
-.subckt bias iref range ib1 ib2 ib3 is isx i0 i0x vcm vbl lo vdd vss
+.subckt bias iref range ib1 ib2 ib3 is isx i0 i0x vcm vbl vdd vss
 
 * MASTER
 * Ten 2/8 units on iref in the low range, one in the high range. The
@@ -13,11 +13,6 @@ XSW iref range nsw vdd sg13_lv_pmos w=0.3u l=2u
 * about 12 pF, so the 100 fF of the reference does not move the bias under
 * rail ripple. Half of it left ripple_10k at 61 pA at slow_cold.
 XCM iref vdd iref iref sg13_lv_pmos w=80u l=10u ng=8
-
-* RANGE INVERTER
-* lo is high in the low range; the range pin itself selects the high-range units.
-XIP lo range vdd vdd sg13_lv_pmos w=0.3u l=2u
-XIN lo range vss vss sg13_lv_nmos w=0.3u l=2u
 
 * OUTPUTS
 * Ten units each, eight for I_0 and I_0'; ib2 and ib3 are the common-centroid

@@ -1,5 +1,5 @@
 * Low-voltage current input for iin1: pin current I_S + I_in1 copied out of x
-.subckt input pin x vbl pb hi lo vdd vss
+.subckt input pin x vbl pb vdd vss
 
 * REGULATION
 XPR nd pb vdd vdd sg13_lv_pmos w=4u l=8u ng=2

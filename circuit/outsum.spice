@@ -1,5 +1,5 @@
 * Output summing mirror: returns I_0' - (I_0 + I_sum) out of iout
-.subckt outsum sum out hi lo vdd vss
+.subckt outsum sum out vss
 
 * CLASS-A MIRROR
 * I_0 of 4 nA stands in sum, so the diode stays on for I_sum down to -3.2 nA.

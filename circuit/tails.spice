@@ -1,5 +1,5 @@
 * Three identical low-voltage input chains, each copying its input current into a PMOS tail source
-.subckt tails in1 in2 in3 tail1 tail2 tail3 vbl pb hi lo vdd vss
+.subckt tails in1 in2 in3 tail1 tail2 tail3 vbl pb vdd vss
 
 * Every chain is the input block's regulated sink: a 0.5 nA cascode on vbl
 * holds the input at UT*ln 10 and the sink, seven units against the copy's

@@ -22,8 +22,7 @@ set rows [list \
     {nmos 0.3 10 vbl vss {vss {vbl y1 vbl y1 y2 y3 vss} vss}} \
     {nmos 10 10 vcm vss {{vss vss}}} \
     {nmos 5 10 vbl vss {{vss vss}}} \
-    {nmos 0.3 2 range vss {{lo vss}}} \
-    {pmos 0.3 2 range vdd {{iref nsw} {lo vdd}}} \
+    {pmos 0.3 2 range vdd {{iref nsw}}} \
     {pmos 2 8 iref vdd {vdd {ib2 vdd ib3 vdd ib2 vdd ib3 vdd ib2 vdd ib3} vdd}} \
     {pmos 2 8 iref vdd {vdd {ib3 vdd ib2 vdd ib3 vdd ib2 vdd ib3 vdd ib2} vdd}} \
     [list pmos 2 8 iref vdd [mirror {ib1 is ib1 is ib1 is ib1 is ib1 is}]] \

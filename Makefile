@@ -1,13 +1,14 @@
 CONFIG := signoff/muldiv.toml
+CROSSING_BENCHES := grid_low grid_high headroom divide bias_outputs
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/rows.tcl,$(wildcard layout/*.tcl)))
 PICTURES := $(patsubst build/layout/%.gds,doc/layout/%.png,$(LAYOUTS))
 
-.PHONY: sim test signoff sweep bench layout pictures clean
+.PHONY: sim test signoff sweep bench layout pictures crossings mismatch clean
 
 # Modulator at the typical corner
-sim:
+sim: layout
 	signoff sim $(CONFIG) modulator --corner typical
 
 # Measurement tests
@@ -36,12 +37,24 @@ signoff: layout
 	done
 
 # One bench at one corner: make bench BENCH=loop CORNER=slow_cold
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),typical)
 
 # Device sweep at the three corners
 sweep:
 	tclsh sweep/devices.tcl
+
+# Crossings of the supply, temperature and passive corners, outside CI
+CROSSINGS := slow_cold_high,fast_hot_low,slow_hot_low,fast_cold_high,slow_cold_fast_passives,fast_hot_slow_passives
+crossings: layout
+	signoff sim sweep/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 4 --out build/crossings
+
+# Mismatch records outside CI: feedthrough at slow_cold, output offset at typical
+mismatch:
+	signoff sim $(CONFIG) feedthrough --corner slow_cold --samples 300 --schematic -j 4 --out build/mismatch/feedthrough
+	tclsh sweep/mismatch.tcl build/mismatch/feedthrough feedthrough slow_cold ft_pct
+	signoff sim $(CONFIG) offset --corner typical --samples 30 --schematic -j 4 --out build/mismatch/offset
+	tclsh sweep/mismatch.tcl build/mismatch/offset offset typical low_pa high_pa
 
 clean:
 	rm -rf build

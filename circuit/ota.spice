@@ -29,8 +29,4 @@ XN2E n2d n1 n2e vss sg13_lv_nmos w=4u l=10u
 XN2F n2e n1 n2f vss sg13_lv_nmos w=4u l=10u
 XN2G n2f n1 n2g vss sg13_lv_nmos w=4u l=10u
 XN2H n2g n1 vss vss sg13_lv_nmos w=4u l=10u
-
-* WIRE LOADS
-XC1 n1 vss cparasitic c=3f
-XC2 tail vss cparasitic c=3f
 .ends ota

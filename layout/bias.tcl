@@ -32,4 +32,9 @@ set rows [list \
     {pmos 10 10 vdd iref {{iref iref iref iref iref iref iref iref iref}}} \
 ]
 
+# The master gate, and the master drain behind the range switch, must see
+# capacitance to vdd alone: ground capacitance there turns rail ripple into
+# output current. Their trunks come first and lie over the vdd well.
+set quiet {iref nsw}
+
 source [file join [file dirname [info script]] rows.tcl]

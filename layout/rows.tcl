@@ -77,17 +77,17 @@ dict for {net count} $rowcount {
     }
 }
 
-# The master gate, and the master drain behind the range switch, must see
-# capacitance to vdd alone: ground capacitance there turns rail ripple into
-# output current. Their trunks come first and lie over the vdd well.
-set quiet {iref nsw}
+# The trunks of a cell's quiet nets come first, inside the well's edge.
+if {![info exists quiet]} {
+    set quiet {}
+}
 set globals [concat $quiet [lsort -unique [lmap net $globals {expr {$net in $quiet ? [continue] : $net}}]]]
 set column [dict create]
 foreach net $globals {
     dict set column $net [expr {-2.0 - [dict size $column] * $trunk}]
 }
 set stubs [dict create]
-set edge [expr {[dict get $column [lindex $quiet end]] - 0.6}]
+set edge [expr {[llength $quiet] ? [dict get $column [lindex $quiet end]] - 0.6 : 0.0}]
 set drawn 0
 
 proc totrunk {net x y} {

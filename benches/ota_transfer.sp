@@ -1,0 +1,31 @@
+* ota_transfer: output current of one OTA at zero differential input, 5 nA tail
+
+vdd vdd 0 {vdd}
+xdut inp inn tail out vss ota
+vss vss 0 0
+
+* TAIL
+* A PMOS mirror of 2/8 units, as in the bias outputs, so the tail node has a
+* real output conductance and capacitance.
+iref ref 0 5n
+xref ref ref vdd vdd sg13_lv_pmos w=2u l=8u
+xtail source ref vdd vdd sg13_lv_pmos w=2u l=8u
+vtail source tail 0
+
+* INPUTS AND OUTPUT
+* Near the common-mode level and the low-voltage input levels of the top.
+vinp inp 0 0.2
+vinn inn 0 0.2
+vout out 0 0.2
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let tail = i(vtail)
+let out = i(vout)
+let diode = v(xdut.n1)
+wrdata ota_transfer.dat tail out diode
+.endc
+.end

@@ -1,6 +1,6 @@
 # Layout flow
 
-The bias cell is drawn by one Magic Tcl script from the kit's MOS generators (sg13g2::sg13_lv_pmos_draw and sg13g2::sg13_lv_nmos_draw). `make layout` runs every script in layout/ and writes build/layout/CELL.gds, and `make pictures` draws doc/layout/CELL.png from that GDS with KLayout. The ota and tails cells are to be drawn the same way.
+The bias cell is drawn by one Magic Tcl script from the kit's MOS generators (sg13g2::sg13_lv_pmos_draw and sg13g2::sg13_lv_nmos_draw). `make layout` runs every script in layout/ and writes build/layout/CELL.gds, and `make pictures` draws doc/layout/CELL.png from that GDS with KLayout. The ota cell is drawn the same way, with its own rows in layout/ota.tcl, and the tails cell is to follow.
 
 ## Script structure
 
@@ -87,3 +87,30 @@ The limit is 64 pA. The committed layout gives 57.6 pA at typical and 30.3 pA at
 | grid_low error_pct, top with bias extracted | 5.10 % | 5.57 % |
 
 The bias_outputs figures come from `signoff sim signoff/bias.toml bias_outputs --corner CORNER`, with and without `--schematic`. The grid_low figures come from `signoff sim signoff/muldiv.toml grid_low --corner typical -j 2`, with and without `--schematic`, where only the bias cell has a layout.
+
+## OTA cell
+
+The ota cell has four rows, drawn with the same shared script as the bias cell.
+
+| Rows, bottom up | Devices |
+|---|---|
+| 1 | XN1A to XN1D, then XN2A to XN2D, a vss dummy at each end |
+| 2 | XN2E to XN2H, then XN1E to XN1H, a vss dummy at each end |
+| 3 | XP1 in its own well on inp |
+| 4 | XP2 in its own well on inn |
+
+- Each load stack is split into halves that cross between the two NMOS rows, so both stacks have the same centroid. The half-stack nodes n1d and n2d appear in two rows and therefore get tracks and trunks.
+- A DTMOS row has its gate net as its tap net, so the gate strap and the well tie land on one trunk. The wells are 3 um apart, like every pair of rows with different taps.
+- The pair has no dummies. A dummy in a DTMOS well would sit on the input net and add gate capacitance to x.
+- A cell without quiet nets (`quiet` unset in its script) gets a well whose left edge lies at x = 0, clear of the trunks.
+- LVS names a well with no tie by its position (`well@(0,30.01)`) and reports inn lacking one sg13_lv_pmos body, which is how the planted fault of a floating DTMOS well is caught.
+
+The offset row drives a 5 nA tail from a 2/8 PMOS mirror and holds both inputs and the output at 0.2 V. signoff notes the kit devices of this mirror as devices in no layout, which is expected. The figures below are from `signoff run signoff/ota.toml` (extracted) and `signoff sim signoff/ota.toml ota_transfer --corner CORNER --schematic`.
+
+| Corner | Offset, schematic | Offset, extracted | Load diode level, schematic |
+|---|---|---|---|
+| typical | -0.667 % | -0.667 % | 124 mV |
+| slow_cold | -0.018 % | -0.018 % | 180 mV |
+| fast_hot | -9.96 % | -9.96 % | 58 mV |
+
+At fast_hot the load diode sits near 2 UT, so the output device, held at 0.2 V, copies about 10 % more than the diode carries. This is the load triode of the product_corners row, and it sets the bound of 12 %. The extracted cell has 152 fF of wiring capacitance. With both the bias and the ota cell extracted, grid_low reads 5.57 % at typical (`signoff sim signoff/muldiv.toml grid_low --corner typical -j 2`), the same as with the bias cell alone.

@@ -157,3 +157,79 @@ architecture before the units were built.
        high range, with its well capacitance counted on x.
      - headroom_tail at (-40, +40) nA; headroom_saturation at the grid
        corners of both ranges; error_high at slow_cold.
+
+Departures of the first cut
+---------------------------
+
+The first cut departs from the plan in three places: outsum is a plain NMOS
+diode mirror rather than a regulated input at sum, the range switch is one
+PMOS in series with nine master units, and vcm comes from two stacked NMOS
+self-cascodes. A reviewer who had no part in the design worked cases through
+each, by hand and with schematic runs of the benches and of standalone decks
+of outsum and bias on the kit's models. The range switch held; the other two
+did not, and their findings wait for the range-selected units.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - outsum at fast_hot, low range: with no regulation, sum sits at 50 mV
+       (1.7 UT) for 0.8 nA, so the copy at 0.3 V runs 123 to 211 pA high,
+       an offset of -4.9% of full scale and -6.6% at the grid corners against
+       the plan's 0.6%.
+     - serious
+     - Open. The copy drain must follow the diode (a cascode on the copy),
+       with the short-unit low-range set.
+     - grid_low at fast_hot.
+   * - R16
+     - Divide mode: the outsum diode carries 35 to 37 nA, where the 9.9/10 um
+       DIBL trim chosen for the low range leaves the copy 229 to 292 pA low,
+       so the quotient comes out 4.6 to 8.8% high from outsum alone.
+     - serious
+     - Open. Range-selected outsum sets with matched drains.
+     - divide_transistors at every corner.
+   * - R17
+     - Headroom at slow_cold, (+40, -40) nA: sum follows the diode up to
+       375 mV, which leaves OTA2's output device 71 mV (3.0 UT); sum at
+       83 mV sets the least NMOS diode level (3.53 UT) at (40, 40) nA.
+     - minor
+     - Open, with the range-selected outsum set; the pending list names sum
+       as the cause.
+     - headroom_saturation and headroom_nmos_diode at slow_cold.
+   * - R18
+     - The outsum transfer alone has its -3 dB point at 46 to 64 kHz in the
+       high range, against 150 kHz for each pole, which caps the product near
+       38 kHz with the other poles on budget.
+     - minor
+     - Open. The smaller high-range outsum set raises the pole.
+     - bandwidth_in1 and bandwidth_in2 at every corner.
+   * - R19
+     - vcm scales with the range: 267 mV at slow_cold and 328 mV at ss,
+       0.75 V, 70 C in the high range, which leaves the tail source 84 mV
+       (3.6 UT) and 62 mV (2.1 UT) at (-40, +40) nA, and T2/T3 drops 2.5 and
+       11.4%.
+     - serious
+     - Open. A vcm generator current that does not scale with the range,
+       and the range-switched DTMOS pair of R14.
+     - headroom_tail; headroom_tail_slow_hot from the crossing runs.
+   * - R20
+     - vcm at fast_hot is 168 mV (5.7 UT), because the 0.6/10 top devices pass
+       about 0.68 nA at V_GS = 0 at ff and 70 C, so x falls to 114 mV
+       (3.9 UT) at I_in1 = +4 nA, under the 4 UT rule for the OTA1 load copy.
+     - minor
+     - Open. Narrower or shorter top devices, checked at fast_hot.
+     - headroom_saturation at fast_hot.
+   * - R21
+     - The range switch is off only with the pin at vdd: at range = vdd -
+       0.1 V (ff, 70 C, 0.85 V) the high-range I_B1 falls by 6.3%, at
+       vdd - 50 mV by 1.3%.
+     - minor
+     - The datasheet will state that range high must be within 20 mV of the
+       local vdd; an inverter in the macro is the alternative.
+     - None yet; no bench drives range below vdd.

@@ -11,7 +11,7 @@ iin2 0 iin2 dc 0
 * (gate and well) sits on xb, joined to x through 1 TH at DC.
 xbias iref range ib1 iin2 ib3 iin1 x sum iout vcm vbl rangeb vdd 0 bias
 xinput iin1 x vbl iref range rangeb vdd 0 input
-xtails ib1 iin2 ib3 tail1 tail2 tail3 vbl iref range rangeb vdd 0 tails
+xtails ib1 iin2 ib3 tail1 tail2 tail3 vbl iref vdd 0 tails
 xota1 vcm xb tail1 x range rangeb vdd 0 ota
 xota2 x vcm tail2 sum range rangeb vdd 0 ota
 xota3 vcm x tail3 sum range rangeb vdd 0 ota

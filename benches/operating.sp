@@ -14,14 +14,10 @@ set num_threads=1
 op
 
 * SUPPLY BRANCHES
-* The bias cell runs extracted, with no device names to probe; the bias
-* testbench gives its supply and ground currents.
-let regulation = 1e9 * (@n.xdut.xinput.xpr.nsg13_lv_pmos[ids] + @n.xdut.xinput.xpx.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpr1.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpr2.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpr3.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpc1.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpc2.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpc3.nsg13_lv_pmos[ids])
+* The bias and tails cells run extracted, with no device names to probe;
+* their own testbenches give their currents.
+let regulation = 1e9 * (@n.xdut.xinput.xpr.nsg13_lv_pmos[ids] + @n.xdut.xinput.xpx.nsg13_lv_pmos[ids])
 echo "regulation_na = $&regulation"
-let chains = 1e9 * (@n.xdut.xtails.xpd1.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpd2.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpd3.nsg13_lv_pmos[ids])
-echo "chains_na = $&chains"
-let tails = 1e9 * (@n.xdut.xtails.xpt1.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpt2.nsg13_lv_pmos[ids] + @n.xdut.xtails.xpt3.nsg13_lv_pmos[ids])
-echo "tails_na = $&tails"
 let supply = -1e9 * i(vdd)
 echo "supply_na = $&supply"
 

@@ -3,7 +3,7 @@
 
 xbias iref range ib1_out iin2 ib3 iin1 x sum iout vcm vbl rangeb vdd vss bias
 xinput iin1 x vbl iref range rangeb vdd vss input
-xtails ib1_in iin2 ib3 tail1 tail2 tail3 vbl iref range rangeb vdd vss tails
+xtails ib1_in iin2 ib3 tail1 tail2 tail3 vbl iref vdd vss tails
 
 * SIGN CHAIN
 xota1 vcm x tail1 x range rangeb vdd vss ota

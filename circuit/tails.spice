@@ -1,5 +1,5 @@
 * Three identical low-voltage input chains, each copying its input current into a PMOS tail source
-.subckt tails in1 in2 in3 tail1 tail2 tail3 vbl pb hi lo vdd vss
+.subckt tails in1 in2 in3 tail1 tail2 tail3 vbl pb vdd vss
 
 * Every chain is the input block's regulated sink: a 0.5 nA cascode on vbl
 * holds the input at UT*ln 10 and the sink, seven units against the copy's
@@ -33,7 +33,6 @@ XCD1 vss nd1 vss vss sg13_lv_pmos w=20u l=10u ng=2
 XPC1 pd1 pb vdd vdd sg13_lv_pmos w=2u l=8u
 XPD1 pd1 pd1 vdd vdd sg13_lv_pmos w=12u l=10u ng=4
 XPT1 tail1 pd1 vdd vdd sg13_lv_pmos w=12u l=10u ng=4
-XC1 nd1 vss cparasitic c=3f
 
 * CHAIN 2
 XPR2 nd2 pb vdd vdd sg13_lv_pmos w=4u l=8u ng=2
@@ -57,7 +56,6 @@ XCD2 vss nd2 vss vss sg13_lv_pmos w=10u l=10u
 XPC2 pd2 pb vdd vdd sg13_lv_pmos w=4u l=8u ng=2
 XPD2 pd2 pd2 vdd vdd sg13_lv_pmos w=12u l=10u ng=4
 XPT2 tail2 pd2 vdd vdd sg13_lv_pmos w=12u l=10u ng=4
-XC2 nd2 vss cparasitic c=3f
 
 * CHAIN 3
 XPR3 nd3 pb vdd vdd sg13_lv_pmos w=2u l=8u
@@ -81,5 +79,4 @@ XCD3 vss nd3 vss vss sg13_lv_pmos w=20u l=10u ng=2
 XPC3 pd3 pb vdd vdd sg13_lv_pmos w=2u l=8u
 XPD3 pd3 pd3 vdd vdd sg13_lv_pmos w=12u l=10u ng=4
 XPT3 tail3 pd3 vdd vdd sg13_lv_pmos w=12u l=10u ng=4
-XC3 nd3 vss cparasitic c=3f
 .ends tails

@@ -33,4 +33,7 @@ set rows [list \
     {pmos 10 10 vdd iref {{iref iref iref iref iref iref iref iref iref}}} \
 ]
 
+# The master gate, and the master drain behind the range switch
+set quiet {iref nsw}
+
 source [file join [file dirname [info script]] rows.tcl]

@@ -69,7 +69,7 @@ foreach row $rows {
     foreach net [lsort -unique [concat $gate $tap {*}$segments]] {
         dict incr rowcount $net
     }
-    lappend globals $gate $tap
+    lappend globals {*}$gate $tap
 }
 dict for {net count} $rowcount {
     if {$count > 1} {
@@ -77,17 +77,16 @@ dict for {net count} $rowcount {
     }
 }
 
-# The master gate, and the master drain behind the range switch, must see
-# capacitance to vdd alone: ground capacitance there turns rail ripple into
-# output current. Their trunks come first and lie over the vdd well.
-set quiet {iref nsw}
+# Nets in the cell's quiet list must see capacitance to vdd alone, because
+# ground capacitance there turns rail ripple into output current. Their
+# trunks come first and lie over the well.
 set globals [concat $quiet [lsort -unique [lmap net $globals {expr {$net in $quiet ? [continue] : $net}}]]]
 set column [dict create]
 foreach net $globals {
     dict set column $net [expr {-2.0 - [dict size $column] * $trunk}]
 }
 set stubs [dict create]
-set edge [expr {[dict get $column [lindex $quiet end]] - 0.6}]
+set edge [expr {-1.6 - [llength $quiet] * $trunk}]
 set drawn 0
 
 proc totrunk {net x y} {
@@ -105,10 +104,10 @@ set previous ""
 foreach row $rows {
     lassign $row type w l gate tap segments
     set pitch [expr {$l + 0.38}]
-    if {$previous ne "" && $tap ne $previous} {
+    if {$previous ne "" && "$type $tap" ne $previous} {
         set y [expr {$y + $wellgap}]
     }
-    set previous $tap
+    set previous "$type $tap"
     set base $y
 
     # strip positions and the nets that get a track
@@ -140,14 +139,15 @@ foreach row $rows {
 
     set centre [expr {$base + 0.5 + [llength $tracks] * $track + 0.45 + $w / 2.0}]
     set strap [expr {$centre + $w / 2.0 + 0.22}]
-    set level [expr {$strap + 0.4}]
-    set tie [expr {$strap + 1.2}]
+    set tie [expr {$strap + 0.4 + [llength [lsort -unique $gate]] * $track}]
     set y [expr {$tie + 0.5}]
 
     # devices
     # A dummy's gate contact is joined to its left strip. Every other
-    # segment gets a via on its first gate.
-    set gates {}
+    # segment gets a via on its first gate, and takes the next net of the
+    # row's gate list, or its last.
+    set gates [dict create]
+    set index 0
     foreach {x nf dummy} $placed {
         fet $type [expr {$x + $nf * $pitch / 2.0}] [expr {$centre + 0.095}] $w $l $nf
         set middle [expr {$x + $pitch / 2.0}]
@@ -155,7 +155,8 @@ foreach row $rows {
             vwire m1 $x $centre [expr {$strap + 0.08}] 0.26
             rect m1 $x [expr {$strap - 0.08}] $middle [expr {$strap + 0.08}]
         } else {
-            lappend gates $middle
+            dict lappend gates [lindex $gate [expr {min($index, [llength $gate] - 1)}]] $middle
+            incr index
         }
     }
 
@@ -197,16 +198,21 @@ foreach row $rows {
         }
     }
 
-    # gate
-    # Metal3 over the row, clear of the rising tap strips
-    foreach gx $gates {
-        via via1 $gx $strap
-        vwire m2 $gx $strap $level
-        via via2 $gx $level
+    # gates
+    # One Metal3 track over the row for each gate net, clear of the rising
+    # tap strips
+    set level [expr {$strap + 0.4}]
+    dict for {net xs} $gates {
+        foreach gx $xs {
+            via via1 $gx $strap
+            vwire m2 $gx $strap $level
+            via via2 $gx $level
+        }
+        hwire m3 0.4 [lindex $xs end] $level
+        via via2 0.4 $level
+        totrunk $net 0.4 $level
+        set level [expr {$level + $track}]
     }
-    hwire m3 0.4 [lindex $gates end] $level
-    via via2 0.4 $level
-    totrunk $gate 0.4 $level
 
     # well and tie
     if {$type eq "pmos"} {

@@ -1,19 +1,20 @@
 # Layout flow
 
-The bias cell is drawn by one Magic Tcl script from the kit's MOS generators (sg13g2::sg13_lv_pmos_draw and sg13g2::sg13_lv_nmos_draw). `make layout` runs every script in layout/ and writes build/layout/CELL.gds, and `make pictures` draws doc/layout/CELL.png from that GDS with KLayout. The ota and tails cells are to be drawn the same way.
+The bias and tails cells are each drawn by a short Magic Tcl script, holding the cell's rows, and one shared drawing script, all using the kit's MOS generators (sg13g2::sg13_lv_pmos_draw and sg13g2::sg13_lv_nmos_draw). `make layout` runs every script in layout/ and writes build/layout/CELL.gds, and `make pictures` draws doc/layout/CELL.png from that GDS with KLayout. The ota cell is to be drawn the same way.
 
 ## Script structure
 
 The script holds no placement or routing by hand. It reads a list of rows and draws every wire from that list.
 
-- A row is one device type, finger width and length, one gate net and one tap net. Rows are stacked bottom to top.
+- A row is one device type, finger width and length, a gate net and one tap net. Rows are stacked bottom to top, 3 um apart where the device type or the tap net changes.
+- A row may instead list one gate net for each segment that is not a dummy. Each gate net then gets its own Metal3 track over the row.
 - A segment is one generator call, written as the nets of its source and drain strips from left to right. Every finger lies between two listed nets, so `{x1 ng1 x1 b1a ... b1i vss}` is the two fingers of XT1 followed by the ten series devices XB1A to XB1J.
 - A segment of one net is a dummy finger whose gate, source and drain are all on that net.
 - A net listed once in a row and used nowhere else is the inner node of a series stack, and is left unwired.
 - A tie row (n+ in the well for PMOS, p+ for NMOS) runs above the gate strap. Strips on the tie's net drop briefly on Metal1 and rise on Metal2 across the gate to the tie.
 - Below each row there is one horizontal Metal2 track for every other source or drain net, and each strip drops to its track on Metal1. The gate strap gets a Via1 on the first finger of each segment and a Metal3 track just above it.
 - Every port, gate and tie net, and every net used in more than one row, gets a vertical Metal3 trunk left of the rows. Tracks end on the trunks with a Via2. Ports are labelled on their trunks with the names read from the `.subckt` line of the schematic.
-- The n-well of a PMOS row covers the whole row, its tracks and the first trunks, which carry iref and nsw (see Supply ripple below).
+- The n-well of a PMOS row covers the whole row, its tracks and the first trunks, which carry the cell's quiet nets (iref and nsw in bias, pb in tails, see Supply ripple below).
 - Wires are 0.3 um wide and tracks 0.8 um apart. The Metal1 wide-line rule starts above 0.3 um and the Metal2 rule above 0.39 um, so neither applies anywhere.
 
 A section is redrawn by editing its row. A stack of a different length is a longer or shorter strip list, and a new width or length is a new row.
@@ -29,6 +30,33 @@ A section is redrawn by editing its row. A stack of a different length is a long
 | 14 | XCM in its own well on iref |
 
 Every matched PMOS row is made of 2/8 unit fingers with a vdd dummy at each end. Inside a segment a drain strip serves two fingers and the strips at the ends serve one. Row 8 therefore runs A B B A A B B A A B (A for ib2, B for ib3), and row 9 is its mirror, so both outputs have five fingers in each row and the same mean position.
+
+## Tails arrangement
+
+Every chain of the tails cell has the same rows and the same order, and chains 2 and 3 are the common-centroid pair.
+
+| Rows, bottom up | Devices |
+|---|---|
+| 1 | XNC1, XNC2 in two halves of three fingers with XNC3 between them, a vss dummy at each end |
+| 2, 3, 4 | Sink and copy of chain 1, 2 and 3, a vss dummy at each end |
+| 5 | XCD1 to XCD3 in their own well on vss |
+| 6 | XPR1 with XPC1, then XPR2 and XPC2 in two halves around XPR3 with XPC3, a vdd dummy at each end |
+| 7 | XPD2, XPT2, XPD3 and XPT3 as segments 2 3 3 2, a vdd dummy at each end |
+| 8 | XPD1 and XPT1 as two segments, a vdd dummy at each end |
+
+- In chain 2 the copy units XK2A to XK2D form one segment, and the sink XS2A to XS2G is joined through vss to XK2H to XK2E in the next. The copy has four units on each side of the sink, so sink and copy share a centroid to within half the segment gap, and a linear gradient leaves the copy ratio alone. The join node k2d gets a track of its own.
+- The series stacks are not split between chains 2 and 3, because the seven-unit sink has no symmetric half. Chains 2 and 3 are built the same way in adjacent rows, so their copy ratios see the same gradient.
+- Every diode and tail segment runs D T T D, so diode and tail share a centroid, and the segment order 2 3 3 2 gives chains 2 and 3 the same mean position.
+
+The chain-3 to chain-2 tail ratio, at 5 nA into every input with the tails at 0.45 V, is given below. The extracted figures come from `signoff run signoff/tails.toml` and the schematic figures from `signoff sim signoff/tails.toml tails_chains --corner CORNER --schematic`.
+
+| Corner | Schematic | Extracted |
+|---|---|---|
+| typical | -0.69 % | -0.67 % |
+| slow_cold | -0.52 % | -0.53 % |
+| fast_hot | -0.59 % | -0.49 % |
+
+The offset is in the schematic too. Chain 2 differs from the others only in its cascode branch, which runs at twice the current. The limit is 2 %, and the extracted cell has 16381 um² and 742 fF of wiring capacitance.
 
 ## Generator traps
 
@@ -52,7 +80,8 @@ Every matched PMOS row is made of 2/8 unit fingers with a vdd dummy at each end.
 - signoff drops a dummy only when its gate, source and drain are on one net. A finger at the end of a shared diffusion, whose gate is on the row's gate strap, counts as a device and fails the device count. Dummies are therefore separate one-finger segments beside the array, tied to vdd or vss.
 - Parallel fingers merge, so a schematic device with ng fingers matches separate fingers in the layout. Series devices do not merge, so each element of a stack must be its own finger.
 - XCM (source, drain and well on iref, gate on vdd) and the capacitors XCV and XCL are compared as devices, because their gates are on another net.
-- A PMOS well on another net than vdd must be its own n-well with its own tap, at least 3 um from the vdd well here.
+- A PMOS well on another net than vdd must be its own n-well with its own tap, at least 3 um from the vdd well here. The XCD capacitors of tails have their well on vss, and the same 3 um keeps that well clear of the NMOS rows.
+- Every port of the `.subckt` line must be labelled on a drawn shape. A port that no device uses has no trunk, so tails lost its unused hi and lo ports.
 
 ## Supply ripple
 
@@ -75,7 +104,7 @@ The limit is 64 pA. The committed layout gives 57.6 pA at typical and 30.3 pA at
 
 - Magic writes `pre_layout=0` on every extracted device and puts all spare diffusion of a net on one device. One of XCM's fingers reads a source of 155 um² with a perimeter of 1.7 mm.
 - The extracted bias gives a slightly higher I_B1 than the schematic (table below). Zeroing the junction areas or setting `pre_layout=1` in the extracted netlist leaves the typical value at 5.0585 nA, so neither causes the difference.
-- A testbench that probes a device inside a drawn cell (`@n.xdut.xbias.xma...`) fails once that cell has its layout key, because the extracted devices have other names. The operating testbench leaves the bias out, and the bias testbench prints its supply and ground currents instead.
+- A testbench that probes a device inside a drawn cell (`@n.xdut.xbias.xma...`) fails once that cell has its layout key, because the extracted devices have other names. The operating testbench leaves the bias and tails devices out, the bias testbench prints its supply and ground currents instead, and the tails testbench its three tail currents.
 
 - The extracted bias holds its mismatch statistics but draws other samples, because every finger is a device of its own and the draws follow the netlist. The feedthrough row sits close to its limit, so its 30-sample bound moves with any layout change (14.7 % for the first cut and 15.8 % for the committed layout, from `signoff run signoff/muldiv.toml -j 2`). With 100 samples at typical (`signoff sim signoff/muldiv.toml feedthrough --corner typical --samples 100 -j 2`) the extracted bias gives a sigma of 4.45 % and bounds of -12.6 and 14.2 %, and the schematic a sigma of 3.92 %, with 2 of the 100 runs falling back to a transient operating point.
 
@@ -85,5 +114,6 @@ The limit is 64 pA. The committed layout gives 57.6 pA at typical and 30.3 pA at
 | I_B1, bias_outputs, slow_cold | 5.011 nA | 5.044 nA |
 | I_B1, bias_outputs, fast_hot | 5.169 nA | 5.202 nA |
 | grid_low error_pct, top with bias extracted | 5.10 % | 5.57 % |
+| grid_low error_pct, top with bias and tails extracted | 5.10 % | 5.61 % |
 
-The bias_outputs figures come from `signoff sim signoff/bias.toml bias_outputs --corner CORNER`, with and without `--schematic`. The grid_low figures come from `signoff sim signoff/muldiv.toml grid_low --corner typical -j 2`, with and without `--schematic`, where only the bias cell has a layout.
+The bias_outputs figures come from `signoff sim signoff/bias.toml bias_outputs --corner CORNER`, with and without `--schematic`. The grid_low figures come from `signoff sim signoff/muldiv.toml grid_low --corner typical -j 2`, with and without `--schematic`, first with the bias cell alone and then with bias and tails drawn.

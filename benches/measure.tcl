@@ -1,5 +1,5 @@
 namespace eval measure {
-    namespace export read_table column phasor magnitude phasor_error thd \
+    namespace export read_table column first_values phasor magnitude phasor_error thd \
         worst_signed grid_error quotient_error statistics corner_frequency at phase_margin mean report \
         require_dc_operating_points overshoot
     variable pi [expr {acos(-1.0)}]
@@ -120,6 +120,16 @@ proc measure::column {table name} {
         error "column: no vector \"$name\" (have [dict keys $table])"
     }
     return [dict get $table $name]
+}
+
+# Values of the first row for each named vector, in the order asked for,
+# as an operating-point table holds one row.
+proc measure::first_values {table names} {
+    set values {}
+    foreach name $names {
+        lappend values [lindex [column $table $name] 0]
+    }
+    return $values
 }
 
 # WINDOWS

@@ -14,8 +14,8 @@ set num_threads=1
 op
 
 * SUPPLY BRANCHES
-* The bias and tails cells run extracted, with no device names to probe;
-* their own testbenches give their currents.
+* Drawn cells lose their device names once they run extracted, so the bias
+* and tails currents come from their own testbenches.
 let regulation = 1e9 * (@n.xdut.xinput.xpr.nsg13_lv_pmos[ids] + @n.xdut.xinput.xpx.nsg13_lv_pmos[ids])
 echo "regulation_na = $&regulation"
 let supply = -1e9 * i(vdd)

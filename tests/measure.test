@@ -108,6 +108,14 @@ test column-1 {named vector} -body {
     measure::column [dict create time {0 1} v(out) {3 4}] v(out)
 } -result {3 4}
 
+test first_values-1 {first row in the order asked for} -body {
+    measure::first_values {a {1 5} b {2 6}} {b a}
+} -result {2 1}
+
+test first_values-2 {absent vector} -body {
+    measure::first_values {a {1 5}} {a c}
+} -returnCodes error -match glob -result {*no vector "c"*}
+
 test column-2 {absent vector} -body {
     measure::column [dict create time {0 1} v(out) {3 4}] v(in)
 } -returnCodes error -match glob -result {*no vector "v(in)"*}

@@ -2,9 +2,7 @@ source [file join [file dirname [info script]] .. measure.tcl]
 
 measure::require_dc_operating_points [file join $env(SIGNOFF_DIR) run.log]
 set table [measure::read_table [file join $env(SIGNOFF_DIR) bias_outputs.dat]]
-foreach name {ib1 ib2 ib3 is isx i0 i0x supply ground} {
-    set $name [lindex [measure::column $table $name] 0]
-}
+lassign [measure::first_values $table {ib1 ib2 ib3 is isx i0 i0x supply ground}] ib1 ib2 ib3 is isx i0 i0x supply ground
 
 # Full-scale outputs copy the reference one to one, I_0 and I_0' at 0.8.
 set reference 5e-9

@@ -2,9 +2,7 @@ source [file join [file dirname [info script]] .. measure.tcl]
 
 measure::require_dc_operating_points [file join $env(SIGNOFF_DIR) run.log]
 set table [measure::read_table [file join $env(SIGNOFF_DIR) ota_transfer.dat]]
-foreach name {tail out diode} {
-    set $name [lindex [measure::column $table $name] 0]
-}
+lassign [measure::first_values $table {tail out diode}] tail out diode
 
 # A balanced pair with matched loads returns no current.
 measure::report tail_na [expr {$tail * 1e9}]

@@ -1,7 +1,9 @@
 * grid_high: 9 x 9 DC grid of both inputs from -40 to 40 nA, high range
 .include $ROOT/circuit/muldiv.spice
 .include $ROOT/benches/fixture.sp
-.include $ROOT/benches/nodeset.sp
+* No operating point guess: from zero input the high-range sweeps
+* converge at every corner without one, and the guesses of the other
+* benches sent the fast_hot sweep to the transient fallback.
 .param range=1
 
 vdd vdd 0 {vdd}

@@ -9,10 +9,10 @@ XMB nsw iref vdd vdd sg13_lv_pmos w=18u l=8u ng=9
 * Off switch leaks about 15 pA at fast_hot with 0.3/2; range high turns it off.
 XSW iref range nsw vdd sg13_lv_pmos w=0.3u l=2u
 
-* Accumulation-mode PMOS, gate on vdd and well on the master gate: 800 um2,
-* about 12 pF, so the 100 fF of the reference does not move the bias under
-* rail ripple. Half of it left ripple_10k at 61 pA at slow_cold.
-XCM iref vdd iref iref sg13_lv_pmos w=80u l=10u ng=8
+* Accumulation-mode PMOS, gate on vdd and well on the master gate: 1600 um2,
+* about 24 pF, so the 100 fF of the reference does not move the bias under
+* rail ripple.
+XCM iref vdd iref iref sg13_lv_pmos w=160u l=10u ng=16
 
 * OUTPUTS
 * Ten units each, eight for I_0 and I_0'; ib2 and ib3 are the common-centroid

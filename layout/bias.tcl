@@ -29,7 +29,7 @@ set rows [list \
     [list pmos 2 8 iref vdd [mirror {isx i0 isx i0 isx i0 isx i0 isx}]] \
     {pmos 2 8 iref vdd {vdd {iref vdd i0x vdd i0x vdd i0x vdd i0x vdd nsw vdd nsw vdd nsw vdd nsw vdd nsw} vdd}} \
     {pmos 2 8 iref vdd {vdd {ng1 vdd ng2} {vdd vbl} vdd}} \
-    {pmos 10 10 vdd iref {{iref iref iref iref iref iref iref iref iref}}} \
+    {pmos 10 10 vdd iref {{iref iref iref iref iref iref iref iref iref iref iref iref iref iref iref iref iref}}} \
 ]
 
 # The master gate, and the master drain behind the range switch, must see

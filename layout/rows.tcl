@@ -81,6 +81,9 @@ dict for {net count} $rowcount {
 if {![info exists quiet]} {
     set quiet {}
 }
+if {![info exists apart]} {
+    set apart {}
+}
 set globals [concat $quiet [lsort -unique [lmap net $globals {expr {$net in $quiet ? [continue] : $net}}]]]
 set column [dict create]
 foreach net $globals {
@@ -138,6 +141,13 @@ foreach row $rows {
         }
     }
 
+    # The tracks of the cell's apart nets come last, two empty pitches
+    # above the others.
+    set near [lmap net $tracks {expr {$net in $apart ? $net : [continue]}}]
+    if {[llength $near]} {
+        set tracks [concat [lmap net $tracks {expr {$net in $apart ? [continue] : $net}}] {"" ""} $near]
+    }
+
     set centre [expr {$base + 0.5 + [llength $tracks] * $track + 0.45 + $w / 2.0}]
     set strap [expr {$centre + $w / 2.0 + 0.22}]
     set tie [expr {$strap + 0.4 + [llength [lsort -unique $gate]] * $track}]
@@ -162,7 +172,7 @@ foreach row $rows {
     }
 
     # source and drain tracks
-    foreach net $tracks {
+    foreach net [lmap net $tracks {expr {$net eq "" ? [continue] : $net}}] {
         set ty [expr {$base + 0.5 + [lsearch -exact $tracks $net] * $track}]
         set xs {}
         foreach {sx sn} $strips {

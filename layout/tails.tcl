@@ -37,4 +37,8 @@ set rows [list \
 # The cascode source gate is the master gate of the bias cell.
 set quiet {pb}
 
+# The sink gates and the tail outputs must not see the rail, which the
+# PMOS diode gates follow, so their tracks keep apart.
+set apart {nd1 nd2 nd3 tail1 tail2 tail3}
+
 source [file join [file dirname [info script]] rows.tcl]

@@ -34,35 +34,39 @@ OTA1, tailed by I_B1 and fed back on itself, is a current-controlled grounded re
 
 ## Results
 
-Figures from `signoff run signoff/muldiv.toml` on the committed sources, all on schematic transistors: the drawn cells pass their own configurations, but the top benches do not simulate them extracted yet (the pending list says why). Each row gives the worst figure, the corner where it falls and the range over typical (tt, 0.8 V, 27 C), slow_cold (ss, 0.75 V, 0 C) and fast_hot (ff, 0.85 V, 70 C). Rows marked open are listed in signoff/pending.
+Figures from `signoff run signoff/muldiv.toml` on the committed sources. The bias, ota and tails cells are simulated extracted from their layouts (C-only extraction); input and outsum are not drawn yet and are simulated from their schematics. Each row gives the worst figure, the corner where it falls and the range over typical (tt, 0.8 V, 27 C), slow_cold (ss, 0.75 V, 0 C) and fast_hot (ff, 0.85 V, 70 C). Rows marked open are listed in signoff/pending.
 
-| Row | Limit | Worst | At | Range over the corners | Status |
-|---|---|---|---|---|---|
-| product_typical | ≤ 8 % | 5.87 | typical | | met |
-| product_corners | ≤ 8 % | 9.69 | fast_hot | 5.49 to 9.69 | open |
-| error_low | ≤ 8 % | 42.8 | fast_hot | 3.93 to 42.8 | open |
-| error_high | ≤ 8 % | 49.3 | slow_cold | 35.4 to 49.3 | open |
-| feedthrough | -15 to 15 % | -10.4 / 12.5 | typical, 30 samples | | met |
-| thd | ≤ 2 % | 3.85 | fast_hot | 0.66 to 3.85 | open |
-| bandwidth_in1 | ≥ 40 kHz | 23.6 | fast_hot | 23.6 to 29.8 | open |
-| bandwidth_in2 | ≥ 40 kHz | 15.5 | fast_hot | 15.5 to 19.0 | open |
-| loop_stability | ≥ 60 deg | 78.7 | slow_cold | 78.7 to 83.6 | met |
-| ripple_10k | ≤ 64 pA | 52.2 | slow_cold | 23.1 to 52.2 | met |
-| ripple_100k | ≤ 64 pA | 83.1 | slow_cold | 69.7 to 83.1 | stretch |
-| quiescent_power | ≤ 65 nW | 61.2 | typical | | met |
-| model_agreement, divide_model | ≤ 3 %, ≤ 5 % | not run | | | open |
-| headroom_saturation | ≥ 4 UT | 0.73 | fast_hot | 0.73 to 3.01 | open |
-| headroom_pin_iin1, iin2, ib1_in | ≤ 100 mV | 91.2 | fast_hot | 73.1 to 91.2 | met |
-| headroom_dtmos_vsg | ≤ 300 mV | 410 | slow_cold | 292 to 410 | open |
-| headroom_nmos_diode | ≥ 4 UT | 0.37 | fast_hot | 0.37 to 3.53 | open |
-| headroom_tail | ≥ 4 UT | 3.58 | slow_cold | 3.58 to 8.89 | open |
-| headroom_tail_slow_hot | ≥ 4 UT | no operating point in this run; 2.09 in the crossing run | ss, 0.75 V, 70 C | | open |
-| divide_transistors | ≤ 5 % | 112 | slow_cold | 109 to 112 | open |
-| loop_sign | ≥ 1 | 1 | | | met |
-| loop_settling | ≤ 1 mV | 0.22 | slow_cold | | met |
-| input_loop_damping | ≤ 10 % | 0.02 | fast_hot | | met |
+| Row | Limit | Worst | At | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|---|---|
+| product_typical | ≤ 8 % | 6.47 | typical | 6.47 | | | met |
+| product_corners | ≤ 8 % | 10.0 | fast_hot | 6.47 | 5.90 | 10.0 | open |
+| error_low | ≤ 8 % | 42.8 | fast_hot | 5.50 | 4.11 | 42.8 | open |
+| error_high | ≤ 8 % | 50.0 | slow_cold | 46.6 | 50.0 | 34.6 | open |
+| feedthrough | -15 to 15 % | -12.0 / 12.5 | typical, 30 samples | -12.0 / 12.5 | | | met |
+| thd | ≤ 2 % | 3.90 | fast_hot | 0.75 | 0.67 | 3.90 | open |
+| bandwidth_in1 | ≥ 40 kHz | 24.3 | fast_hot | 28.0 | 30.8 | 24.3 | open |
+| bandwidth_in2 | ≥ 40 kHz | 15.1 | fast_hot | 16.9 | 18.5 | 15.1 | open |
+| loop_stability | ≥ 60 deg | 73.4 | slow_cold | 74.4 | 73.4 | 75.9 | met |
+| ripple_10k | ≤ 64 pA | 58.4 | slow_cold | 54.6 | 58.4 | 24.8 | met |
+| ripple_100k | ≤ 64 pA | 154 | typical | 154 | 152 | 147 | stretch |
+| quiescent_power | ≤ 65 nW | 61.6 | typical | 61.6 | | | met |
+| model_agreement, divide_model | ≤ 3 %, ≤ 5 % | not run | | | | | open |
+| headroom_saturation | ≥ 4 UT | 0.73 | fast_hot | 2.69 | 3.08 | 0.73 | open |
+| headroom_pin_iin1, iin2, ib1_in | ≤ 100 mV | 91.2 | fast_hot | 79.5 | 73.8 | 91.2 | met |
+| headroom_dtmos_vsg | ≤ 300 mV | 410 | slow_cold | 359 | 410 | 292 | open |
+| headroom_nmos_diode | ≥ 4 UT | 0.37 | fast_hot | 1.30 | 3.56 | 0.37 | open |
+| headroom_tail | ≥ 4 UT | 3.56 | slow_cold | 6.50 | 3.56 | 8.89 | open |
+| headroom_tail_slow_hot | ≥ 4 UT | 2.08 | ss, 0.75 V, 70 C | | | | open |
+| divide_transistors | ≤ 5 % | 114 | slow_cold | 113 | 114 | 109 | open |
+| loop_sign | ≥ 1 | 1 | | 1 | 1 | 1 | met |
+| loop_settling | ≤ 1 mV | 0.026 | fast_hot | 0.019 | 0.014 | 0.026 | met |
+| input_loop_damping | ≤ 10 % | 0.015 | typical | 0.015 | 0.010 | 0.002 | met |
 
-The drawn cells' own rows, extracted, from `signoff run` of their configurations: bias_ib1 5.06, 5.04 and 5.20 nA (limit 4.75 to 5.25), the ota offset -0.67, -0.02 and -9.96 % (limit ±12 %), and tails_chain_match -0.67, -0.53 and -0.49 % (limit ±2 %), at typical, slow_cold and fast_hot. The feedthrough row gives the lower and upper 3-sigma bounds of 30 fixed-seed samples at typical. A run of 300 samples at slow_cold and the output offset of both ranges are in the slow_cold mismatch note, and the crossings in the crossings note. The range-selected units of the plan were built and tried but are not in the product; their note gives the figures they reached.
+Extraction moved these figures against the schematic run of the same circuit before the tails layout and the larger bias capacitor (the earlier results): product_typical from 5.87 to 6.47 %, the feedthrough bounds from -10.4 / 12.5 % to -12.0 / 12.5 % (other mismatch draws), loop_stability from 78.7 to 73.4 deg, and ripple_10k from 52.2 to 58.4 pA at slow_cold, after the layout and bias changes in the layout flow note; the schematic alone now gives 41.6 pA there.
+
+The drawn cells' own rows, extracted, from `signoff run` of their configurations: bias_ib1 5.05, 5.04 and 5.18 nA (limit 4.75 to 5.25), the ota offset -0.67, -0.02 and -9.96 % (limit ±12 %), and tails_chain_match -0.67, -0.53 and -0.49 % (limit ±2 %), at typical, slow_cold and fast_hot. The feedthrough row gives the lower and upper 3-sigma bounds of 30 fixed-seed samples at typical. A run of 300 samples at slow_cold and the output offset of both ranges are in the slow_cold mismatch note (schematic), and the crossings in the crossings note (schematic). The range-selected units of the plan were built and tried but are not in the product; their note gives the figures they reached.
+
+Supply current by branch at typical with zero inputs, from `tclsh sweep/branches.tcl RUN typical` on a run of `signoff sim signoff/muldiv.toml quiescent --corner typical --schematic` (one operating point of the schematic, 76.3 nA from the rail and the reference, 61.0 nW): bias master 5.00 nA, I_B1 to I_B3 15.06 nA, I_S and I_S' 10.04 nA, I_0 and I_0' 8.03 nA, vcm and vbl generators 1.00 nA, input regulation 2.01 nA, tails regulation 4.01 nA, tails PMOS diodes 15.29 nA and tail sources T1 to T3 15.31 nA. The extracted top gives 61.6 nW (quiescent_power above).
 
 ## Use
 
@@ -83,16 +87,16 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | ota | DTMOS PMOS pair, 2/10 in two fingers, each device in its own n-well tied to its gate; NMOS mirror load of eight 4/10 devices in series (W/L = 1/20) |
 | input | Regulated low-voltage input on iin1: a 1 nA NMOS cascode on vbl holds the pin, a sink of seven 2/10 units in series takes I_S + I_in1, and a copy of eight units draws the same current out of x; a 1 nA source returns the cascode current to x |
 | tails | Three chains built like the input block, each copy feeding a 12/10 PMOS diode whose mirror is the OTA tail source; chain 2 carries iin2 and I_B2 |
-| bias | PMOS master of ten 2/8 units on iref, nine of them switched off by range for the x10 high range, with about 12 pF of accumulation PMOS from its gate to vdd; ten-unit outputs for I_B1, I_B2, I_B3, I_S and I_S', eight-unit outputs for I_0 and I_0'; two stacked NMOS self-cascodes for vcm (about 6.8 U_T) and one for the cascode gate vbl |
+| bias | PMOS master of ten 2/8 units on iref, nine of them switched off by range for the x10 high range, with about 24 pF of accumulation PMOS (1600 um²) from its gate to vdd; ten-unit outputs for I_B1, I_B2, I_B3, I_S and I_S', eight-unit outputs for I_0 and I_0'; two stacked NMOS self-cascodes for vcm (about 6.8 U_T) and one for the cascode gate vbl |
 | outsum | NMOS diode of eight 2/10 devices in series on sum, carrying I_0 + I_sum, and its copy on iout against I_0' |
 
-The bias, ota and tails cells are drawn from the kit's device generators by short Magic Tcl scripts in layout/, one per cell with its own rows, sharing layout/rows.tcl, which places the rows and draws every wire on a fixed pattern of tracks and trunks. I_B2 and I_B3 are a common-centroid pair in bias, the two OTA load stacks share one centroid, and chains 2 and 3 of tails sit in identical rows with their PMOS mirrors interleaved 2 3 3 2. Each drawn cell has its own configuration (signoff/bias.toml, ota.toml, tails.toml), which checks DRC, LVS, extraction and one row on that cell alone, and the ota configuration plants a floating DTMOS well, which LVS catches. The top benches still simulate the schematics, because extraction moves the feedthrough and ripple rows over their limits (the pending list and the layout flow note give the figures).
+The bias, ota and tails cells are drawn from the kit's device generators by short Magic Tcl scripts in layout/, one per cell with its own rows, sharing layout/rows.tcl, which places the rows and draws every wire on a fixed pattern of tracks and trunks. I_B2 and I_B3 are a common-centroid pair in bias, the two OTA load stacks share one centroid, and chains 2 and 3 of tails sit in identical rows with their PMOS mirrors interleaved 2 3 3 2. Each drawn cell has its own configuration (signoff/bias.toml, ota.toml, tails.toml), which checks DRC, LVS, extraction and one row on that cell alone, and the ota configuration plants a floating DTMOS well, which LVS catches. Every bench on the top simulates these three cells extracted.
 
 | Cell | Area | Wiring capacitance | Picture |
 |---|---|---|---|
-| bias | 20560 um² | 685 fF | doc/layout/bias.png |
+| bias | 20560 um² | 772 fF | doc/layout/bias.png |
 | ota | 4131 um² | 152 fF | doc/layout/ota.png |
-| tails | 16381 um² | 742 fF | doc/layout/tails.png |
+| tails | 17578 um² | 724 fF | doc/layout/tails.png |
 
 Every NMOS mirror is a series stack of long units, because a 10 um NMOS passes 11 nA per square at V_GS = 0 at fast_hot. The kit's device subcircuits fill in the junction areas and perimeters (checked on one OTA device in an operating-point listing), and the schematics carry the kit's cparasitic on internal nodes as estimated wire load. Every run uses `method=gear reltol=1e-4 abstol=1e-15 rshunt=1e12`. The 1 TOhm shunts and the node guesses in the benches are there so that ngspice reaches the operating point at slow_cold; a DC bench refuses a run that fell back to a transient operating point.
 
@@ -104,6 +108,6 @@ Every NMOS mirror is a series stack of long units, because a 10 um NMOS passes 1
 | benches/ | ngspice benches, the shared fixture, and the Tcl measurements (measure.tcl and the post scripts) |
 | layout/ | Magic Tcl scripts of the drawn cells (bias, ota, tails) and their shared row script |
 | signoff/ | The locked limits, the project configuration, one configuration per drawn cell and the pending list |
-| sweep/ | Device sweep that chose the sizes, the crossings configuration and the mismatch statistics |
+| sweep/ | Device sweep that chose the sizes, the crossings configuration, the mismatch statistics, each cell's share of the feedthrough spread and the supply current by branch |
 | tests/ | tcltest tests of the measurements and of the netlist rules, and the planted faults |
 | doc/ | Design review table, design notes and layout pictures |

@@ -9,3 +9,14 @@
 - Node guesses in benches/nodeset.sp for every bench on the top.
 - The grid benches sweep each quadrant outward from zero input, where the operating point converges, and the headroom bench takes one `op` per grid corner.
 - A DC post refuses a run whose log shows the transient fallback (measure::require_dc_operating_points), so such a figure can no longer pass.
+
+# Operating points in the high range, extracted
+
+**Seen.** With bias, ota and tails extracted in the top, grid_high at fast_hot fell back to a transient operating point in two of its four sweeps, so its post refused the run, and the second case of the bandwidth bench (I_in1 = 20 nA, I_in2 = 0) did the same. A plain `op` at the first case converged.
+
+**Cause.** The node guesses were the low-range levels. In the high range at fast_hot vcm sits near 0.30 V, iref near 0.65 V and the PMOS diode gates near 0.62 V, and the drain of the nine switched-off master units (nsw) is held only by leakage and sits at the rail. With every main node guessed at its converged value but nsw left free, Newton still failed; with nsw guessed at the rail it converged.
+
+**Fix.**
+- benches/nodeset.sp moves each guess with the range parameter (the low-range values are unchanged) and guesses nsw at the rail in the high range. The bandwidth bench then converged at every corner.
+- grid_high takes no guesses: its sweeps converged at all three corners without them, and fell back at fast_hot with them.
+- A global `gminsteps=100` cured grid_high at fast_hot but sent it to the fallback at typical and slow_cold and moved the bandwidth operating point (4.8 kHz at typical), so it was not kept.

@@ -15,6 +15,7 @@ The script holds no placement or routing by hand. It reads a list of rows and dr
 - Below each row there is one horizontal Metal2 track for every other source or drain net, and each strip drops to its track on Metal1. The gate strap gets a Via1 on the first finger of each segment and a Metal3 track just above it.
 - Every port, gate and tie net, and every net used in more than one row, gets a vertical Metal3 trunk left of the rows. Tracks end on the trunks with a Via2. Ports are labelled on their trunks with the names read from the `.subckt` line of the schematic.
 - The n-well of a PMOS row covers the whole row, its tracks and the first trunks, which carry the cell's quiet nets (iref and nsw in bias, pb in tails, see Supply ripple below).
+- A cell may name apart nets (the sink gates and tail outputs in tails). In every row their tracks come last, nearest the devices, two empty track pitches above the row's other tracks, so that no track that follows the rail runs beside them (see Supply ripple below).
 - Wires are 0.3 um wide and tracks 0.8 um apart. The Metal1 wide-line rule starts above 0.3 um and the Metal2 rule above 0.39 um, so neither applies anywhere.
 
 A section is redrawn by editing its row. A stack of a different length is a longer or shorter strip list, and a new width or length is a new row.
@@ -56,7 +57,7 @@ The chain-3 to chain-2 tail ratio, at 5 nA into every input with the tails at 0.
 | slow_cold | -0.52 % | -0.53 % |
 | fast_hot | -0.59 % | -0.49 % |
 
-The offset is in the schematic too. Chain 2 differs from the others only in its cascode branch, which runs at twice the current. The limit is 2 %, and the extracted cell has 16381 um² and 742 fF of wiring capacitance.
+The offset is in the schematic too. Chain 2 differs from the others only in its cascode branch, which runs at twice the current. The limit is 2 %. With the apart tracks the extracted cell has 17578 um² and 724 fF of wiring capacitance (16381 um² and 742 fF before), and the chain match is the same to 0.01 % (`signoff run signoff/tails.toml`).
 
 ## Generator traps
 
@@ -100,6 +101,21 @@ The limit is 64 pA. The committed layout gives 57.6 pA at typical and 30.3 pA at
 - That iref to vss capacitance was the fringe of the PMOS gate ends 0.4 um from the edge of a well that stopped below the diffusion. With the well carried down over the tracks it fell to 1 fF, while each output's capacitance to vdd rose from about 3 fF to 4 to 7 fF. The two effects are of the same order per femtofarad, so the next cells should keep every node that carries the rail's ripple (a mirror gate tied to vdd by a capacitor) far from well edges, and every output away from rail wiring.
 - A Metal2 rail track 0.5 um from an output track along a 190 um row adds 10 to 15 fF from vdd to that output.
 
+With the tails cell drawn and all three cells extracted in the top, ripple_10k read 77.5 pA at slow_cold, against 62.8 pA with every tails wiring capacitor deleted from the same extracted netlist. The figures below are from `signoff sim` of the ripple bench at slow_cold with bias, ota and tails extracted, and from reruns of its deck with groups of tails capacitors deleted.
+
+| Layout | ripple_10k at slow_cold |
+|---|---|
+| Tails tracks in the order of first use, pd2 tail2 pd3 tail3 under the tail row | 77.5 pA |
+| The same, with every tails wiring capacitor deleted | 62.8 pA |
+| Tail tracks apart from the diode gate tracks | 72.1 pA |
+| Tail and sink-gate tracks apart (committed tails layout) | 69.7 pA |
+| The committed tails layout, with the master capacitor XCM of bias doubled to 1600 um² (committed) | 58.4 pA |
+
+- The PMOS diode gates pd1 to pd3 follow the rail, so a capacitor from a pd track to a tail track injects rail ripple into the tail as a capacitor to vdd would: 10 mV at 10 kHz through 15 fF is 9.4 pA. In the first tails layout tail2 lay between pd2 and pd3 (29 fF) and tail3 beside pd3 only (13 fF), so T2 and T3 received unequal ripple. Deleting the pd-to-tail capacitors alone gave 68.1 pA.
+- The sink gates nd1 to nd3 had tracks interleaved with the pd tracks in the regulation row (nd2 between pd1 and pd2). Deleting every nd capacitor gave 71.7 pA from 77.5 pA.
+- With both sets apart, the remaining tails capacitors add 6.9 pA; pd to vss (2.2 pA) and the tails' own capacitance to vdd (3.9 pA) are most of it.
+- The schematic itself holds most of the ripple: every bias output ripples by 1 % of its current (49 pA of 5 nA at slow_cold), because the master gate follows the rail only to 2.3 %, held by XCM against the 100 fF of the reference pin. In a rerun of the schematic ripple deck at slow_cold with the I_S and I_S' gates moved to an ideal source at the operating V_SG, ripple_10k fell from 52.2 to 18.1 pA, because I_S enters at the iin1 pin and leaves at x, and the input's sink-gate pole near 10 kHz keeps the two from cancelling. A low-pass from iref to a separate gate for I_S and I_S' (two 0.15/10 PMOS in series, gate on vss or vcm, and 3 pF to vdd) did not help: 57.5 and 49.1 pA at slow_cold (`signoff sim signoff/muldiv.toml ripple --corner slow_cold --schematic` on each variant), because that gate still has about 1 % of its capacitance to ground in the output devices' overlap. Doubling XCM took the schematic from 52.2 to 41.6 pA at slow_cold (the same command); the master row has room for the sixteen fingers, so the bias area is unchanged.
+
 ## Extraction
 
 - Magic writes `pre_layout=0` on every extracted device and puts all spare diffusion of a net on one device. One of XCM's fingers reads a source of 155 um² with a perimeter of 1.7 mm.
@@ -107,6 +123,18 @@ The limit is 64 pA. The committed layout gives 57.6 pA at typical and 30.3 pA at
 - A testbench that probes a device inside a drawn cell (`@n.xdut.xbias.xma...`) fails once that cell has its layout key, because the extracted devices have other names. The operating testbench leaves the bias and tails devices out, the bias testbench prints its supply and ground currents instead, and the tails testbench its three tail currents.
 
 - The extracted bias holds its mismatch statistics but draws other samples, because every finger is a device of its own and the draws follow the netlist. The feedthrough row sits close to its limit, so its 30-sample bound moves with any layout change (14.7 % for the first cut and 15.8 % for the committed layout, from `signoff run signoff/muldiv.toml -j 2`). With 100 samples at typical (`signoff sim signoff/muldiv.toml feedthrough --corner typical --samples 100 -j 2`) the extracted bias gives a sigma of 4.45 % and bounds of -12.6 and 14.2 %, and the schematic a sigma of 3.92 %, with 2 of the 100 runs falling back to a transient operating point.
+
+With bias, ota and tails extracted (the committed layouts) the 30-sample bounds at typical are -12.0 and 12.5 %, sigma 4.09 % (`signoff run signoff/muldiv.toml`). The share of each cell in that spread, from `tclsh sweep/share.tcl RUN feedthrough ft_pct 30 tails ota bias outsum input` on the run folder of `signoff sim signoff/muldiv.toml feedthrough --corner typical --samples 30`, which reruns the first sample's deck for seeds 1 to 30 with the kit's mismatch switched off outside one cell:
+
+| Mismatch only in | sigma of ft_pct |
+|---|---|
+| tails | 3.01 % |
+| ota | 1.73 % |
+| bias | 1.53 % |
+| outsum | 1.23 % |
+| input | 0.02 % |
+
+Chains 2 and 3 set the feedthrough: with I_in2 = 0 the product is I_in1 (T2 - T3)/T1, so their tail mismatch is the error, while the input block only scales a zero. An estimate from the kit's mismatch coefficients (3.9 mV um for the NMOS and 2.2 mV um for the PMOS threshold) puts most of a chain's share in the seven-unit NMOS sink against the eight-unit copy (about 1.4 % of the current, 2/10 units) and less in the 12/10 PMOS mirror (about 0.8 %); it was not simulated device by device.
 
 | Figure (signoff sim, typical unless named) | Schematic | Extracted |
 |---|---|---|

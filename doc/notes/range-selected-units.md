@@ -67,7 +67,7 @@ With the bias extracted, the fixed mismatch draws change, and the 30-sample uppe
 | outsum stacks of 16 × (4/10), four times the area | 3.58 % | 10.5 % |
 | chain sinks and copies of 4/10 units, four times the area | 2.96 % | 11.9 % |
 
-Both cost product_typical through the phase lag of the larger gates (the modulator phase lag note), so neither was kept.
+Both cost product_typical through the phase lag of the larger gates (the modulator phase lag note), so neither was kept. With the committed bias, ota and tails layouts all extracted, the bound reads -12.0 / +12.5 % (sigma 4.09 %), and chains 2 and 3 hold most of the spread (the layout flow note gives each cell's share).
 
 ## Next
 

@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/rows.tcl,$(wildcard layout/*.tcl)))
 PICTURES := $(patsubst build/layout/%.gds,doc/layout/%.png,$(LAYOUTS))
 
-.PHONY: sim test signoff sweep bench layout pictures crossings mismatch clean
+.PHONY: sim test signoff sweep bench layout pictures crossings mismatch datasheet-runs pnp plots clean
 
 # Modulator at the typical corner
 sim: layout
@@ -55,6 +55,25 @@ mismatch:
 	tclsh sweep/mismatch.tcl build/mismatch/feedthrough feedthrough slow_cold ft_pct
 	signoff sim $(CONFIG) offset --corner typical --samples 30 --schematic -j 4 --out build/mismatch/offset
 	tclsh sweep/mismatch.tcl build/mismatch/offset offset typical low_pa high_pa
+
+# Datasheet runs outside CI: benches that no row uses, and the curves
+DATASHEET_BENCHES := divide_wave noref noise grid_low grid_high bandwidth ripple offset
+PLOTS := $(patsubst %.gp,%.png,$(wildcard doc/datasheet/*.gp))
+
+datasheet-runs: layout pnp
+	signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner typical,slow_cold,fast_hot -j 2 --out build/datasheet
+
+# Vertical PNP of the DTMOS sources from the kit's pnpMPA
+pnp:
+	mkdir -p build/pnp
+	cd build/pnp && ngspice -b $(CURDIR)/sweep/pnp.sp > pnp.log 2>&1
+	grep '^vsg' build/pnp/pnp.log
+
+# Datasheet curves from the datasheet runs
+plots: $(PLOTS)
+
+doc/datasheet/%.png: doc/datasheet/%.gp doc/datasheet/style.gp
+	gnuplot -e "data='build/datasheet/spec'" $<
 
 clean:
 	rm -rf build

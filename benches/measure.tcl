@@ -1,7 +1,7 @@
 namespace eval measure {
     namespace export read_table column first_values phasor magnitude phasor_error thd \
         worst_signed grid_error quotient_error statistics corner_frequency at phase_margin mean report \
-        require_dc_operating_points overshoot
+        require_dc_operating_points transient_fallback overshoot
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -498,19 +498,28 @@ proc measure::phase_margin {freqs re im} {
 
 # SIMULATOR LOG
 
-# A transient fallback leaves slow bias nodes unsettled, so a DC figure
-# taken from one is not trusted.
-proc measure::require_dc_operating_points {path} {
+# 1 when ngspice fell back to a transient operating point anywhere in the
+# log, 0 when every operating point was a DC one.
+proc measure::transient_fallback {path} {
     if {![file isfile $path]} {
-        error "require_dc_operating_points: no log $path"
+        error "transient_fallback: no log $path"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
     if {[string trim $text] eq ""} {
-        error "require_dc_operating_points: $path is empty"
+        error "transient_fallback: $path is empty"
     }
-    if {[regexp {Transient op started} $text]} {
+    return [regexp {Transient op started} $text]
+}
+
+# A transient fallback leaves slow bias nodes unsettled, so a DC figure
+# taken from one is not trusted.
+proc measure::require_dc_operating_points {path} {
+    if {[catch {transient_fallback $path} fallback]} {
+        error "require_dc_operating_points: [regsub {^transient_fallback: } $fallback {}]"
+    }
+    if {$fallback} {
         error "require_dc_operating_points: an operating point fell back to a transient in $path"
     }
 }

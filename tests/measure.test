@@ -416,5 +416,21 @@ test log-4 {empty log fails} -body {
     measure::require_dc_operating_points [makeFile "" empty.log]
 } -returnCodes error -match glob -result {*empty*}
 
+test log-5 {transient_fallback reads a clean log as 0} -body {
+    measure::transient_fallback [file join [file dirname [info script]] cases op_clean.log]
+} -result 0
+
+test log-6 {transient_fallback reads a fallback as 1} -body {
+    measure::transient_fallback [file join [file dirname [info script]] cases op_fallback.log]
+} -result 1
+
+test log-7 {transient_fallback on a missing log fails} -body {
+    measure::transient_fallback [file join $scratch none.log]
+} -returnCodes error -match glob -result {*no log*}
+
+test log-8 {transient_fallback on an empty log fails} -body {
+    measure::transient_fallback [makeFile "  \n" blank.log]
+} -returnCodes error -match glob -result {*empty*}
+
 cleanupTests
 file delete -force $scratch

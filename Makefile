@@ -1,6 +1,10 @@
 CONFIG := signoff/muldiv.toml
 CROSSING_BENCHES := grid_low grid_high headroom divide bias_outputs
 
+empty :=
+space := $(empty) $(empty)
+comma := ,
+
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/rows.tcl,$(wildcard layout/*.tcl)))
 PICTURES := $(patsubst build/layout/%.gds,doc/layout/%.png,$(LAYOUTS))
@@ -58,10 +62,19 @@ mismatch:
 
 # Datasheet runs outside CI: benches that no row uses, and the curves
 DATASHEET_BENCHES := divide_wave noref noise grid_low grid_high bandwidth ripple offset
-PLOTS := $(patsubst %.gp,%.png,$(wildcard doc/datasheet/*.gp))
+DATASHEET_CORNERS := typical slow_cold fast_hot
+PLOTS := $(patsubst %.gp,%.png,$(filter-out %/style.gp,$(wildcard doc/datasheet/*.gp)))
 
+# signoff sim exits 1 when a row is missed, as several are, so its status
+# is not the check here; every bench must print figures at every corner.
 datasheet-runs: layout pnp
-	signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner typical,slow_cold,fast_hot -j 2 --out build/datasheet
+	mkdir -p build
+	signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner $(subst $(space),$(comma),$(DATASHEET_CORNERS)) \
+		-j 2 --out build/datasheet > build/datasheet.log 2>&1; cat build/datasheet.log
+	for bench in $(DATASHEET_BENCHES); do for corner in $(DATASHEET_CORNERS); do \
+		grep -q "^$$bench $$corner: [a-z0-9_]*=" build/datasheet.log \
+			|| { echo "$$bench at $$corner printed no figures"; exit 1; }; \
+	done; done
 
 # Vertical PNP of the DTMOS sources from the kit's pnpMPA
 pnp:
@@ -72,8 +85,11 @@ pnp:
 # Datasheet curves from the datasheet runs
 plots: $(PLOTS)
 
-doc/datasheet/%.png: doc/datasheet/%.gp doc/datasheet/style.gp
-	gnuplot -e "data='build/datasheet/spec'" $<
+# gnuplot only warns about a missing data file, so the warning fails the plot.
+doc/datasheet/%.png: doc/datasheet/%.gp doc/datasheet/style.gp build/datasheet.log
+	@output=$$(gnuplot -e "data='build/datasheet/spec'" $< 2>&1); echo "gnuplot $<"; \
+	if [ -n "$$output" ]; then echo "$$output"; fi; \
+	case "$$output" in *"Cannot find or open"*) rm -f $@; exit 1;; esac
 
 clean:
 	rm -rf build

@@ -23,6 +23,9 @@ let supply = -i(vdd)
 let pin1 = v(iin1)
 let pin2 = v(iin2)
 let master = v(iref)
-wrdata noref.dat iout supply pin1 pin2 master
+let common = v(xdut.vcm)
+let node_x = v(xdut.x)
+let node_sum = v(xdut.sum)
+wrdata noref.dat iout supply pin1 pin2 master common node_x node_sum
 .endc
 .end

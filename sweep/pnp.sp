@@ -26,9 +26,10 @@ option temp=70
 
 * ESTIMATES
 * Largest DTMOS V_SG from the headroom testbench: 292 mV at fast_hot
-* (70 C), 359 mV at typical and 410 mV at slow_cold, the last two taken
-* here at 70 C as a bound.
-foreach vsg 0.292 0.359 0.410
+* (70 C), 380 mV with slow transistors at 0.75 V and 70 C (the crossings),
+* and 359 mV at typical and 410 mV at slow_cold, both taken here at 70 C
+* as a bound.
+foreach vsg 0.292 0.359 0.380 0.410
   alter veb dc = $vsg
   alter vebs dc = $vsg
   op

@@ -76,7 +76,7 @@ make test    # measurement and netlist-rule tests, ends on 'N passed, N failed'
 make layout  # GDS of every drawn cell from its Magic script, into build/layout/
 ```
 
-`make signoff` builds the layouts and runs the whole sign-off, `make crossings` and `make mismatch` the records outside CI (the crossings and slow_cold mismatch notes), `make pictures` redraws the layout pictures in doc/layout/, `make bench BENCH=loop CORNER=slow_cold` one bench at one corner, and `make sweep` the device sweep.
+`make signoff` builds the layouts and runs the whole sign-off, `make crossings` and `make mismatch` the records outside CI (the crossings and slow_cold mismatch notes), `make datasheet-runs` and `make plots` the datasheet's runs and curves (doc/datasheet.md), `make pnp` its parasitic PNP estimate, `make pictures` redraws the layout pictures in doc/layout/, `make bench BENCH=loop CORNER=slow_cold` one bench at one corner, and `make sweep` the device sweep.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice and the IHP SG13G2 kit under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -108,6 +108,6 @@ Every NMOS mirror is a series stack of long units, because a 10 um NMOS passes 1
 | benches/ | ngspice benches, the shared fixture, and the Tcl measurements (measure.tcl and the post scripts) |
 | layout/ | Magic Tcl scripts of the drawn cells (bias, ota, tails) and their shared row script |
 | signoff/ | The locked limits, the project configuration, one configuration per drawn cell and the pending list |
-| sweep/ | Device sweep that chose the sizes, the crossings configuration, the mismatch statistics, each cell's share of the feedthrough spread and the supply current by branch |
+| sweep/ | Device sweep that chose the sizes, the parasitic PNP estimate, the crossings configuration, the mismatch statistics, each cell's share of the feedthrough spread and the supply current by branch |
 | tests/ | tcltest tests of the measurements and of the netlist rules, and the planted faults |
-| doc/ | Design review table, design notes and layout pictures |
+| doc/ | Datasheet draft and its gnuplot scripts and curves, design review table, design notes and layout pictures |

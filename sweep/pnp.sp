@@ -14,6 +14,7 @@
 veb e 0 0
 vbase b 0 0
 vsub c 0 0
+* One um2 of emitter, with the collector area in the kit's default ratio
 xunit c b e pnpMPA a=1p p=4u ac=6.67p pc=10.3u
 vebs es 0 0
 vbases bs 0 0

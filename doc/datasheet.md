@@ -15,7 +15,7 @@ Every figure below names one of these runs. bias, ota and tails are simulated fr
 | M | `make mismatch`, the offset part (`signoff sim signoff/muldiv.toml offset --corner typical --samples 30 --schematic`), as recorded in the slow_cold mismatch note | schematic |
 | P | `make pnp`, ngspice on sweep/pnp.sp with the kit's pnpMPA model alone | device model |
 
-We did not repeat run S for this draft. Run D repeats the benches of error_low, error_high, bandwidth_in1, bandwidth_in2, ripple_10k and ripple_100k and gives the same figures as run S to the printed digits.
+We repeated run S with the datasheet testbenches in the configuration (`signoff run signoff/muldiv.toml -j 2`, 12 minutes). The sign-off notes them as not run, because no row uses them, and its verdict and every figure are those of the readme's results (SIGNOFF OPEN). Run D repeats the testbenches of error_low, error_high, bandwidth_in1, bandwidth_in2, ripple_10k and ripple_100k and gives the same figures as run S to the printed digits.
 
 The curves are drawn by `make plots` from the data of run D, with the gnuplot scripts beside them in doc/datasheet/. The PNG files are generated and committed with those scripts. The data is not committed.
 
@@ -110,7 +110,7 @@ In the high range with I_in1 = 10 nA and I_in2 = 20 nA, the divisor on ib1_in is
 | I_out at I_B1 = 60 nA (nA) | 7.1 | 7.1 | 7.0 | 3.33 |
 | Worst error over the last period (%) | +113 | +114 | +109 | |
 
-The output follows the shape of the quotient but at about twice its value. The rising and falling halves of the triangle differ by at most 0.4 % at typical, so the 250 Hz rate adds no visible lag. The static divide bench of run S gives the same figures (113, 114 and 109 %). The cause is the high-range chain offset into x and the DIBL trim of outsum (review R16 and the high range note). The project's row for the transistors (divide_transistors, 5 %) is missed, and the specification's stretch row for the divider is on the model.
+The output follows the shape of the quotient but at about twice its value. The rising and falling halves of the triangle differ by at most 0.4 % at typical, so the 250 Hz rate adds no visible lag. The static divide bench of run S, at divisors of 40, 50 and 60 nA, gives nearly the same (112.9, 113.6 and 109.0 %). The cause is the high-range chain offset into x and the DIBL trim of outsum (review R16 and the high range note). The project's row for the transistors (divide_transistors, 5 %) is missed, and the specification's stretch row for the divider is on the model.
 
 ![Divider transfer](datasheet/divide.png)
 

@@ -83,7 +83,8 @@ No limit of the specification was changed.
        um2 of emitter at 0.4 V and 70 C from the kit's pnpMPA model).
      - minor
      - V_SG kept at or below 0.3 V; the datasheet gives the estimate.
-     - headroom (largest DTMOS V_SG).
+     - headroom (largest DTMOS V_SG); the pnp estimate of the datasheet
+       (68 pA a device at 410 mV and 70 C, the bound of the high range).
    * - R10
      - With no reference, T1 and T3 vanish while T2 = I_in2, so iout carries
        about -I_in2.
@@ -92,9 +93,11 @@ No limit of the specification was changed.
        datasheet states the behaviour. In this design the low-voltage inputs
        also lose their regulation current, so iout is not expected to follow
        -I_in2.
-     - Open. A one-point run with both inputs at 4 nA gave iout = 0.016 nA
-       at fast_hot; at typical and slow_cold ngspice reached no operating
-       point without the reference, so the datasheet run is not made yet.
+     - noref bench (outside CI, in the datasheet runs): iout is +55, -8
+       and -12 pA at typical, slow_cold and fast_hot with both inputs at
+       4 nA, so a lost reference reads as zero product. At slow_cold the
+       figure comes from ngspice's transient fallback and is not a settled
+       state; four ways to a DC solution failed there.
 
 Range-selected units
 --------------------

@@ -1,7 +1,7 @@
 namespace eval measure {
     namespace export read_table column first_values phasor magnitude phasor_error thd \
         worst_signed grid_error quotient_error statistics corner_frequency at phase_margin mean report \
-        require_dc_operating_points overshoot
+        require_dc_operating_points require_clean_log overshoot slope bilinear agreement gain_floor cascade
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -380,6 +380,147 @@ proc measure::quotient_error {divisors outputs numerator} {
     return [worst_signed $errors]
 }
 
+# Least-squares slope of y against x.
+proc measure::slope {x y} {
+    set x [numbers slope x $x]
+    set y [numbers slope y $y]
+    same_length slope $x $y
+    set count [llength $x]
+    if {$count < 2} {
+        error "slope: need at least 2 points, got $count"
+    }
+    set x_mean [expr {[tcl::mathop::+ {*}$x] / double($count)}]
+    set y_mean [expr {[tcl::mathop::+ {*}$y] / double($count)}]
+    set covariance 0.0
+    set variance 0.0
+    foreach a $x b $y {
+        set covariance [expr {$covariance + ($a - $x_mean) * ($b - $y_mean)}]
+        set variance [expr {$variance + ($a - $x_mean) ** 2}]
+    }
+    if {$variance == 0} {
+        error "slope: every x is $x_mean"
+    }
+    return [expr {$covariance / $variance}]
+}
+
+# Coefficient of the a*b term of a function known at the four corners of
+# a rectangle, given as {a b value} in any order. Offsets and terms in a
+# or b alone drop out.
+proc measure::bilinear {points} {
+    if {[catch {llength $points} count] || $count != 4} {
+        error "bilinear: need 4 points {a b value}"
+    }
+    set rows {}
+    foreach point $points {
+        set point [numbers bilinear point $point]
+        if {[llength $point] != 3} {
+            error "bilinear: point \"$point\" is not {a b value}"
+        }
+        lappend rows $point
+    }
+    set a_values [lsort -real -unique [lmap row $rows {lindex $row 0}]]
+    set b_values [lsort -real -unique [lmap row $rows {lindex $row 1}]]
+    if {[llength $a_values] != 2 || [llength $b_values] != 2} {
+        error "bilinear: points do not form a rectangle (a in $a_values, b in $b_values)"
+    }
+    lassign $a_values a_low a_high
+    lassign $b_values b_low b_high
+    set sum 0.0
+    set corners {}
+    foreach row $rows {
+        lassign $row a b value
+        set sign [expr {($a == $a_high ? 1 : -1) * ($b == $b_high ? 1 : -1)}]
+        set sum [expr {$sum + $sign * $value}]
+        lappend corners "$a $b"
+    }
+    if {[llength [lsort -unique $corners]] != 4} {
+        error "bilinear: a corner of the rectangle is repeated"
+    }
+    return [expr {$sum / (($a_high - $a_low) * ($b_high - $b_low))}]
+}
+
+# Worst signed difference of a model from its reference, in percent of
+# full scale.
+proc measure::agreement {model reference full_scale} {
+    set model [numbers agreement model $model]
+    set reference [numbers agreement reference $reference]
+    same_length agreement $model $reference
+    set full_scale [scalar agreement full_scale $full_scale]
+    if {$full_scale <= 0} {
+        error "agreement: full scale $full_scale must be positive"
+    }
+    if {![llength $model]} {
+        error "agreement: empty lists"
+    }
+    set differences {}
+    foreach a $model b $reference {
+        lappend differences [expr {($a - $b) / $full_scale * 100}]
+    }
+    return [worst_signed $differences]
+}
+
+# Least worst error, in percent of full scale, that any single gain g
+# reaches with g*ideal against measured. The optimum of a maximum of
+# absolute lines lies where two of them cross, so every crossing is tried.
+proc measure::gain_floor {ideal measured full_scale} {
+    set ideal [numbers gain_floor ideal $ideal]
+    set measured [numbers gain_floor measured $measured]
+    same_length gain_floor $ideal $measured
+    set full_scale [scalar gain_floor full_scale $full_scale]
+    if {$full_scale <= 0} {
+        error "gain_floor: full scale $full_scale must be positive"
+    }
+    if {![llength $ideal]} {
+        error "gain_floor: empty lists"
+    }
+    set candidates {}
+    foreach a $ideal m $measured {
+        if {$a != 0} {
+            lappend candidates [expr {double($m) / $a}]
+        }
+        foreach b $ideal n $measured {
+            foreach sign {1 -1} {
+                set denominator [expr {$a - $sign * $b}]
+                if {$denominator != 0} {
+                    lappend candidates [expr {($m - $sign * $n) / $denominator}]
+                }
+            }
+        }
+    }
+    if {![llength $candidates]} {
+        error "gain_floor: every ideal value is zero"
+    }
+    set best {}
+    foreach gain $candidates {
+        set worst 0.0
+        foreach a $ideal m $measured {
+            set worst [expr {max($worst, abs($gain * $a - $m))}]
+        }
+        if {$best eq "" || $worst < $best} {
+            set best $worst
+        }
+    }
+    return [expr {$best / $full_scale * 100}]
+}
+
+# Pointwise product of magnitude lists over one frequency axis, the
+# magnitude of blocks in cascade.
+proc measure::cascade {args} {
+    if {![llength $args]} {
+        error "cascade: no magnitudes given"
+    }
+    set product [numbers cascade magnitudes [lindex $args 0]]
+    foreach magnitudes [lrange $args 1 end] {
+        set magnitudes [numbers cascade magnitudes $magnitudes]
+        same_length cascade $product $magnitudes
+        set product [lmap a $product b $magnitudes {expr {$a * $b}}]
+    }
+    if {![llength $product]} {
+        error "cascade: empty magnitudes"
+    }
+    return $product
+}
+
 # Mean and sample standard deviation of a population of figures.
 proc measure::statistics {values} {
     set values [numbers statistics values $values]
@@ -512,6 +653,19 @@ proc measure::require_dc_operating_points {path} {
     }
     if {[regexp {Transient op started} $text]} {
         error "require_dc_operating_points: an operating point fell back to a transient in $path"
+    }
+}
+
+# Any of these voids a run. A note that gmin stepping failed is not among
+# them, because source stepping may still reach a true operating point.
+proc measure::require_clean_log {path} {
+    require_dc_operating_points $path
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set pattern {^\s*error|aborted|doanalyses|too small|singular|could not|trouble with|model issue|unknown|not found|cannot}
+    if {[regexp -line -nocase "^.*($pattern).*\$" $text line]} {
+        error "require_clean_log: $path reports \"[string trim $line]\""
     }
 }
 

@@ -8,6 +8,7 @@ file mkdir $scratch
 configure -tmpdir $scratch
 
 set pi [expr {acos(-1.0)}]
+set cases [file join [file dirname [file normalize [info script]]] cases]
 
 # HELPERS
 
@@ -415,6 +416,141 @@ test log-3 {missing log fails} -body {
 test log-4 {empty log fails} -body {
     measure::require_dc_operating_points [makeFile "" empty.log]
 } -returnCodes error -match glob -result {*empty*}
+
+test slope-1 {rising line} -body {
+    measure::slope {-4e-9 0 4e-9} {1e-9 5e-9 9e-9}
+} -match near -result {1.0 1e-9}
+
+test slope-2 {falling line, unequal steps, offset} -body {
+    measure::slope {-2 1 3 10} {7 1 -3 -17}
+} -match near -result {-2.0 1e-9}
+
+test slope-3 {least squares through scattered points} -body {
+    measure::slope {0 1 2} {0 2 1}
+} -match near -result {0.5 1e-9}
+
+test slope-4 {one x value has no slope} -body {
+    measure::slope {3 3} {1 2}
+} -returnCodes error -match glob -result {*every x*}
+
+test slope-5 {garbled value} -body {
+    measure::slope {0 1} {0 one}
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test bilinear-1 {product term alone, symmetric rectangle} -body {
+    measure::bilinear {{4 4 16} {4 -4 -16} {-4 4 -16} {-4 -4 16}}
+} -match near -result {1.0 1e-12}
+
+test bilinear-2 {offsets and single terms drop out, any order} -body {
+    # f = 3 + 2a - b + 0.5ab on a = {1, 5}, b = {-2, 6}
+    measure::bilinear {{5 6 22} {1 -2 6} {1 6 2} {5 -2 10}}
+} -match near -result {0.5 1e-12}
+
+test bilinear-3 {inverted product gives a negative coefficient} -body {
+    measure::bilinear {{-1 -1 -2} {1 1 -2} {1 -1 2} {-1 1 2}}
+} -match near -result {-2.0 1e-12}
+
+test bilinear-4 {three points fail} -body {
+    measure::bilinear {{1 1 1} {1 -1 -1} {-1 1 -1}}
+} -returnCodes error -match glob -result {*need 4 points*}
+
+test bilinear-5 {points off a rectangle fail} -body {
+    measure::bilinear {{1 1 1} {1 -1 -1} {-1 1 -1} {-2 -1 1}}
+} -returnCodes error -match glob -result {*rectangle*}
+
+test bilinear-6 {repeated corner fails} -body {
+    measure::bilinear {{1 1 1} {1 1 1} {-1 -1 1} {1 -1 -1}}
+} -returnCodes error -match glob -result {*repeated*}
+
+test bilinear-7 {garbled value} -body {
+    measure::bilinear {{1 1 1} {1 -1 -1} {-1 1 x} {-1 -1 1}}
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test agreement-1 {model high, worst first} -body {
+    measure::agreement {3.3e-9 -3.2e-9 1e-9} {3.2e-9 -3.15e-9 1e-9} 3.2e-9
+} -match near -result {3.125 1e-9}
+
+test agreement-2 {model low, worst last} -body {
+    measure::agreement {3.2e-9 -3.3e-9} {3.17e-9 -3.2e-9} 3.2e-9
+} -match near -result {-3.125 1e-9}
+
+test agreement-3 {model of the wrong sign} -body {
+    measure::agreement {-3.2e-9} {3.2e-9} 3.2e-9
+} -match near -result {-200.0 1e-9}
+
+test agreement-4 {unequal lengths} -body {
+    measure::agreement {1 2} {1} 3.2
+} -returnCodes error -match glob -result {*unequal length*}
+
+test agreement-5 {garbled value} -body {
+    measure::agreement {1 2} {1 2x} 3.2
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test gain_floor-1 {an exact gain leaves nothing} -body {
+    measure::gain_floor {3.2 -3.2 3.2 -3.2} {1.6 -1.6 1.6 -1.6} 3.2
+} -match near -result {0.0 1e-9}
+
+test gain_floor-2 {an offset cannot be taken out by gain} -body {
+    measure::gain_floor {3.2 -3.2} {3.3 -3.1} 3.2
+} -match near -result {3.125 1e-9}
+
+test gain_floor-3 {unequal gains split the difference, either order} -body {
+    list [measure::gain_floor {1 2} {1 2.4} 10] [measure::gain_floor {2 1} {2.4 1} 10]
+} -match near -result {{1.3333333 1.3333333} 1e-6}
+
+test gain_floor-4 {zero ideal values fail} -body {
+    measure::gain_floor {0 0} {1 2} 3.2
+} -returnCodes error -match glob -result {*every ideal value is zero*}
+
+test gain_floor-5 {garbled value} -body {
+    measure::gain_floor {1 2} {1 two} 3.2
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test cascade-1 {product of three magnitudes} -body {
+    measure::cascade {1 2 4} {0.5 0.5 0.25} {3 1 1}
+} -match near -result {{1.5 1.0 1.0} 1e-12}
+
+test cascade-2 {two equal poles put the corner at 0.644 of either} -body {
+    set freqs [decades 10 1e6 40]
+    set pole [lmap f $freqs {expr {1 / hypot(1, $f / 1e4)}}]
+    measure::corner_frequency $freqs [measure::cascade $pole $pole]
+} -match near -result {6436 15}
+
+test cascade-3 {unequal lengths} -body {
+    measure::cascade {1 2} {1}
+} -returnCodes error -match glob -result {*unequal length*}
+
+test cascade-4 {nothing given} -body {
+    measure::cascade
+} -returnCodes error -match glob -result {*no magnitudes*}
+
+test require_clean_log-1 {healthy run passes} -body {
+    measure::require_clean_log [file join $cases clean.log]
+} -result {}
+
+test require_clean_log-2 {gmin stepping failed, source stepping reached the operating point} -body {
+    measure::require_clean_log [file join $cases source_stepping.log]
+} -result {}
+
+test require_clean_log-3 {failed operating point} -body {
+    measure::require_clean_log [file join $cases operating_point_failed.log]
+} -returnCodes error -match glob -result {*transient*}
+
+test require_clean_log-4 {transient fallback that finished} -body {
+    measure::require_clean_log [file join $cases transient_fallback.log]
+} -returnCodes error -match glob -result {*fell back to a transient*}
+
+test require_clean_log-5 {aborted sweep} -body {
+    measure::require_clean_log [file join $cases sweep_aborted.log]
+} -returnCodes error -match glob -result {*trouble with node*}
+
+test require_clean_log-6 {device models not loaded} -body {
+    measure::require_clean_log [file join $cases model_missing.log]
+} -returnCodes error -match glob -result {*Model issue*}
+
+test require_clean_log-7 {missing log} -body {
+    measure::require_clean_log [file join $cases absent.log]
+} -returnCodes error -match glob -result {*no log*}
 
 cleanupTests
 file delete -force $scratch

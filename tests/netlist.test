@@ -85,7 +85,7 @@ test sources-1 {every cell keeps the netlist rules} -body {
 
 test sources-2 {every bench feeds vdd from {vdd} and sets no .temp} -body {
     set problems {}
-    foreach path [lsort [glob [file join $root benches *.sp]]] {
+    foreach path [lsort [glob [file join $root benches *.sp] [file join $root benches model *.sp]]] {
         if {[file tail $path] in {fixture.sp nodeset.sp}} {
             continue
         }

@@ -1,7 +1,7 @@
 namespace eval measure {
     namespace export read_table column first_values phasor magnitude phasor_error thd \
         worst_signed grid_error quotient_error statistics corner_frequency at phase_margin mean report \
-        require_dc_operating_points require_clean_log overshoot slope bilinear agreement gain_floor cascade
+        require_dc_operating_points require_clean_log overshoot slope bilinear agreement gain_floor cascade crossing
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -501,6 +501,37 @@ proc measure::gain_floor {ideal measured full_scale} {
         }
     }
     return [expr {$best / $full_scale * 100}]
+}
+
+# Where two curves on one axis first cross, by linear interpolation
+# between the samples on either side; an operating point taken as the
+# crossing of two blocks' characteristics.
+proc measure::crossing {x first second} {
+    set x [numbers crossing x $x]
+    set first [numbers crossing first $first]
+    set second [numbers crossing second $second]
+    same_length crossing $x $first
+    same_length crossing $x $second
+    if {[llength $x] < 2} {
+        error "crossing: need at least 2 points, got [llength $x]"
+    }
+    set x0 [lindex $x 0]
+    set d0 [expr {[lindex $first 0] - [lindex $second 0]}]
+    if {$d0 == 0} {
+        return $x0
+    }
+    foreach x1 [lrange $x 1 end] a [lrange $first 1 end] b [lrange $second 1 end] {
+        set d1 [expr {$a - $b}]
+        if {$d1 == 0} {
+            return $x1
+        }
+        if {($d0 < 0) != ($d1 < 0)} {
+            return [expr {$x0 + ($x1 - $x0) * $d0 / ($d0 - $d1)}]
+        }
+        set x0 $x1
+        set d0 $d1
+    }
+    error "crossing: the curves do not cross between [lindex $x 0] and $x0"
 }
 
 # Pointwise product of magnitude lists over one frequency axis, the

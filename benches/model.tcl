@@ -65,14 +65,14 @@ proc value {path name} {
 # BLOCK RUNS
 # Each block runs alone with ideal sources at the currents and node
 # voltages that its neighbours set in the top: the bias cell, the OTA core
-# at nominal tails for the levels of x and the tails, the input block, the
-# tail chains, the output mirror, and the OTA core again with the currents
-# that the other blocks deliver.
+# at nominal tails for the levels of the tails, the tail chains, the
+# output mirror, the input block and the core against a swept x, whose
+# crossing places x, and the core again with the currents that the other
+# blocks deliver.
 foreach range {0 1} {
     set fs_in [dict get $full_scale_in $range]
     set fs_out [dict get $full_scale_out $range]
     set suffix [dict get $range_name $range]
-    set signs [list -$fs_in 0 $fs_in]
 
     simulate bias_$suffix bias.sp [dict create range $range]
     foreach name {ib1 ib2 ib3 is isx i0 i0x vcm vbl pb} {
@@ -89,30 +89,19 @@ foreach range {0 1} {
         dict set core ${node}_guess [value core_op.dat $node]
     }
     # Rows step I_in1 inside I_in2: (-, -), (+, -), (-, +), (+, +).
-    lassign [rows core_dc.dat x 4] x1 x2 x3 x4
     lassign [rows core_dc.dat tail2 4] level1 level2 level3 level4
-    set x_minus [expr {($x1 + $x3) / 2}]
-    set x_plus [expr {($x2 + $x4) / 2}]
     set tail_minus [expr {($level1 + $level2) / 2}]
     set tail_plus [expr {($level3 + $level4) / 2}]
-
-    simulate input_$suffix input.sp [dict create range $range fs_in $fs_in \
-        is $bias(is) vbl $bias(vbl) pb $bias(pb) \
-        vx_mid [expr {($x_plus + $x_minus) / 2}] vx_half [expr {($x_plus - $x_minus) / 2}]]
-    set copy [rows input_dc.dat copy 3]
-    set input_gain [measure::slope $signs $copy]
-    set drive_minus [expr {[lindex $copy 0] - $bias(isx)}]
-    set drive_plus [expr {[lindex $copy 2] - $bias(isx)}]
 
     simulate tails_$suffix tails.sp [dict create range $range fs_in $fs_in \
         ib1 $bias(ib1) ib2 $bias(ib2) ib3 $bias(ib3) vbl $bias(vbl) pb $bias(pb) \
         vt1 [dict get $core tail1_guess] vt3 [dict get $core tail3_guess] \
         vt2_mid [expr {($tail_plus + $tail_minus) / 2}] vt2_half [expr {($tail_plus - $tail_minus) / 2}]]
-    set t1 [lindex [rows tails_dc.dat tail1 3] 1]
-    set t3 [lindex [rows tails_dc.dat tail3 3] 1]
+    lassign [rows tails_dc.dat tail1 3] - t1
+    lassign [rows tails_dc.dat tail3 3] - t3
     set t2 [rows tails_dc.dat tail2 3]
     set chain1_gain [expr {$t1 / $bias(ib1)}]
-    set chain2_gain [measure::slope $signs $t2]
+    set chain2_gain [measure::slope [list -$fs_in 0 $fs_in] $t2]
 
     # The most that OTA2 and OTA3 push into sum, with T2 at full scale.
     simulate outsum_$suffix outsum.sp [dict create range $range fs_out $fs_out \
@@ -122,6 +111,27 @@ foreach range {0 1} {
     set out_min [lindex $output 3]
     set out_max [lindex $output 4]
     lassign [rows outsum_dc.dat sum 5] sum_minus sum_mid sum_plus
+
+    # X
+    # The copy into x leaves saturation as x falls, and near full scale of
+    # the high range OTA1 runs out of tail, so x sits where the copy's
+    # curve meets the current that the core returns, not at a level that
+    # either block sets alone.
+    set sweep [dict create x_start [expr {$bias(vcm) + 0.15}] x_stop 0.02 x_step -0.002]
+    simulate input_$suffix input.sp [dict merge $sweep [dict create range $range \
+        fs_in $fs_in is $bias(is) vcm $bias(vcm) vbl $bias(vbl) pb $bias(pb)]]
+    simulate xload_$suffix xload.sp [dict merge $sweep $core [dict create \
+        t1 $t1 t2 [lindex $t2 1] t3 $t3 vsum $sum_mid]]
+    set table [measure::read_table xload.dat]
+    set x [measure::column $table v-sweep]
+    set returned [measure::column $table returned]
+    set copy [rows input_dc.dat copy [expr {2 * [llength $x]}]]
+    foreach side {minus plus} half [list [lrange $copy 0 [llength $x]-1] [lrange $copy [llength $x] end]] {
+        set demand [lmap value $half {expr {$value - $bias(isx)}}]
+        set x_$side [measure::crossing $x $demand $returned]
+        set drive_$side [measure::interpolate [lreverse $x] [lreverse $demand] [set x_$side]]
+    }
+    set input_gain [expr {($drive_plus - $drive_minus) / (2 * $fs_in)}]
 
     simulate core_$suffix core.sp [dict merge $core [dict create t1 $t1 t3 $t3 \
         t2_mid [expr {([lindex $t2 2] + [lindex $t2 0]) / 2}] \
@@ -158,7 +168,7 @@ foreach range {0 1} {
 
     foreach {name value} [list input_gain $input_gain chain1_gain $chain1_gain \
             chain2_gain $chain2_gain chain3_gain [expr {$t3 / $bias(ib3)}] \
-            core_gain $core_gain output_gain $output_gain \
+            core_gain $core_gain output_gain $output_gain x_minus $x_minus x_plus $x_plus \
             in1_path_hz $in1_hz in2_path_hz $in2_hz] {
         measure::report ${name}_$suffix $value
     }

@@ -506,6 +506,30 @@ test gain_floor-5 {garbled value} -body {
     measure::gain_floor {1 2} {1 two} 3.2
 } -returnCodes error -match glob -result {*non-numeric*}
 
+test crossing-1 {rising line meets a falling one} -body {
+    measure::crossing {0 1 2 3} {0 1 2 3} {3 2.5 2 1.5}
+} -match near -result {2.0 1e-12}
+
+test crossing-2 {falling axis, crossing between samples} -body {
+    measure::crossing {0.4 0.3 0.2 0.1} {5 4 3 2} {1 2 4 8}
+} -match near -result {0.23333333 1e-8}
+
+test crossing-3 {first of two crossings} -body {
+    measure::crossing {0 1 2 3 4} {0 2 0 -2 0} {1 1 1 1 1}
+} -match near -result {0.5 1e-12}
+
+test crossing-4 {curves that never cross} -body {
+    measure::crossing {0 1 2} {1 2 3} {0 0 0}
+} -returnCodes error -match glob -result {*do not cross*}
+
+test crossing-5 {unequal lengths} -body {
+    measure::crossing {0 1 2} {1 2 3} {0 0}
+} -returnCodes error -match glob -result {*unequal length*}
+
+test crossing-6 {garbled value} -body {
+    measure::crossing {0 1} {1 -1} {0 zero}
+} -returnCodes error -match glob -result {*non-numeric*}
+
 test cascade-1 {product of three magnitudes} -body {
     measure::cascade {1 2 4} {0.5 0.5 0.25} {3 1 1}
 } -match near -result {{1.5 1.0 1.0} 1e-12}

@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/rows.tcl,$(wildcard layout/*.tcl)))
 PICTURES := $(patsubst build/layout/%.gds,doc/layout/%.png,$(LAYOUTS))
 
-.PHONY: sim test signoff sweep bench layout pictures crossings mismatch clean
+.PHONY: sim test signoff sweep bench layout pictures crossings mismatch model linearity spectrum clean
 
 # Modulator at the typical corner
 sim: layout
@@ -55,6 +55,17 @@ mismatch:
 	tclsh sweep/mismatch.tcl build/mismatch/feedthrough feedthrough slow_cold ft_pct
 	signoff sim $(CONFIG) offset --corner typical --samples 30 --schematic -j 4 --out build/mismatch/offset
 	tclsh sweep/mismatch.tcl build/mismatch/offset offset typical low_pa high_pa
+
+# Model records outside CI: the model bench at every corner, then a fine
+# linearity map of both ranges and a one-second modulator spectrum on the model
+model: layout
+	signoff sim $(CONFIG) model --corner typical,slow_cold,fast_hot -j 2 --out build/model
+
+linearity: model
+	tclsh sweep/records.tcl linearity build/model build/records
+
+spectrum: model
+	tclsh sweep/records.tcl spectrum build/model build/records
 
 clean:
 	rm -rf build

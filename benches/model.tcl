@@ -169,6 +169,7 @@ foreach range {0 1} {
     foreach {name value} [list input_gain $input_gain chain1_gain $chain1_gain \
             chain2_gain $chain2_gain chain3_gain [expr {$t3 / $bias(ib3)}] \
             core_gain $core_gain output_gain $output_gain x_minus $x_minus x_plus $x_plus \
+            x_drive_minus $drive_minus x_drive_plus $drive_plus \
             in1_path_hz $in1_hz in2_path_hz $in2_hz] {
         measure::report ${name}_$suffix $value
     }
@@ -193,8 +194,12 @@ foreach range {0 1} {
         }
         lappend transistors [lindex [measure::column $table iout] end]
         lappend model_points [list $range [expr {$sign1 * $fs_in}] [expr {$sign2 * $fs_in}]]
+        set x_top($name) [lindex [measure::column $table x] end]
         file rename -force $path top_${suffix}_$name.dat
     }
+    # x of the top beside the crossing of the block runs, with I_in2 at +FS
+    measure::report top_x_minus_$suffix $x_top(np)
+    measure::report top_x_plus_$suffix $x_top(pp)
 }
 
 # MODEL

@@ -16,7 +16,7 @@ iin2 0 iin2 dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vload)
+save i(vload) v(xdut.x)
 
 * QUADRANTS
 * Each sweep starts at zero input, where the operating point converges,
@@ -25,15 +25,19 @@ let minus = -fs_in
 let minus_half = -half_in
 dc iin1 0 $&fs_in $&half_in iin2 0 $&fs_in $&fs_in
 let iout = i(vload)
-wrdata top_pp.dat iout
+let x = v(xdut.x)
+wrdata top_pp.dat iout x
 dc iin1 0 $&fs_in $&half_in iin2 0 $&minus $&minus
 let iout = i(vload)
-wrdata top_pn.dat iout
+let x = v(xdut.x)
+wrdata top_pn.dat iout x
 dc iin1 0 $&minus $&minus_half iin2 0 $&fs_in $&fs_in
 let iout = i(vload)
-wrdata top_np.dat iout
+let x = v(xdut.x)
+wrdata top_np.dat iout x
 dc iin1 0 $&minus $&minus_half iin2 0 $&minus $&minus
 let iout = i(vload)
-wrdata top_nn.dat iout
+let x = v(xdut.x)
+wrdata top_nn.dat iout x
 .endc
 .end

@@ -50,7 +50,8 @@ Figures from `signoff run signoff/muldiv.toml` on the committed sources. The bia
 | ripple_10k | ≤ 64 pA | 58.4 | slow_cold | 54.6 | 58.4 | 24.8 | met |
 | ripple_100k | ≤ 64 pA | 154 | typical | 154 | 152 | 147 | stretch |
 | quiescent_power | ≤ 65 nW | 61.6 | typical | 61.6 | | | met |
-| model_agreement, divide_model | ≤ 3 %, ≤ 5 % | not run | | | | | open |
+| model_agreement | ≤ 3 % | 34.4 | slow_cold | 29.4 | 34.4 | 22.8 | open |
+| divide_model | ≤ 5 % | 27.9 | slow_cold | 27.7 | 27.9 | 17.1 | stretch |
 | headroom_saturation | ≥ 4 UT | 0.73 | fast_hot | 2.69 | 3.08 | 0.73 | open |
 | headroom_pin_iin1, iin2, ib1_in | ≤ 100 mV | 91.2 | fast_hot | 79.5 | 73.8 | 91.2 | met |
 | headroom_dtmos_vsg | ≤ 300 mV | 410 | slow_cold | 359 | 410 | 292 | open |
@@ -76,9 +77,9 @@ make test    # measurement and netlist-rule tests, ends on 'N passed, N failed'
 make layout  # GDS of every drawn cell from its Magic script, into build/layout/
 ```
 
-`make signoff` builds the layouts and runs the whole sign-off, `make crossings` and `make mismatch` the records outside CI (the crossings and slow_cold mismatch notes), `make pictures` redraws the layout pictures in doc/layout/, `make bench BENCH=loop CORNER=slow_cold` one bench at one corner, and `make sweep` the device sweep.
+`make signoff` builds the layouts and runs the whole sign-off, `make crossings` and `make mismatch` the records outside CI (the crossings and slow_cold mismatch notes), `make model` the model bench at the three corners and `make linearity` and `make spectrum` the long records on the model (the model note), `make pictures` redraws the layout pictures in doc/layout/, `make bench BENCH=loop CORNER=slow_cold` one bench at one corner, and `make sweep` the device sweep.
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice and the IHP SG13G2 kit under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, the IHP SG13G2 kit under $PDK_ROOT, and Icarus Verilog (iverilog and vvp) for the model. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Blocks
 
@@ -105,9 +106,10 @@ Every NMOS mirror is a series stack of long units, because a 10 um NMOS passes 1
 | Path | Contents |
 |---|---|
 | circuit/ | One hand-written subcircuit per block (ota, input, tails, bias, outsum) and the top, muldiv.spice |
-| benches/ | ngspice benches, the shared fixture, and the Tcl measurements (measure.tcl and the post scripts) |
+| model/ | Real-number SystemVerilog model of the macro and its Icarus testbench |
+| benches/ | ngspice benches, the shared fixture, the Tcl measurements (measure.tcl and the post scripts), and the model bench (model.tcl with its block decks in benches/model/) |
 | layout/ | Magic Tcl scripts of the drawn cells (bias, ota, tails) and their shared row script |
 | signoff/ | The locked limits, the project configuration, one configuration per drawn cell and the pending list |
 | sweep/ | Device sweep that chose the sizes, the crossings configuration, the mismatch statistics, each cell's share of the feedthrough spread and the supply current by branch |
-| tests/ | tcltest tests of the measurements and of the netlist rules, and the planted faults |
+| tests/ | tcltest tests of the measurements, of the model and of the netlist rules, their cases, and the planted faults |
 | doc/ | Design review table, design notes and layout pictures |

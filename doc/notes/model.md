@@ -10,7 +10,7 @@ with one set of figures for each range, chosen by the range pin. I_B1 is whateve
 
 The command bench `model` (benches/model.tcl) runs at each corner. It never fits the top. Each block runs alone in ngspice with ideal sources at the currents and node voltages that its neighbours set in the top:
 
-- bias: output currents with each output held at its level in the top, vcm, vbl and the master gate voltage;
+- bias: output currents with each output held near its level in the top, vcm, vbl and the master gate voltage;
 - OTA core at nominal tails: the tail node levels;
 - tails: T1/I_B1 for chain 1 and the slope of T2 over ±FS of I_in2 for chain 2, with the tails held at those levels;
 - outsum: the slope of I_out over ±FS of the product, the class-A limit (diode current zero, which gives out_max) and the output when OTA2 and OTA3 push all of T2 + T3 into sum (out_min);

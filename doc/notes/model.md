@@ -77,4 +77,4 @@ Sidebands are given against 3 nA · 3 nA / (2 I_B1) with the corner's I_B1. The 
 
 ## Run time
 
-In `signoff run signoff/muldiv.toml -j 2` the model bench took 26, 33 and 29 s at typical, slow_cold and fast_hot, one core each. The records outside CI take 10 s (linearity) and 3.7 min (spectrum, Tcl phasors) for the three corners.
+In two runs of `signoff run signoff/muldiv.toml -j 2` the model bench took 25 to 34 s a corner on one core (26 and 32 s at typical, 33 and 34 s at slow_cold, 29 and 25 s at fast_hot). The records outside CI take 10 s (linearity) and 3.7 min (spectrum, Tcl phasors) for the three corners.

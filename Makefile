@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/rows.tcl,$(wildcard layout/*.tcl)))
 PICTURES := $(patsubst build/layout/%.gds,doc/layout/%.png,$(LAYOUTS))
 
-.PHONY: sim test signoff sweep bench layout pictures crossings mismatch datasheet-runs pnp plots clean
+.PHONY: sim test signoff sweep bench layout pictures crossings mismatch datasheet-runs pnp plots model linearity spectrum clean
 
 # Modulator at the typical corner
 sim: layout
@@ -90,6 +90,17 @@ doc/datasheet/%.png: doc/datasheet/%.gp doc/datasheet/style.gp build/datasheet.l
 	@output=$$(gnuplot -e "data='build/datasheet/spec'" $< 2>&1); echo "gnuplot $<"; \
 	if [ -n "$$output" ]; then echo "$$output"; fi; \
 	case "$$output" in *"Cannot find or open"*) rm -f $@; exit 1;; esac
+
+# Model records outside CI: the model bench at every corner, then a fine
+# linearity map of both ranges and a one-second modulator spectrum on the model
+model: layout
+	signoff sim $(CONFIG) model --corner typical,slow_cold,fast_hot -j 2 --out build/model
+
+linearity: model
+	tclsh sweep/records.tcl linearity build/model build/records
+
+spectrum: model
+	tclsh sweep/records.tcl spectrum build/model build/records
 
 clean:
 	rm -rf build

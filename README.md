@@ -67,6 +67,8 @@ Extraction moved these figures against the schematic run of the same circuit bef
 
 The drawn cells' own rows, extracted, from `signoff run` of their configurations: bias_ib1 5.05, 5.04 and 5.18 nA (limit 4.75 to 5.25), the ota offset -0.67, -0.02 and -9.96 % (limit ±12 %), and tails_chain_match -0.67, -0.53 and -0.49 % (limit ±2 %), at typical, slow_cold and fast_hot. The feedthrough row gives the lower and upper 3-sigma bounds of 30 fixed-seed samples at typical. A run of 300 samples at slow_cold and the output offset of both ranges are in the slow_cold mismatch note (schematic), and the crossings in the crossings note (schematic). The range-selected units of the plan were built and tried but are not in the product; their note gives the figures they reached.
 
+The model rows compare the real-number model (model/muldiv.sv), built from block runs at each corner, with the top at the four full-scale points of each range; the model note gives its figures, its three attempts and its long records. The planted fault that routes iin2 into the wrong tail chain moves model_agreement to 260 to 290 % at every corner, but the sign-off counts no catch while the row misses without it, so the fault stands on the pending list. The datasheet (doc/datasheet.md) gives these results with the divide case, the output offset, noise, the run with no reference and the curves.
+
 Supply current by branch at typical with zero inputs, from `tclsh sweep/branches.tcl RUN typical` on a run of `signoff sim signoff/muldiv.toml quiescent --corner typical --schematic` (one operating point of the schematic, 76.3 nA from the rail and the reference, 61.0 nW): bias master 5.00 nA, I_B1 to I_B3 15.06 nA, I_S and I_S' 10.04 nA, I_0 and I_0' 8.03 nA, vcm and vbl generators 1.00 nA, input regulation 2.01 nA, tails regulation 4.01 nA, tails PMOS diodes 15.29 nA and tail sources T1 to T3 15.31 nA. The extracted top gives 61.6 nW (quiescent_power above).
 
 ## Use

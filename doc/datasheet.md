@@ -1,8 +1,8 @@
-# muldiv datasheet (draft)
+# muldiv datasheet
 
 muldiv is a current-mode multiplier/divider for the always-on telemetry domain. It forms I_out = I_in1·I_in2/I_B1 from three identical DTMOS OTAs on the IHP SG13G2 low-voltage devices and runs from a 0.75 to 0.85 V rail over 0 to 70 C. The low range works on 5 nA of bias with a full scale of 3.2 nA, and the high range, selected by the range pin, on 50 nA with 32 nA. I_B1 leaves the macro at ib1_out and returns at ib1_in, so an outside divisor current on ib1_in turns it into a divider.
 
-This draft states what the circuit does today. It misses several of the specification's limits, mostly at fast_hot and in the high range, and every miss is printed below at the corner where it falls. The figures for the real-number model are not in it yet and have marked places.
+This datasheet states what the circuit does today. It misses several of the specification's limits, mostly at fast_hot and in the high range, and every miss is printed below at the corner where it falls.
 
 ## Runs
 
@@ -71,10 +71,10 @@ Run S, extracted bias, ota and tails. The error rows are signed against the idea
 | ripple_100k (stretch) | ≤ 64 pA | 154 | 152 | 147 | missed, gates nothing |
 | quiescent_power | ≤ 65 nW | 61.6 | | | met |
 | divide_transistors, project row | ≤ 5 % | 113 | 114 | 109 | missed at every corner |
-| model_agreement, model against extracted transistors | ≤ 3 % | *model run pending* | *model run pending* | *model run pending* | not run |
-| divide_model (stretch), model | ≤ 5 % | *model run pending* | | | not run |
+| model_agreement, model against extracted transistors | ≤ 3 % | 29.4 | 34.4 | 22.8 | missed at every corner |
+| divide_model (stretch), model | ≤ 5 % | 27.7 | 27.9 | 17.1 | missed, gates nothing |
 
-<!-- MODEL FIGURES: model_agreement per corner and divide_model go in the two rows above, with their run. -->
+The two model rows come from the model bench of run S (figures from the real-number model against the top with extracted bias, ota and tails). model_agreement is the worst of both ranges. In the low range the model agrees within 2.60 and 2.71 % at typical and slow_cold, and misses at fast_hot (21.9 %). In the high range it misses at every corner, because no single gain can follow the offset that the input chain puts into x (the model note).
 
 The specification holds feedthrough, thd and quiescent power on schematic transistors. Run S simulated them, like every other row, with the three drawn cells extracted. The design notes analyse the misses. At fast_hot the OTA load diodes sit near 0.4 U_T at the low-current edge, so the loads copy in triode (fast_hot note). In the high range the input and chain sinks work in moderate inversion and put about 15 nA into x, and the poles are set by gate areas chosen for the low range (high range note). The range-selected units that were meant to close both were built and tried, and did not land (range-selected units note).
 
@@ -116,9 +116,7 @@ The output follows the shape of the quotient but at about twice its value. The r
 
 I_out against I_B1 over the last period of the triangle at the three corners, run D, extracted, with the ideal quotient dashed.
 
-Divider on the model (divide_model): *model run pending*.
-
-<!-- MODEL FIGURES: divide_model error and, if the model bench writes one, its curve against I_B1 go here. -->
+On the real-number model (divide_model, run S), the same triangle gives a worst error of 27.7, 27.9 and 17.1 % of the quotient at typical, slow_cold and fast_hot. That is the model's high-range gain (1.27 at typical), and it is far smaller than the error of the transistors, because the model's form holds no term for the offset into x.
 
 ## Output offset
 
@@ -136,7 +134,7 @@ Without mismatch, the offset bench of run D (extracted) gives the following at e
 | Low | 37 pA | 9 pA | 507 pA |
 | High | 723 pA | 826 pA | 1001 pA |
 
-The low-range offset at fast_hot is 16 % of full scale, which points to the load triode that also sets error_low there. Run M predates the doubled bias master capacitor and we did not repeat it for this draft.
+The low-range offset at fast_hot is 16 % of full scale, which points to the load triode that also sets error_low there. Run M predates the doubled bias master capacitor and was not repeated.
 
 ## Output noise
 

@@ -439,19 +439,27 @@ proc measure::bilinear {points} {
     return [expr {$sum / (($a_high - $a_low) * ($b_high - $b_low))}]
 }
 
+# Two equal, non-empty lists of numbers and a positive full scale, as
+# every comparison in percent of full scale takes them.
+proc measure::against_full_scale {caller first_name first second_name second full_scale} {
+    set first [numbers $caller $first_name $first]
+    set second [numbers $caller $second_name $second]
+    same_length $caller $first $second
+    set full_scale [scalar $caller full_scale $full_scale]
+    if {$full_scale <= 0} {
+        error "$caller: full scale $full_scale must be positive"
+    }
+    if {![llength $first]} {
+        error "$caller: empty lists"
+    }
+    return [list $first $second $full_scale]
+}
+
 # Worst signed difference of a model from its reference, in percent of
 # full scale.
 proc measure::agreement {model reference full_scale} {
-    set model [numbers agreement model $model]
-    set reference [numbers agreement reference $reference]
-    same_length agreement $model $reference
-    set full_scale [scalar agreement full_scale $full_scale]
-    if {$full_scale <= 0} {
-        error "agreement: full scale $full_scale must be positive"
-    }
-    if {![llength $model]} {
-        error "agreement: empty lists"
-    }
+    lassign [against_full_scale agreement model $model reference $reference $full_scale] \
+        model reference full_scale
     set differences {}
     foreach a $model b $reference {
         lappend differences [expr {($a - $b) / $full_scale * 100}]
@@ -463,16 +471,8 @@ proc measure::agreement {model reference full_scale} {
 # reaches with g*ideal against measured. The optimum of a maximum of
 # absolute lines lies where two of them cross, so every crossing is tried.
 proc measure::gain_floor {ideal measured full_scale} {
-    set ideal [numbers gain_floor ideal $ideal]
-    set measured [numbers gain_floor measured $measured]
-    same_length gain_floor $ideal $measured
-    set full_scale [scalar gain_floor full_scale $full_scale]
-    if {$full_scale <= 0} {
-        error "gain_floor: full scale $full_scale must be positive"
-    }
-    if {![llength $ideal]} {
-        error "gain_floor: empty lists"
-    }
+    lassign [against_full_scale gain_floor ideal $ideal measured $measured $full_scale] \
+        ideal measured full_scale
     set candidates {}
     foreach a $ideal m $measured {
         if {$a != 0} {

@@ -25,11 +25,14 @@ xoutsum sum iout 0 outsum
 .nodeset v(xinput.nd)=0.2 v(xtails.nd1)=0.2 v(xtails.nd2)=0.2 v(xtails.nd3)=0.2
 .nodeset v(xtails.pd1)=0.45 v(xtails.pd2)=0.45 v(xtails.pd3)=0.45
 .nodeset v(xota1.n1)=0.2 v(xota2.n1)=0.2 v(xota3.n1)=0.2
+.nodeset v(xinput.c)=0.07 v(xinput.g2)=0.25 v(xinput.cs)=0.4 v(xinput.ca)=0.17
 
 * INPUT STEPS
 * Both inputs ramp to the grid corner over 0.5 ms from zero, where the
 * operating point converges, and small steps into the four low-voltage
 * inputs at 3 ms show the damping of their local loops on the sink gates.
+* The cascode gate of the input's copy is recorded beside them; no row
+* judges it yet.
 iramp1 0 iin1 pwl(0 0 0.5m {level})
 iramp2 0 iin2 pwl(0 0 0.5m {level})
 istep1 0 iin1 pwl(0 0 3m 0 3.001m {step})
@@ -108,7 +111,8 @@ foreach range 0 1
   let gate_1 = v(xtails.nd1)
   let gate_2 = v(xtails.nd2)
   let gate_3 = v(xtails.nd3)
-  wrdata step_{$range}.dat gate_in gate_1 gate_2 gate_3
+  let gate_copy = v(xinput.g2)
+  wrdata step_{$range}.dat gate_in gate_1 gate_2 gate_3 gate_copy
 end
 .endc
 .end

@@ -17,3 +17,6 @@
 * In the high range the range switch is off, and the drain of the nine
 * master units reaches the rail through nothing but leakage.
 .nodeset v(xdut.xbias.nsw)={0.5 + range * (vdd - 0.5)}
+* The input's copy drain sits at the pin, and its cascode gate one V_GS above.
+.nodeset v(xdut.xinput.c)={0.07 + 0.02 * range} v(xdut.xinput.g2)={0.25 + 0.1 * range}
+.nodeset v(xdut.xinput.cs)={0.4 + 0.07 * range} v(xdut.xinput.ca)={0.17 + 0.08 * range}

@@ -21,6 +21,9 @@ vx x 0 {vcm}
 * OPERATING POINT
 .options abstol=1e-14
 .nodeset v(tail1)={tail1_guess} v(tail2)={tail2_guess} v(tail3)={tail3_guess}
+* The load diodes as in the top's guesses: without them the first point,
+* 0.15 V above vcm, left a singular matrix in OTA3's load at typical.
+.nodeset v(xota1.n1)={0.2 - 0.05 * range} v(xota2.n1)={0.2 - 0.05 * range} v(xota3.n1)={0.2 - 0.05 * range}
 
 .control
 set num_threads=1

@@ -1,9 +1,11 @@
 * grid_high: 9 x 9 DC grid of both inputs from -40 to 40 nA, high range
 .include $ROOT/circuit/muldiv.spice
 .include $ROOT/benches/fixture.sp
-* No operating point guess: from zero input the high-range sweeps
-* converge at every corner without one, and the guesses of the other
-* benches sent the fast_hot sweep to the transient fallback.
+* The shared operating point guess. Before the input's copy drain was
+* regulated, the high-range sweeps converged from zero input without it,
+* and the guesses sent the fast_hot sweep to the transient fallback; with
+* the regulated copy the extracted top at fast_hot needs them.
+.include $ROOT/benches/nodeset.sp
 .param range=1
 
 vdd vdd 0 {vdd}

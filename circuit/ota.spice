@@ -2,16 +2,10 @@
 .subckt ota inp inn tail out vss
 
 * DTMOS PAIR
-* Each device sits in its own n-well, tied to its gate. At a fixed input
-* the pair's share falls from a 50 nA to a 90 nA tail (moderate inversion):
-* 7.4% at 2/10, 5.3% at 1.5/5. The chain 2 copy, which rises with its
-* current in the high range, makes up the rest at 1.5/5; wider pairs
-* overshoot it (grid_high 7.0% at 4/10, 11.5% at 6/10, typical). A 3/10
-* pair coupled x through the tail nodes into vcm strongly enough at
-* fast_hot to turn the sign of OTA1's loop at DC; a quarter of its gate
-* area does not.
-XP1 n1 inp tail inp sg13_lv_pmos w=1.5u l=5u ng=2
-XP2 out inn tail inn sg13_lv_pmos w=1.5u l=5u ng=2
+* Each device sits in its own n-well, tied to its gate. 2/10 puts V_SG near
+* 3.3 UT at 0.5 nA at fast_hot, where OTA1's diode-connected device needs it.
+XP1 n1 inp tail inp sg13_lv_pmos w=2u l=10u ng=2
+XP2 out inn tail inn sg13_lv_pmos w=2u l=10u ng=2
 
 * NMOS MIRROR LOAD
 * Eight 4/10 devices in series give W/L = 1/20 and 320 um2 of gate. At 1/80

@@ -9,8 +9,8 @@ set cell ota
 set rows {
     {nmos 4 10 n1 vss {vss {n1 n1a n1b n1c n1d} {out n2a n2b n2c n2d} vss}}
     {nmos 4 10 n1 vss {vss {n2d n2e n2f n2g vss} {n1d n1e n1f n1g vss} vss}}
-    {pmos 0.75 5 inp inp {{n1 tail n1}}}
-    {pmos 0.75 5 inn inn {{out tail out}}}
+    {pmos 1 10 inp inp {{n1 tail n1}}}
+    {pmos 1 10 inn inn {{out tail out}}}
 }
 
 source [file join [file dirname [info script]] rows.tcl]

@@ -40,9 +40,10 @@ XNX x g2 c vss sg13_lv_nmos w=0.5u l=8u
 * Half the cascode source's current, 0.5 nA, from the master gate.
 XPT cs pb vdd vdd sg13_lv_pmos w=2u l=8u
 * 1/32 raises the pair's source so that its g2 side keeps 4 UT at 100 nA
-* and slow_cold. The bodies on the rail raise the threshold further.
-XPA ca pin cs vdd sg13_lv_pmos w=0.5u l=16u
-XPB g2 c cs vdd sg13_lv_pmos w=0.5u l=16u
+* and slow_cold. The bodies on the rail raise the threshold further. The
+* netlist rules keep lengths within 10 um, so the 1/32 is one 0.25/8.
+XPA ca pin cs vdd sg13_lv_pmos w=0.25u l=8u
+XPB g2 c cs vdd sg13_lv_pmos w=0.25u l=8u
 * Sixteen 0.5/10 units in series make each half of the mirror 1/320, which
 * copies 0.25 nA within 3% at fast_hot; 1/80 left c 8 mV off the pin.
 XNA00 ca ca na1 vss sg13_lv_nmos w=0.5u l=10u

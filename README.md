@@ -38,38 +38,40 @@ Figures from `signoff run signoff/muldiv.toml` on the committed sources. The bia
 
 | Row | Limit | Worst | At | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| product_typical | ≤ 8 % | 6.47 | typical | 6.47 | | | met |
-| product_corners | ≤ 8 % | 10.0 | fast_hot | 6.47 | 5.90 | 10.0 | open |
-| error_low | ≤ 8 % | 42.8 | fast_hot | 5.50 | 4.11 | 42.8 | open |
-| error_high | ≤ 8 % | 50.0 | slow_cold | 46.6 | 50.0 | 34.6 | open |
-| feedthrough | -15 to 15 % | -12.0 / 12.5 | typical, 30 samples | -12.0 / 12.5 | | | met |
-| thd | ≤ 2 % | 3.90 | fast_hot | 0.75 | 0.67 | 3.90 | open |
-| bandwidth_in1 | ≥ 40 kHz | 24.3 | fast_hot | 28.0 | 30.8 | 24.3 | open |
-| bandwidth_in2 | ≥ 40 kHz | 15.1 | fast_hot | 16.9 | 18.5 | 15.1 | open |
-| loop_stability | ≥ 60 deg | 73.4 | slow_cold | 74.4 | 73.4 | 75.9 | met |
-| ripple_10k | ≤ 64 pA | 58.4 | slow_cold | 54.6 | 58.4 | 24.8 | met |
-| ripple_100k | ≤ 64 pA | 154 | typical | 154 | 152 | 147 | stretch |
-| quiescent_power | ≤ 65 nW | 61.6 | typical | 61.6 | | | met |
-| model_agreement | ≤ 3 % | 34.4 | slow_cold | 29.4 | 34.4 | 22.8 | open |
-| divide_model | ≤ 5 % | 27.9 | slow_cold | 27.7 | 27.9 | 17.1 | stretch |
-| headroom_saturation | ≥ 4 UT | 0.73 | fast_hot | 2.69 | 3.08 | 0.73 | open |
-| headroom_pin_iin1, iin2, ib1_in | ≤ 100 mV | 91.2 | fast_hot | 79.5 | 73.8 | 91.2 | met |
-| headroom_dtmos_vsg | ≤ 300 mV | 410 | slow_cold | 359 | 410 | 292 | open |
-| headroom_nmos_diode | ≥ 4 UT | 0.37 | fast_hot | 1.30 | 3.56 | 0.37 | open |
+| product_typical | ≤ 8 % | 6.42 | typical | 6.42 | | | met |
+| product_corners | ≤ 8 % | 9.28 | fast_hot | 6.42 | 5.85 | 9.28 | open |
+| error_low | ≤ 8 % | 40.3 | fast_hot | 5.61 | 4.60 | 40.3 | open |
+| error_high | ≤ 8 % | 10.5 | slow_cold | 7.36 | 10.5 | not measured | open |
+| feedthrough | -15 to 15 % | -13.1 / 13.2 | typical, 30 samples | -13.1 / 13.2 | | | met |
+| thd | ≤ 2 % | 4.11 | fast_hot | 0.76 | 0.68 | 4.11 | open |
+| bandwidth_in1 | ≥ 40 kHz | 46.1 | fast_hot | 54.2 | 57.9 | 46.1 | met |
+| bandwidth_in2 | ≥ 40 kHz | 20.3 | fast_hot | 23.1 | 25.5 | 20.3 | open |
+| loop_stability | ≥ 60 deg | 72.6 | slow_cold | 73.7 | 72.6 | 77.6 | met |
+| ripple_10k | ≤ 64 pA | 21.4 | slow_cold | 17.6 | 21.4 | 8.9 | met |
+| ripple_100k | ≤ 64 pA | 156 | typical | 156 | 155 | 147 | stretch |
+| quiescent_power | ≤ 65 nW | 62.0 | typical | 62.0 | | | met |
+| model_agreement | ≤ 3 % | 18.0 | fast_hot | 3.23 | 3.70 | 18.0 | open |
+| divide_model | ≤ 5 % | 8.98 | fast_hot | 3.39 | 3.58 | 8.98 | stretch |
+| headroom_saturation | ≥ 4 UT | 0.73 | fast_hot | 3.29 | 3.56 | 0.73 | open |
+| headroom_pin_iin1, iin2, ib1_in | ≤ 100 mV | 91.3 | fast_hot | 79.5 | 73.8 | 91.3 | met |
+| headroom_dtmos_vsg | ≤ 300 mV | 400 | slow_cold | 348 | 400 | 282 | open |
+| headroom_nmos_diode | ≥ 4 UT | 0.35 | fast_hot | 1.33 | 3.69 | 0.35 | open |
 | headroom_tail | ≥ 4 UT | 3.56 | slow_cold | 6.50 | 3.56 | 8.89 | open |
 | headroom_tail_slow_hot | ≥ 4 UT | 2.08 | ss, 0.75 V, 70 C | | | | open |
-| divide_transistors | ≤ 5 % | 114 | slow_cold | 113 | 114 | 109 | open |
+| divide_transistors | ≤ 5 % | 15.5 | fast_hot | 9.65 | 10.3 | 15.5 | open |
 | loop_sign | ≥ 1 | 1 | | 1 | 1 | 1 | met |
-| loop_settling | ≤ 1 mV | 0.026 | fast_hot | 0.019 | 0.014 | 0.026 | met |
-| input_loop_damping | ≤ 10 % | 0.015 | typical | 0.015 | 0.010 | 0.002 | met |
+| loop_settling | ≤ 1 mV | 0.41 | slow_cold | 0.029 | 0.41 | 0.027 | met |
+| input_loop_damping | ≤ 10 % | 0.074 | fast_hot | 0.034 | 0.021 | 0.074 | met |
 
-Extraction moved these figures against the schematic run of the same circuit before the tails layout and the larger bias capacitor (the earlier results): product_typical from 5.87 to 6.47 %, the feedthrough bounds from -10.4 / 12.5 % to -12.0 / 12.5 % (other mismatch draws), loop_stability from 78.7 to 73.4 deg, and ripple_10k from 52.2 to 58.4 pA at slow_cold, after the layout and bias changes in the layout flow note; the schematic alone now gives 41.6 pA there.
+The drain of the input's copy of iin1 is now held at the pin's voltage by a loop of its own, which took error_high from 46.6, 50.0 and 34.6 %, divide_transistors from 113 % and model_agreement from 29.4 and 34.4 % at typical and slow_cold, and met bandwidth_in1 (copy-drain regulation note). The table comes from the sign-off run with the comparator pair drawn as 0.5/16 devices. The netlist rules keep lengths within 10 um, and the committed pair is 0.25/8, the same W/L. One bench at a time on the committed circuit gave the same figures for grid_high, grid_low, headroom and loop, except grid_high at fast_hot, whose sweep fell back to a transient operating point and gives no figure (copy-drain regulation note). The final CI run's sign-off gives the figures of the committed circuit.
+
+Before that change, extraction moved the figures of that time against the schematic run of the same circuit before the tails layout and the larger bias capacitor (the earlier results): product_typical from 5.87 to 6.47 %, the feedthrough bounds from -10.4 / 12.5 % to -12.0 / 12.5 % (other mismatch draws), loop_stability from 78.7 to 73.4 deg, and ripple_10k from 52.2 to 58.4 pA at slow_cold, after the layout and bias changes in the layout flow note; the schematic alone now gives 41.6 pA there.
 
 The drawn cells' own rows, extracted, from `signoff run` of their configurations: bias_ib1 5.05, 5.04 and 5.18 nA (limit 4.75 to 5.25), the ota offset -0.67, -0.02 and -9.96 % (limit ±12 %), and tails_chain_match -0.67, -0.53 and -0.49 % (limit ±2 %), at typical, slow_cold and fast_hot. The feedthrough row gives the lower and upper 3-sigma bounds of 30 fixed-seed samples at typical. A run of 300 samples at slow_cold and the output offset of both ranges are in the slow_cold mismatch note (schematic), and the crossings in the crossings note (schematic). The range-selected units of the plan were built and tried but are not in the product; their note gives the figures they reached.
 
-The model rows compare the real-number model (model/muldiv.sv), built from block runs at each corner, with the top at the four full-scale points of each range; the model note gives its figures, its three attempts and its long records. The planted fault that routes iin2 into the wrong tail chain moves model_agreement to 260 to 290 % at every corner, but the sign-off counts no catch while the row misses without it, so the fault stands on the pending list. The datasheet (doc/datasheet.md) gives these results with the divide case, the output offset, noise, the run with no reference and the curves.
+The model rows compare the real-number model (model/muldiv.sv), built from block runs at each corner, with the top at the four full-scale points of each range; the model note gives its figures, its three attempts and its long records. The planted fault that routes iin2 into the wrong tail chain moves model_agreement to 188 to 200 % at every corner, but the sign-off counts no catch while the row misses without it, so the fault stands on the pending list. The datasheet (doc/datasheet.md) gives the divide case, the output offset, noise, the run with no reference and the curves; its runs were made on the circuit before the regulated input copy and have not been repeated, as it says.
 
-Supply current by branch at typical with zero inputs, from `tclsh sweep/branches.tcl RUN typical` on a run of `signoff sim signoff/muldiv.toml quiescent --corner typical --schematic` (one operating point of the schematic, 76.3 nA from the rail and the reference, 61.0 nW): bias master 5.00 nA, I_B1 to I_B3 15.06 nA, I_S and I_S' 10.04 nA, I_0 and I_0' 8.03 nA, vcm and vbl generators 1.00 nA, input regulation 2.01 nA, tails regulation 4.01 nA, tails PMOS diodes 15.29 nA and tail sources T1 to T3 15.31 nA. The extracted top gives 61.6 nW (quiescent_power above).
+Supply current by branch at typical with zero inputs, from `tclsh sweep/branches.tcl RUN typical` on a run of `signoff sim signoff/muldiv.toml quiescent --corner typical --schematic` (one operating point of the schematic, 76.3 nA from the rail and the reference, 61.0 nW): bias master 5.00 nA, I_B1 to I_B3 15.06 nA, I_S and I_S' 10.04 nA, I_0 and I_0' 8.03 nA, vcm and vbl generators 1.00 nA, input regulation 2.01 nA, tails regulation 4.01 nA, tails PMOS diodes 15.29 nA and tail sources T1 to T3 15.31 nA. That run predates the regulated input copy, whose PMOS pair adds 0.5 nA to the input regulation; the extracted top now gives 62.0 nW (quiescent_power above).
 
 ## Use
 
@@ -88,7 +90,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | Cell | Contents |
 |---|---|
 | ota | DTMOS PMOS pair, 2/10 in two fingers, each device in its own n-well tied to its gate; NMOS mirror load of eight 4/10 devices in series (W/L = 1/20) |
-| input | Regulated low-voltage input on iin1: a 1 nA NMOS cascode on vbl holds the pin, a sink of seven 2/10 units in series takes I_S + I_in1, and a copy of eight units draws the same current out of x; a 1 nA source returns the cascode current to x |
+| input | Regulated low-voltage input on iin1: a 1 nA NMOS cascode on vbl holds the pin, a sink of seven 2/10 units in series takes I_S + I_in1, and a copy of the same seven units draws the same current out of x through a cascode, whose gate a PMOS pair on 0.5 nA drives so that the copy's drain sits at the pin; a 1 nA source returns the cascode current to x |
 | tails | Three chains built like the input block, each copy feeding a 12/10 PMOS diode whose mirror is the OTA tail source; chain 2 carries iin2 and I_B2 |
 | bias | PMOS master of ten 2/8 units on iref, nine of them switched off by range for the x10 high range, with about 24 pF of accumulation PMOS (1600 um²) from its gate to vdd; ten-unit outputs for I_B1, I_B2, I_B3, I_S and I_S', eight-unit outputs for I_0 and I_0'; two stacked NMOS self-cascodes for vcm (about 6.8 U_T) and one for the cascode gate vbl |
 | outsum | NMOS diode of eight 2/10 devices in series on sum, carrying I_0 + I_sum, and its copy on iout against I_0' |

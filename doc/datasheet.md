@@ -2,9 +2,11 @@
 
 muldiv is a current-mode multiplier/divider for the always-on telemetry domain. It forms I_out = I_in1·I_in2/I_B1 from three identical DTMOS OTAs on the IHP SG13G2 low-voltage devices and runs from a 0.75 to 0.85 V rail over 0 to 70 C. The low range works on 5 nA of bias with a full scale of 3.2 nA, and the high range, selected by the range pin, on 50 nA with 32 nA. I_B1 leaves the macro at ib1_out and returns at ib1_in, so an outside divisor current on ib1_in turns it into a divider.
 
-This datasheet states what the circuit does today. It misses several of the specification's limits, mostly at fast_hot and in the high range, and every miss is printed below at the corner where it falls.
+This datasheet states what the circuit did in the runs below. It misses several of the specification's limits, mostly at fast_hot and in the high range, and every miss is printed below at the corner where it falls.
 
 ## Runs
+
+Every run below was made on the circuit before the drain of the input's copy was regulated (the copy-drain regulation note), and none has been repeated since. The readme's results table gives the present circuit's figures from its own sign-off run; where the two differ, the readme's figures hold for the committed sources, and the high-range figures, curves and divide case here are those of the earlier circuit.
 
 Every figure below names one of these runs. bias, ota and tails are simulated from their extracted layouts (capacitance only) wherever a run says extracted, and input and outsum from their schematics, because they are not drawn yet.
 

@@ -7,7 +7,7 @@
 Replacing the copy by an ideal current-controlled copy of the sink, as a diagnosis only, brought grid_high to 6.9, 9.9 and 6.8% (`signoff sim signoff/muldiv.toml grid_high --schematic` on a patched copy), so the input copy held nearly all of the error.
 
 **Fix.** The copy is now the same seven 2/10 units as the sink, and its drain c is held at the pin by a loop:
-- a PMOS pair (0.5/16, bodies on the rail) compares c with the pin, on 0.5 nA from the master gate;
+- a PMOS pair (0.25/8, bodies on the rail) compares c with the pin, on 0.5 nA from the master gate;
 - its NMOS mirror is sixteen 0.5/10 units in series on each side (1/320);
 - it drives the gate g2 of a 0.5/8 NMOS cascode that carries the copy from x into c.
 
@@ -18,38 +18,40 @@ Sink and copy then see the same gate and the same V_DS, so they carry the same c
 - Mirror. A 1/80 mirror (four 0.5/10 units) left an 8 mV offset at fast_hot, and eight 0.5/20 units gave 0.98 of the sink there.
 - Halving the pair's source from 1 nA to 0.5 nA left typical and slow_cold within 0.1% and moved the fast_hot low range from 0.995 to 0.987 of the sink; it saves 0.4 nW.
 
-**OTA pair.** With the input copy exact, the high range showed a second error. At a fixed input, the DTMOS pair's share of its tail falls as the tail rises from 50 to 90 nA (moderate inversion): 7.4% at 2/10, 5.3% at 1.5/5 (an OTA alone with ideal tails, typical). OTA2 then delivers less than OTA1 returns. The chain 2 copy, still the 7-against-8 stack, rises with its current, and at 1.5/5 that makes up most of the pair's fall.
+**OTA pair, tried and not kept.** With the input copy exact, the high range showed a second error. At a fixed input, the DTMOS pair's share of its tail falls as the tail rises from 50 to 90 nA (moderate inversion): 7.4% at 2/10 and 5.3% at 1.5/5 (an OTA alone with ideal tails, typical). OTA2 then delivers less than OTA1 returns. The chain 2 copy, still the 7-against-8 stack, rises with its current and makes up part of that. On the schematic, with the regulated input copy:
 
 | Pair (W/L in um) | grid_high: typical / slow_cold / fast_hot (%) |
 |---|---|
 | 2/10 (pair source at 1 nA) | 6.9 / 9.9 / 7.4 |
+| 2/10 | 6.9 / 9.9 / 9.9 |
 | 3/10 | 5.0 / 5.9 / 7.8 |
 | 4/10 | 7.0 / 5.4 / 7.9 |
 | 5/10 | 9.5 / 7.5 / 10.2 |
 | 6/10 | 11.5 / 9.7 / 11.9 |
 | 1.5/5 | 5.0 / 5.9 / 7.9 |
 
-These are schematic runs with the regulated input copy.
+3/10 turned the sign of OTA1's return ratio at DC in the loop bench, in the high range at I_in1 = 0 and fast_hot: −1.1·10⁴ at 1 Hz. With vcm held by a source the same point read +180. The new input leaves x at 0.43 nS against 5 nS before, so the coupling from x through the tail nodes into vcm, and back through OTA1, is no longer swamped. 1.5/5 has a quarter of the gate area, and its return ratio read +253 there on the schematic.
 
-3/10 turned the sign of OTA1's return ratio at DC in the loop bench, in the high range at I_in1 = 0 and fast_hot: −1.1·10⁴ at 1 Hz. With vcm held by a source the same point read +180. The new input leaves x at 0.43 nS against 5 nS before, so the coupling from x through the tail nodes into vcm, and back through OTA1, is no longer swamped. 1.5/5 has a quarter of the gate area, and its return ratio reads +253 there.
+Extracted, 1.5/5 lost the feedthrough row: +15.3% against 15% at typical. Operating points at fast_hot also fell back to the transient in the loop, headroom and grid_high benches. The pair therefore stays at 2/10, as drawn (`signoff run signoff/muldiv.toml` on both versions).
 
 A 36 um² capacitor on g2 did not help the sign, cost 9 kHz of bandwidth_in1 and 12 pA of ripple_10k at typical, and was taken out.
 
 **Chains.** The same loop on the three chains made every chain linear, and grid_high then rose to 21.6, 24.7 and 23.6%, with the output 21% short at (±40, +40) nA. The chain 2 copy's rise had been making up OTA2's fall. With wider pairs on the regulated chains (10/4, 20/4) grid_high stayed at 7 to 14%, so the chains keep their stacks until the pairs and OTA loads switch with the range.
 
-**Result on the schematic** (`signoff sim signoff/muldiv.toml BENCH --corner typical,slow_cold,fast_hot --schematic`), typical / slow_cold / fast_hot:
+**Result.** Figures from `signoff run signoff/muldiv.toml`, with bias, ota and tails extracted, before and after, typical / slow_cold / fast_hot. The "After" column was run with the pair as 0.5/16 devices. The netlist rules keep lengths within 10 um, so the committed pair is 0.25/8, the same W/L. A check of grid_high, grid_low, headroom and loop on the committed pair gave the same figures within 0.1% of full scale, except grid_high at fast_hot, whose sweep fell back to a transient operating point. The pair as two 0.5/8 units in series did the same, so error_high at fast_hot has no measured figure on the committed circuit.
 
-| Bench | Figure | Before | After |
-|---|---|---|---|
-| grid_high | error_pct | 46.0 / 49.4 / 35.4 | 4.99 / 5.88 / 7.86 |
-| grid_low | error_pct | 5.10 / 3.93 / 42.8 | 4.00 / 2.10 / 39.2 |
-| bandwidth | in1_khz | 27.1 / 29.9 / 23.6 | 50.0 / 54.2 / 42.5 |
-| bandwidth | in2_khz | 17.3 / 19.0 / 15.5 | 21.9 / 24.3 / 19.1 |
-| ripple | out_10k_pa | 41.6 at slow_cold | 18.4 / 5.3 / 10.4 |
-| divide | quotient_error_pct | 113 at typical (extracted) | 15.2 / 16.0 / 21.1 |
-| feedthrough, 30 samples | ft_pct | −10.4 / +12.5 | −10.8 / +10.1 (sigma 4.56) |
-| quiescent | power_nw | 61.0 | 61.4 at typical |
+| Row | Before | After |
+|---|---|---|
+| error_high | 46.6 / 50.0 / 34.6 | 7.36 / 10.5 / 11.3 |
+| error_low | 5.50 / 4.11 / 42.8 | 5.61 / 4.60 / 40.3 |
+| bandwidth_in1 (kHz) | 28.0 / 30.8 / 24.3 | 54.2 / 57.9 / 46.1 |
+| bandwidth_in2 (kHz) | 16.9 / 18.5 / 15.1 | 23.1 / 25.5 / 20.3 |
+| ripple_10k (pA) | 54.6 / 58.4 / 24.8 | 17.6 / 21.4 / 8.9 |
+| divide_transistors | 113 / 114 / 109 | 9.65 / 10.3 / 15.5 |
+| model_agreement | 29.4 / 34.4 / 22.8 | 3.23 / 3.70 / 18.0 |
+| feedthrough, 30 samples at typical | −12.0 / +12.5 | −13.1 / +13.2 |
+| quiescent_power at typical (nW) | 61.6 | 62.0 |
 
-The extracted figures are in the results table of the readme.
+grid_high at slow_cold and fast_hot needs the shared node guesses now: without them the extracted sweep at fast_hot fell back to the transient.
 
 **Open.** The copy-drain loop has no row of its own yet. The loop bench records its cascode gate beside the sink gates in the input step. At typical in the low range, a 0.4 nA step moves g2 to a peak 5.9 mV above its old level at 20 us, and g2 then decays without ringing to its final 1.7 mV by about 80 us. The overshoot measure of input_loop_damping would read that peak as 230%, so g2 is not in that row, and the item stands on the pending list.

@@ -61,6 +61,18 @@ The remaining misses need a different form, with an offset term on I_in1 and one
 
 tests/faults/iin2_wrong_chain.patch wires iin2 to chain 3's input and I_B3 to chain 2's, which inverts the product. On a patched copy (`signoff sim signoff/muldiv.toml model` at the three corners) fullscale_error_pct goes to 283.9, 286.1 and 261.3% at typical, slow_cold and fast_hot, against 29.4, 34.4 and 22.8% without it. The sign-off does not count it as caught, because model_agreement already fails without the fault, so it stands in the pending list until the row holds.
 
+## After the regulated input copy
+
+With the input's copy drain held at the pin (copy-drain regulation note), the model bench of `signoff run signoff/muldiv.toml` (bias, ota and tails extracted) gives:
+
+| Corner | gain_low | gain_high | Low range (% of FS) | High range (% of FS) | Gain floor, low / high | fullscale_error_pct | divide_error_pct |
+|---|---|---|---|---|---|---|---|
+| typical | 0.980 | 0.968 | 2.36 | −3.23 | 2.33 / 2.14 | 3.23 | 3.39 |
+| slow_cold | 0.997 | 0.965 | 2.53 | −3.70 | 2.19 / 2.74 | 3.70 | 3.58 |
+| fast_hot | 0.682 | 0.912 | −18.0 | 4.90 | 11.7 / 4.00 | 18.0 | 8.98 |
+
+The high range no longer carries the offset into x, so its gain floor falls from 18 to 22% to 2.1 to 4.0%, and the gain from the blocks lands within 1.1% of full scale of the best single gain at typical and slow_cold. model_agreement still misses: by 0.23 and 0.70% of full scale at typical and slow_cold, and at fast_hot through the low range's load leakage. The tables above and the records below are from the circuit before this change, and were not repeated. The planted fault now moves the figure to 188 to 200%.
+
 ## Long records
 
 `make linearity` maps both inputs from −2 to +2 times full scale in 81 steps each, in each range, on the model at each corner. Inside full scale the map is bilinear by construction, so its worst error is the gain error alone: 1.65, 0.33 and −35.8% of full scale in the low range and −27.3, −27.5 and 16.9% in the high range (typical, slow_cold, fast_hot). At I_in2 = FS/2 the output leaves the law once |I_in1| passes I_B1 (first map points 5.2 and 52 nA, and 5.4 and 50 nA at fast_hot). Over the map the output runs from −7.9 to 4.0 nA in the low range and from −102 to 40 nA in the high range at typical. The positive limit is the class-A limit of outsum. The map says nothing about the shape error of the transistors, which grid_low and grid_high measure.

@@ -11,8 +11,9 @@ XNC nd vbl pin vss sg13_lv_nmos w=1.8u l=10u ng=6
 * SINK AND COPY
 * Sink and copy are the same seven 2/10 units with one gate, and the copy's
 * drain c is held at the pin, so the copy equals the sink at any inversion
-* level. Seven units in series keep the sink gate above the pin's cascode
-* at 1 nA in the low range.
+* level. 2/10 units keep the sink gate high enough for the pin's cascode
+* in the low range: with 8/10 units the pin fell to 52 mV at 2 nA at
+* typical and to 23 mV at fast_hot.
 XS1A pin nd s1a vss sg13_lv_nmos w=2u l=10u
 XS1B s1a nd s1b vss sg13_lv_nmos w=2u l=10u
 XS1C s1b nd s1c vss sg13_lv_nmos w=2u l=10u
@@ -44,8 +45,10 @@ XPT cs pb vdd vdd sg13_lv_pmos w=2u l=8u
 * netlist rules keep lengths within 10 um, so the 1/32 is one 0.25/8.
 XPA ca pin cs vdd sg13_lv_pmos w=0.25u l=8u
 XPB g2 c cs vdd sg13_lv_pmos w=0.25u l=8u
-* Sixteen 0.5/10 units in series make each half of the mirror 1/320, which
-* copies 0.25 nA within 3% at fast_hot; 1/80 left c 8 mV off the pin.
+* Sixteen 0.5/10 units in series make each half of the mirror 1/320, the
+* geometry that the mirror table of the architecture gives within 3% at
+* 0.5 nA at fast_hot; eight 0.5/20 units left the copy at 0.98 of the sink
+* there.
 XNA00 ca ca na1 vss sg13_lv_nmos w=0.5u l=10u
 XNA01 na1 ca na2 vss sg13_lv_nmos w=0.5u l=10u
 XNA02 na2 ca na3 vss sg13_lv_nmos w=0.5u l=10u

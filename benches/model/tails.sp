@@ -25,9 +25,9 @@ vtail3 tail3 0 {vt3}
 
 .nodeset v(in1)={0.07 + 0.02 * range} v(in2)={0.07 + 0.02 * range} v(in3)={0.07 + 0.02 * range}
 .nodeset v(xdut.nd1)={0.2 + 0.07 * range} v(xdut.nd2)={0.2 + 0.07 * range} v(xdut.nd3)={0.2 + 0.07 * range}
-* The diode guess sits 20 mV under the top's: with the 1.5/5 OTA pairs the
-* high-range run at slow_cold found no operating point from 0.50 V, and did
-* from 0.48 and 0.52 V.
+* The diode guess sits 20 mV under the top's: in one version of the core
+* tried with the regulated input copy, the high-range run at slow_cold
+* found no operating point from 0.50 V, and did from 0.48 and 0.52 V.
 .nodeset v(xdut.pd1)={0.45 + range * (vdd - 0.72)} v(xdut.pd2)={0.45 + range * (vdd - 0.72)} v(xdut.pd3)={0.45 + range * (vdd - 0.72)}
 
 .control

@@ -15,7 +15,7 @@ Sink and copy then see the same gate and the same V_DS, so they carry the same c
 
 **Sizes tried for the loop** (same dc sweep, both ranges, three corners):
 - Cascode. A 4/1 cascode leaks more than the copy carries at fast_hot in the low range, which pinned g2 near 20 mV and left c 19 mV above the pin. 2/2, 1/4 and 1/2 still left 3 to 9 mV there. 0.5/16 ran out of g2 headroom at 100 nA and slow_cold.
-- Mirror. A 1/80 mirror (four 0.5/10 units) left an 8 mV offset at fast_hot, and eight 0.5/20 units gave 0.98 of the sink there.
+- Mirror. Eight 0.5/20 units in series (the same 1/320) gave 0.98 of the sink at fast_hot in the low range, against 0.987 for sixteen 0.5/10 units.
 - Halving the pair's source from 1 nA to 0.5 nA left typical and slow_cold within 0.1% and moved the fast_hot low range from 0.995 to 0.987 of the sink; it saves 0.4 nW.
 
 **OTA pair, tried and not kept.** With the input copy exact, the high range showed a second error. At a fixed input, the DTMOS pair's share of its tail falls as the tail rises from 50 to 90 nA (moderate inversion): 7.4% at 2/10 and 5.3% at 1.5/5 (an OTA alone with ideal tails, typical). OTA2 then delivers less than OTA1 returns. The chain 2 copy, still the 7-against-8 stack, rises with its current and makes up part of that. On the schematic, with the regulated input copy:

@@ -42,9 +42,13 @@ XNX x g2 c vss sg13_lv_nmos w=0.5u l=8u
 XPT cs pb vdd vdd sg13_lv_pmos w=2u l=8u
 * 1/32 raises the pair's source so that its g2 side keeps 4 UT at 100 nA
 * and slow_cold. The bodies on the rail raise the threshold further. The
-* netlist rules keep lengths within 10 um, so the 1/32 is one 0.25/8.
-XPA ca pin cs vdd sg13_lv_pmos w=0.25u l=8u
-XPB g2 c cs vdd sg13_lv_pmos w=0.25u l=8u
+* netlist rules keep lengths within 10 um, so each side is two 0.5/8 units
+* in series; single 0.25/8 and 0.3/10 devices lost the loop bench's
+* operating point at fast_hot.
+XPAA pa pin cs vdd sg13_lv_pmos w=0.5u l=8u
+XPAB ca pin pa vdd sg13_lv_pmos w=0.5u l=8u
+XPBA pb2 c cs vdd sg13_lv_pmos w=0.5u l=8u
+XPBB g2 c pb2 vdd sg13_lv_pmos w=0.5u l=8u
 * Sixteen 0.5/10 units in series make each half of the mirror 1/320, the
 * geometry that the mirror table of the architecture gives within 3% at
 * 0.5 nA at fast_hot; eight 0.5/20 units left the copy at 0.98 of the sink

@@ -63,7 +63,7 @@ Figures from `signoff run signoff/muldiv.toml` on the committed sources. The bia
 | loop_settling | ≤ 1 mV | 0.41 | slow_cold | 0.029 | 0.41 | 0.027 | met |
 | input_loop_damping | ≤ 10 % | 0.074 | fast_hot | 0.034 | 0.021 | 0.074 | met |
 
-The drain of the input's copy of iin1 is now held at the pin's voltage by a loop of its own, which took error_high from 46.6, 50.0 and 34.6 %, divide_transistors from 113 % and model_agreement from 29.4 and 34.4 % at typical and slow_cold, and met bandwidth_in1 (copy-drain regulation note). The table comes from the sign-off run with the comparator pair drawn as 0.5/16 devices. The netlist rules keep lengths within 10 um, and the committed pair is 0.25/8, the same W/L. One bench at a time on the committed circuit gave the same figures for grid_high, grid_low, headroom and loop, except grid_high at fast_hot, whose sweep fell back to a transient operating point and gives no figure (copy-drain regulation note). The final CI run's sign-off gives the figures of the committed circuit.
+The drain of the input's copy of iin1 is now held at the pin's voltage by a loop of its own, which took error_high from 46.6, 50.0 and 34.6 %, divide_transistors from 113 % and model_agreement from 29.4 and 34.4 % at typical and slow_cold, and met bandwidth_in1 (copy-drain regulation note). The table comes from the sign-off run with the comparator pair drawn as 0.5/16 devices. The netlist rules keep lengths within 10 um, and the committed pair is two 0.5/8 units in series a side, the same W/L. One bench at a time on the committed circuit gave the same figures for grid_high, grid_low, headroom, loop, bandwidth, ripple, model and feedthrough, except grid_high at fast_hot, whose sweep fell back to a transient operating point and gives no figure (copy-drain regulation note). The final CI run's sign-off gives the figures of the committed circuit.
 
 Before that change, extraction moved the figures of that time against the schematic run of the same circuit before the tails layout and the larger bias capacitor (the earlier results): product_typical from 5.87 to 6.47 %, the feedthrough bounds from -10.4 / 12.5 % to -12.0 / 12.5 % (other mismatch draws), loop_stability from 78.7 to 73.4 deg, and ripple_10k from 52.2 to 58.4 pA at slow_cold, after the layout and bias changes in the layout flow note; the schematic alone now gives 41.6 pA there.
 

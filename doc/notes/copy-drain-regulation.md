@@ -7,7 +7,7 @@
 Replacing the copy by an ideal current-controlled copy of the sink, as a diagnosis only, brought grid_high to 6.9, 9.9 and 6.8% (`signoff sim signoff/muldiv.toml grid_high --schematic` on a patched copy), so the input copy held nearly all of the error.
 
 **Fix.** The copy is now the same seven 2/10 units as the sink, and its drain c is held at the pin by a loop:
-- a PMOS pair (0.25/8, bodies on the rail) compares c with the pin, on 0.5 nA from the master gate;
+- a PMOS pair, each side two 0.5/8 units in series (1/32, bodies on the rail), compares c with the pin, on 0.5 nA from the master gate;
 - its NMOS mirror is sixteen 0.5/10 units in series on each side (1/320);
 - it drives the gate g2 of a 0.5/8 NMOS cascode that carries the copy from x into c.
 
@@ -38,7 +38,7 @@ A 36 um² capacitor on g2 did not help the sign, cost 9 kHz of bandwidth_in1 and
 
 **Chains.** The same loop on the three chains made every chain linear, and grid_high then rose to 21.6, 24.7 and 23.6%, with the output 21% short at (±40, +40) nA. The chain 2 copy's rise had been making up OTA2's fall. With wider pairs on the regulated chains (10/4, 20/4) grid_high stayed at 7 to 14%, so the chains keep their stacks until the pairs and OTA loads switch with the range.
 
-**Result.** Figures from `signoff run signoff/muldiv.toml`, with bias, ota and tails extracted, before and after, typical / slow_cold / fast_hot. The "After" column was run with the pair as 0.5/16 devices. The netlist rules keep lengths within 10 um, so the committed pair is 0.25/8, the same W/L. A check of grid_high, grid_low, headroom and loop on the committed pair gave the same figures within 0.1% of full scale, except grid_high at fast_hot, whose sweep fell back to a transient operating point. The pair as two 0.5/8 units in series did the same, so error_high at fast_hot has no measured figure on the committed circuit.
+**Result.** Figures from `signoff run signoff/muldiv.toml`, with bias, ota and tails extracted, before and after, typical / slow_cold / fast_hot. The "After" column was run with the pair as 0.5/16 devices. The netlist rules keep lengths within 10 um, so the committed pair is two 0.5/8 units in series a side, the same W/L. One bench at a time on the committed pair (grid_high, grid_low, headroom, loop, bandwidth, ripple, model, feedthrough) gave the same figures within 0.1% of full scale, except two. The feedthrough bounds read −6.3 / +6.1%, other mismatch draws. grid_high at fast_hot fell back to a transient operating point, so error_high at fast_hot has no measured figure on the committed circuit. Single 0.25/8 and 0.3/10 devices lost the loop bench's operating point at fast_hot as well.
 
 | Row | Before | After |
 |---|---|---|

@@ -2,7 +2,7 @@
 .param range=0
 
 vdd vdd 0 {vdd}
-xdut iref range ib1 ib2 ib3 is isx i0 i0x vcm vbl vdd vss bias
+xdut iref range ib1 ib2 ib3 is isx i0 i0x vcm vbl lo vdd vss bias
 vss vss 0 0
 
 * REFERENCE

@@ -9,12 +9,12 @@ iin2 0 iin2 dc 0
 * MACRO WITH OTA1 INPUT BROKEN OUT
 * The leaves are wired as in the top, except that OTA1's inverting input
 * (gate and well) sits on xb, joined to x through 1 TH at DC.
-xbias iref range ib1 iin2 ib3 iin1 x sum iout vcm vbl vdd 0 bias
+xbias iref range ib1 iin2 ib3 iin1 x sum iout vcm vbl lo vdd 0 bias
 xinput iin1 x vbl iref vdd 0 input
 xtails ib1 iin2 ib3 tail1 tail2 tail3 vbl iref vdd 0 tails
-xota1 vcm xb tail1 x 0 ota
-xota2 x vcm tail2 sum 0 ota
-xota3 vcm x tail3 sum 0 ota
+xota1 vcm xb tail1 x range lo 0 ota
+xota2 x vcm tail2 sum range lo 0 ota
+xota3 vcm x tail3 sum range lo 0 ota
 xoutsum sum iout 0 outsum
 
 * OPERATING POINT GUESS

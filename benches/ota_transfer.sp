@@ -1,8 +1,12 @@
 * ota_transfer: output current of one OTA at zero differential input, 5 nA tail
 
 vdd vdd 0 {vdd}
-xdut inp inn tail out vss ota
+xdut inp inn tail out hi lo vss ota
 vss vss 0 0
+
+* LOW RANGE
+vhi hi 0 0
+vlo lo 0 {vdd}
 
 * TAIL
 * A PMOS mirror of 2/8 units, as in the bias outputs, so the tail node has a

@@ -6,7 +6,7 @@ xdut in1 in2 in3 tail1 tail2 tail3 vbl iref vdd 0 tails
 
 * BIAS
 * The bias cell sets vbl and the master gate, on its schematic.
-xbias iref range ib1 ib2 ib3 is isx i0 i0x vcm vbl vdd 0 bias
+xbias iref range ib1 ib2 ib3 is isx i0 i0x vcm vbl lo vdd 0 bias
 iref iref 0 5n
 rref iref 0 100g
 cref iref 0 100f

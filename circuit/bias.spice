@@ -1,5 +1,10 @@
 * Bias distributor: one 5 nA reference into I_B1..I_B3, I_S, I_S', I_0, I_0' at 5 nA or 50 nA
-.subckt bias iref range ib1 ib2 ib3 is isx i0 i0x vcm vbl vdd vss
+.subckt bias iref range ib1 ib2 ib3 is isx i0 i0x vcm vbl lo vdd vss
+
+* RANGE INVERTER
+* The only inverter of the range pin; every switch of the core takes range or lo.
+XIP lo range vdd vdd sg13_lv_pmos w=0.3u l=2u
+XIN lo range vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * MASTER
 * Ten 2/8 units on iref in the low range, one in the high range. The

@@ -1,5 +1,5 @@
 * DTMOS OTA: I(out) = T*tanh((v(inp) - v(inn))/2nUT), flowing out of out
-.subckt ota inp inn tail out vss
+.subckt ota inp inn tail out hi lo vss
 
 * DTMOS PAIR
 * Each device sits in its own n-well, tied to its gate. 2/10 puts V_SG near

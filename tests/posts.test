@@ -168,5 +168,19 @@ test noref-5 {missing operating point fails} -body {
     post noref [folder noref5 op_clean.log {}]
 } -returnCodes error -match glob -result {*no such file*}
 
+# LOOP
+
+test loop-1 {transient fallback under the AC runs fails} -body {
+    post loop [folder loop1 op_fallback.log {}]
+} -returnCodes error -match glob -result {*fell back to a transient*}
+
+test loop-2 {a clean log passes on to the AC data} -body {
+    post loop [folder loop2 op_clean.log {}]
+} -returnCodes error -match glob -result {*ac_0_0.dat*}
+
+test loop-3 {missing log fails} -body {
+    post loop [folder loop3 {} {}]
+} -returnCodes error -match glob -result {*no log*}
+
 cleanupTests
 file delete -force $scratch

@@ -1,6 +1,6 @@
 * model bias: output currents, common-mode level and gate voltages of the bias cell
 vdd vdd 0 {vdd}
-xdut iref range ib1 ib2 ib3 is isx i0 i0x vcm vbl vdd 0 bias
+xdut iref range ib1 ib2 ib3 is isx i0 i0x vcm vbl lo vdd 0 bias
 
 * REFERENCE
 iref iref 0 5n

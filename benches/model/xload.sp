@@ -1,9 +1,11 @@
 * model xload: current that the OTA core returns into x against the voltage of x
 vdd vdd 0 {vdd}
 vvcm vcm 0 {vcm}
-xota1 vcm x tail1 x 0 ota
-xota2 x vcm tail2 sum 0 ota
-xota3 vcm x tail3 sum 0 ota
+vhi hi 0 {range * vdd}
+vlo lo 0 {vdd - range * vdd}
+xota1 vcm x tail1 x hi lo 0 ota
+xota2 x vcm tail2 sum hi lo 0 ota
+xota3 vcm x tail3 sum hi lo 0 ota
 
 * TAILS AND SUM
 * The chain currents at zero input, and sum at the outsum diode level.

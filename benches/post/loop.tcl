@@ -4,6 +4,10 @@ proc data {name} {
     return [measure::read_table [file join $::env(SIGNOFF_DIR) $name.dat]]
 }
 
+# The AC runs and the transients all start from operating points, and a
+# fallback one leaves the bias unsettled under the return ratio.
+measure::require_dc_operating_points [file join $env(SIGNOFF_DIR) run.log]
+
 # RETURN RATIO
 set sign 1
 set worst {}

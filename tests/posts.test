@@ -168,6 +168,126 @@ test noref-5 {missing operating point fails} -body {
     post noref [folder noref5 op_clean.log {}]
 } -returnCodes error -match glob -result {*no such file*}
 
+# HEADROOM
+
+# Writes the eight operating points of the headroom deck. The selected pair
+# (l in the low range, h in the high range) has 0.2 V across it and the
+# other pair none, and changes is a list of range, point, name and value.
+proc headroom {name log {changes {}}} {
+    set path [folder $name $log {}]
+    foreach range {0 1} {
+        foreach point {0 1 2 3} {
+            set v [dict create supply 0.8 pin1 0.071 pin2 0.072 pinb 0.073 pin3 0.07 \
+                x 0.25 vcm [expr {$range ? 0.33 : 0.3}] sum 0.25 \
+                diode1 0.45 diode2 0.45 diode3 0.45 \
+                gate0 0.371 gate1 0.373 gate2 0.372 gate3 0.37]
+            foreach ota {1 2 3} {
+                set selected [expr {$range ? {sh 0.52 dha 0.32 dhb 0.32} : {sl 0.55 dla 0.35 dlb 0.35}}]
+                set other [expr {$range ? {sl 0.6 dla 0.6 dlb 0.6} : {sh 0.6 dha 0.6 dhb 0.6}}]
+                foreach {node value} [concat $selected $other] {
+                    dict set v $node$ota $value
+                }
+                dict set v tail$ota 0.57
+                dict set v load$ota 0.3
+            }
+            foreach {at_range at_point node value} $changes {
+                if {$at_range == $range && $at_point == $point} {
+                    dict set v $node $value
+                }
+            }
+            set handle [open [file join $path headroom_${range}_$point.dat] w]
+            puts $handle " vdd [dict keys $v]"
+            puts $handle " 0.8 [dict values $v]"
+            close $handle
+        }
+    }
+    return $path
+}
+
+proc headroom_post {path} {
+    global env
+    set env(SIGNOFF_TEMP) 27
+    set figures [post headroom $path]
+    unset env(SIGNOFF_TEMP)
+    return $figures
+}
+
+proc pick {figures names} {
+    set values {}
+    foreach name $names {
+        lappend values [dict get $figures $name]
+    }
+    return $values
+}
+
+test headroom-1 {selected pairs, switches, tails, diodes, pins and vcm at 27 C} -body {
+    pick [headroom_post [headroom headroom1 op_clean.log]] {
+        sat_margin_ut pin_iin1_mv pin_iin2_mv pin_ib1_in_mv vsg_low_mv vsg_high_mv
+        vsg_max_mv tail_margin_ut nmos_diode_ut switch_drop_mv vcm_low_mv vcm_high_mv}
+} -match near -result {{7.7324 71 72 73 300 270 300 8.8923 9.6655 100 300 330} 1e-3}
+
+test headroom-2 {largest V_SG in the high range at one point} -body {
+    pick [headroom_post [headroom headroom2 op_clean.log {1 3 sh2 0.58 1 3 dha2 0.38 1 3 dhb2 0.38}]] {
+        vsg_low_mv vsg_high_mv vsg_max_mv sat_margin_ut}
+} -match near -result {{300 330 330 7.7324} 1e-3}
+
+test headroom-3 {largest V_SG in the low range at one point} -body {
+    pick [headroom_post [headroom headroom3 op_clean.log {0 1 sl3 0.58 0 1 dla3 0.38 0 1 dlb3 0.38}]] {
+        vsg_low_mv vsg_high_mv vsg_max_mv}
+} -match near -result {{330 270 330} 1e-3}
+
+test headroom-4 {V_SG from x when x sits under vcm, from vcm when above} -body {
+    pick [headroom_post [headroom headroom4 op_clean.log {0 0 x 0.2 1 2 vcm 0.2}]] {
+        vsg_low_mv vsg_high_mv}
+} -match near -result {{350 320} 1e-3}
+
+test headroom-5 {a deselected pair with no V_SD is left out} -body {
+    pick [headroom_post [headroom headroom5 op_clean.log {0 2 sh1 0.8 0 2 dha1 0.0 1 2 sl3 0.1 1 2 dlb3 0.7}]] {
+        sat_margin_ut vsg_low_mv vsg_high_mv switch_drop_mv}
+} -match near -result {{7.7324 300 270 100} 1e-3}
+
+test headroom-6 {one pair device near triode sets the margin} -body {
+    pick [headroom_post [headroom headroom6 op_clean.log {1 0 dhb3 0.42}]] {sat_margin_ut switch_drop_mv}
+} -match near -result {{3.8662 170} 1e-3}
+
+test headroom-7 {tail margin only at (-40, +40) nA in the high range} -body {
+    set first [pick [headroom_post [headroom headroom7a op_clean.log {1 1 tail2 0.7}]] {sat_margin_ut tail_margin_ut}]
+    set second [pick [headroom_post [headroom headroom7b op_clean.log {1 2 tail2 0.7}]] {sat_margin_ut tail_margin_ut}]
+    concat $first $second
+} -match near -result {{3.8662 8.8923 3.8662 3.8662} 1e-3}
+
+test headroom-8 {the lowest NMOS diode, a load or sum} -body {
+    set first [pick [headroom_post [headroom headroom8a op_clean.log {0 3 load3 0.12}]] nmos_diode_ut]
+    set second [pick [headroom_post [headroom headroom8b op_clean.log {1 3 sum 0.22}]] nmos_diode_ut]
+    concat $first $second
+} -match near -result {{4.6394 8.5056} 1e-3}
+
+test headroom-9 {transient fallback fails} -body {
+    headroom_post [headroom headroom9 op_fallback.log]
+} -returnCodes error -match glob -result {*fell back to a transient*}
+
+test headroom-10 {missing operating point fails} -body {
+    set path [headroom headroom10 op_clean.log]
+    file delete [file join $path headroom_1_3.dat]
+    headroom_post $path
+} -returnCodes error -match glob -result {*no such file*headroom_1_3.dat*}
+
+test headroom-11 {garbled operating point fails} -body {
+    set path [headroom headroom11 op_clean.log]
+    set handle [open [file join $path headroom_0_2.dat] a]
+    puts $handle " 0.8 nan"
+    close $handle
+    headroom_post $path
+} -returnCodes error -match glob -result {*line 3*}
+
+test headroom-12 {missing node fails} -body {
+    set path [headroom headroom12 op_clean.log]
+    set handle [open [file join $path headroom_1_0.dat] w]
+    puts $handle " vdd supply x\n 0.8 0.8 0.25"
+    close $handle
+    headroom_post $path
+} -returnCodes error -match glob -result {*no vector "pin1"*}
+
 # LOOP
 
 test loop-1 {transient fallback under the AC runs fails} -body {

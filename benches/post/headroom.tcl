@@ -2,56 +2,56 @@ source [file join [file dirname [info script]] .. measure.tcl]
 
 measure::require_dc_operating_points [file join $env(SIGNOFF_DIR) run.log]
 set thermal [expr {1.380649e-23 * ($env(SIGNOFF_TEMP) + 273.15) / 1.602176634e-19}]
+set names {supply pin1 pin2 pinb pin3 x vcm sum tail1 tail2 tail3 load1 load2 load3
+    sl1 sl2 sl3 sh1 sh2 sh3 dla1 dla2 dla3 dlb1 dlb2 dlb3 dha1 dha2 dha3 dhb1 dhb2 dhb3
+    diode1 diode2 diode3 gate0 gate1 gate2 gate3}
 set margin {}
 set pins {iin1 {} iin2 {} ib1_in {}}
-set source_gate {}
+set source_gate {0 {} 1 {}}
+set common {0 {} 1 {}}
 set diode {}
+set switch_drop {}
 set tail_margin {}
 
 foreach range {0 1} {
-    set table [measure::read_table [file join $env(SIGNOFF_DIR) headroom_$range.dat]]
-    foreach name [dict keys $table] {
-        set $name [measure::column $table $name]
-    }
-    if {[llength $x] != 4} {
-        error "headroom_$range.dat holds [llength $x] grid corners, expected 4"
-    }
-
-    foreach corner {0 1 2 3} {
-        foreach name [dict keys $table] {
-            set v($name) [lindex [set $name] $corner]
+    set pair [expr {$range ? "h" : "l"}]
+    foreach point {0 1 2 3} {
+        set table [measure::read_table [file join $env(SIGNOFF_DIR) headroom_${range}_$point.dat]]
+        foreach name $names value [measure::first_values $table $names] {
+            set v($name) $value
         }
 
-        # SATURATED DEVICES
-        # pair sources to drains, load and copy drains, tail sources, input cascodes
-        lappend margin \
-            [expr {$v(tail1) - $v(load1)}] [expr {$v(tail1) - $v(x)}] \
-            [expr {$v(tail2) - $v(load2)}] [expr {$v(tail2) - $v(sum)}] \
-            [expr {$v(tail3) - $v(load3)}] [expr {$v(tail3) - $v(sum)}] \
-            $v(x) $v(sum) $v(diode1) $v(diode2) $v(diode3) \
-            [expr {$v(supply) - $v(tail1)}] [expr {$v(supply) - $v(tail2)}] \
-            [expr {$v(supply) - $v(tail3)}] \
+        # SELECTED PAIR AND ITS SWITCHES
+        # The tail and drain switches run in triode by design, so their
+        # drops are printed apart from the devices that must stay saturated.
+        foreach ota {1 2 3} output {x sum sum} {
+            set source $v(s$pair$ota)
+            set drain_a $v(d${pair}a$ota)
+            set drain_b $v(d${pair}b$ota)
+            lappend margin [expr {$source - $drain_a}] [expr {$source - $drain_b}] \
+                [expr {$v(supply) - $v(tail$ota)}]
+            lappend switch_drop [expr {$v(tail$ota) - $source}] \
+                [expr {$drain_a - $v(load$ota)}] [expr {$drain_b - $v($output)}]
+            dict lappend source_gate $range [expr {$source - $v(vcm)}] [expr {$source - $v(x)}]
+            lappend diode $v(load$ota)
+        }
+
+        # LOAD COPIES, SINKS AND INPUT CASCODES
+        lappend margin $v(x) $v(sum) $v(diode1) $v(diode2) $v(diode3) \
             [expr {$v(gate0) - $v(pin1)}] [expr {$v(gate1) - $v(pinb)}] \
             [expr {$v(gate2) - $v(pin2)}] [expr {$v(gate3) - $v(pin3)}]
+        lappend diode $v(sum)
 
         dict lappend pins iin1 $v(pin1)
         dict lappend pins iin2 $v(pin2)
         dict lappend pins ib1_in $v(pinb)
-
-        # DTMOS SOURCE TO GATE
-        foreach tail {tail1 tail2 tail3} {
-            lappend source_gate [expr {$v($tail) - $v(vcm)}] [expr {$v($tail) - $v(x)}]
-        }
-
-        # NMOS DIODES
-        lappend diode $v(load1) $v(load2) $v(load3) $v(sum)
+        dict lappend common $range $v(vcm)
 
         # TAIL SOURCES AT (-40, +40) NA
-        # Grid corner 2 puts -40 nA on iin1 and +40 nA on iin2, so OTA2
-        # carries 90 nA.
-        if {$range == 1 && $corner == 2} {
-            foreach tail {tail1 tail2 tail3} {
-                lappend tail_margin [expr {$v(supply) - $v($tail)}]
+        # OTA2 carries 90 nA here.
+        if {$range == 1 && $point == 2} {
+            foreach ota {1 2 3} {
+                lappend tail_margin [expr {$v(supply) - $v(tail$ota)}]
             }
         }
     }
@@ -61,6 +61,13 @@ measure::report sat_margin_ut [expr {[tcl::mathfunc::min {*}$margin] / $thermal}
 foreach {pin values} $pins {
     measure::report pin_${pin}_mv [expr {[tcl::mathfunc::max {*}$values] * 1e3}]
 }
-measure::report vsg_max_mv [expr {[tcl::mathfunc::max {*}$source_gate] * 1e3}]
+set low [tcl::mathfunc::max {*}[dict get $source_gate 0]]
+set high [tcl::mathfunc::max {*}[dict get $source_gate 1]]
+measure::report vsg_low_mv [expr {$low * 1e3}]
+measure::report vsg_high_mv [expr {$high * 1e3}]
+measure::report vsg_max_mv [expr {max($low, $high) * 1e3}]
 measure::report tail_margin_ut [expr {[tcl::mathfunc::min {*}$tail_margin] / $thermal}]
 measure::report nmos_diode_ut [expr {[tcl::mathfunc::min {*}$diode] / $thermal}]
+measure::report switch_drop_mv [expr {[tcl::mathfunc::max {*}$switch_drop] * 1e3}]
+measure::report vcm_low_mv [expr {[tcl::mathfunc::max {*}[dict get $common 0]] * 1e3}]
+measure::report vcm_high_mv [expr {[tcl::mathfunc::max {*}[dict get $common 1]] * 1e3}]

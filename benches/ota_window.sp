@@ -37,7 +37,7 @@ foreach range 0 1
     alterparam range = $range
     alterparam side = $side
     reset
-    dc vvcm 0.2 0.5 0.004
+    dc vvcm 0.16 0.46 0.01
     let four = 4 * v(ut)
     if $range = 0
       let s1 = v(xota1.sl)

@@ -2,12 +2,13 @@
 .subckt ota inp inn tail out hi lo vss
 
 * LOW-RANGE PAIR, SELECTED WITH HI LOW
-* 4/10 keeps V_SG under 300 mV at 8 nA at ss, 0 C.
+* 4/10 keeps V_SG under 300 mV at 8 nA at ss, 0 C. The drain switches have
+* their wells on the pair side.
 XPL1 dl1 inp sl inp sg13_lv_pmos w=4u l=10u ng=2
 XPL2 dl2 inn sl inn sg13_lv_pmos w=4u l=10u ng=2
-XTL sl hi tail tail sg13_lv_pmos w=4u l=0.5u
-XDL1 n1 hi dl1 dl1 sg13_lv_pmos w=4u l=0.5u ng=2
-XDL2 out hi dl2 dl2 sg13_lv_pmos w=4u l=0.5u ng=2
+XTL sl hi tail tail sg13_lv_pmos w=1u l=0.5u
+XDL1 n1 hi dl1 dl1 sg13_lv_pmos w=1u l=0.5u
+XDL2 out hi dl2 dl2 sg13_lv_pmos w=1u l=0.5u
 
 * A deselected pair keeps its drains at its own source, so that neither
 * device has any V_SD. Left floating, the device on x conducts at V_SG = 0
@@ -16,21 +17,26 @@ XHL1 dl1 lo sl sl sg13_lv_pmos w=1u l=0.5u
 XHL2 dl2 lo sl sl sg13_lv_pmos w=1u l=0.5u
 
 * HIGH-RANGE PAIR, SELECTED WITH HI HIGH
-* W/L 5 keeps V_SG near 0.29 V at 81 nA at ss, 0 C. The tail switch is wide
-* because its drop comes off the tail source's V_SD.
+* W/L 5 keeps V_SG near 0.29 V at 81 nA at ss, 0 C.
+*
+* Every switch is a single 1/0.5 finger. An off switch's gate sits at vdd,
+* and its overlap tunnels about 2 pA per um of width at fast_hot into the
+* floating source of the deselected pair, which lets it out into x through
+* the well of the device on x. Wider high-range switches (8/0.5 tail, 4/0.5
+* drains) put 22 pA into x; these cost 13 mV of drain drop at 81 nA, ss, 0 C.
 XPH1 dh1 inp sh inp sg13_lv_pmos w=10u l=2u ng=4
 XPH2 dh2 inn sh inn sg13_lv_pmos w=10u l=2u ng=4
-XTH sh lo tail tail sg13_lv_pmos w=8u l=0.5u ng=2
-XDH1 n1 lo dh1 dh1 sg13_lv_pmos w=4u l=0.5u ng=2
-XDH2 out lo dh2 dh2 sg13_lv_pmos w=4u l=0.5u ng=2
+XTH sh lo tail tail sg13_lv_pmos w=1u l=0.5u
+XDH1 n1 lo dh1 dh1 sg13_lv_pmos w=1u l=0.5u
+XDH2 out lo dh2 dh2 sg13_lv_pmos w=1u l=0.5u
 XHH1 dh1 hi sh sh sg13_lv_pmos w=1u l=0.5u
 XHH2 dh2 hi sh sh sg13_lv_pmos w=1u l=0.5u
 
 * NMOS MIRROR LOAD
 * Each side is a stack of 102 units of 2.93/0.5 (W/L 1/17, 150 um2), typed
-* out by stack.tcl. The short units keep their threshold up through the
-* halo implant, so the load copies 1 to 90 nA within 1.5% at every corner
-* and serves both ranges with no switch at its gates.
+* out by circuit/stack.tcl. The short units keep their threshold up through
+* the halo implant, so the load copies 1 to 90 nA within 1.5% at every
+* corner and serves both ranges with no switch at its gates.
 XD_1 n1 n1 d_1 vss sg13_lv_nmos w=2.93u l=0.5u
 XD_2 d_1 n1 d_2 vss sg13_lv_nmos w=2.93u l=0.5u
 XD_3 d_2 n1 d_3 vss sg13_lv_nmos w=2.93u l=0.5u

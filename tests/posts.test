@@ -182,5 +182,56 @@ test loop-3 {missing log fails} -body {
     post loop [folder loop3 {} {}]
 } -returnCodes error -match glob -result {*no log*}
 
+# PAIR_OFF
+
+# Writes one pair_off_N.dat for each {selected draw n1} case, in amperes.
+proc pair_cases {name cases {garble ""}} {
+    set path [folder $name op_clean.log {}]
+    set index 0
+    foreach case $cases {
+        lassign $case selected draw n1
+        set handle [open [file join $path pair_off_$index.dat] w]
+        puts $handle " selected  common  difference  draw  n1"
+        if {$garble ne ""} {
+            set draw $garble
+        }
+        puts $handle " $selected  0.2  0  $draw  $n1"
+        close $handle
+        incr index
+    }
+    return $path
+}
+
+test pair_off-1 {worst draw of each range in picoamps} -body {
+    set figures [post pair_off [pair_cases pair1 {{0 2e-12 1e-12} {0 -3e-12 0} {1 6e-12 -4e-12} {1 1e-12 2e-12}}]]
+    dict values $figures
+} -match near -result {{3 1 6 -4 6} 1e-9}
+
+test pair_off-2 {larger draw listed first} -body {
+    set figures [post pair_off [pair_cases pair2 {{0 -7e-12 0} {0 5e-12 0} {1 1e-12 0} {1 2e-12 0}}]]
+    list [dict get $figures off_x_low_pa] [dict get $figures off_x_pa]
+} -match near -result {{7 7} 1e-9}
+
+test pair_off-3 {larger draw listed last} -body {
+    set figures [post pair_off [pair_cases pair3 {{0 5e-12 0} {0 -7e-12 0} {1 2e-12 0} {1 9e-12 0}}]]
+    list [dict get $figures off_x_low_pa] [dict get $figures off_x_high_pa] [dict get $figures off_x_pa]
+} -match near -result {{7 9 9} 1e-9}
+
+test pair_off-4 {a range with no case fails} -body {
+    post pair_off [pair_cases pair4 {{0 1e-12 0}}]
+} -returnCodes error -match glob -result {*no case in the high range*}
+
+test pair_off-5 {garbled draw fails} -body {
+    post pair_off [pair_cases pair5 {{0 1e-12 0} {1 1e-12 0}} 1.2.3e-12]
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test pair_off-6 {missing data fails} -body {
+    post pair_off [folder pair6 op_clean.log {}]
+} -returnCodes error -match glob -result {*no pair_off_*}
+
+test pair_off-7 {transient operating point fails} -body {
+    post pair_off [folder pair7 op_fallback.log {}]
+} -returnCodes error -match glob -result {*fell back to a transient*}
+
 cleanupTests
 file delete -force $scratch

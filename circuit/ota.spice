@@ -6,31 +6,33 @@
 * their wells on the pair side.
 XPL1 dl1 inp sl inp sg13_lv_pmos w=4u l=10u ng=2
 XPL2 dl2 inn sl inn sg13_lv_pmos w=4u l=10u ng=2
-XTL sl hi tail tail sg13_lv_pmos w=1u l=0.5u
-XDL1 n1 hi dl1 dl1 sg13_lv_pmos w=1u l=0.5u
-XDL2 out hi dl2 dl2 sg13_lv_pmos w=1u l=0.5u
+XTL sl hi tail tail sg13_lv_pmos w=1u l=0.65u
+XDL1 n1 hi dl1 dl1 sg13_lv_pmos w=1u l=0.65u
+XDL2 out hi dl2 dl2 sg13_lv_pmos w=1u l=0.65u
 
 * A deselected pair keeps its drains at its own source, so that neither
 * device has any V_SD. Left floating, the device on x conducts at V_SG = 0
 * and passes current from x to n1 at fast_hot.
-XHL1 dl1 lo sl sl sg13_lv_pmos w=1u l=0.5u
-XHL2 dl2 lo sl sl sg13_lv_pmos w=1u l=0.5u
+XHL1 dl1 lo sl sl sg13_lv_pmos w=1u l=0.65u
+XHL2 dl2 lo sl sl sg13_lv_pmos w=1u l=0.65u
 
 * HIGH-RANGE PAIR, SELECTED WITH HI HIGH
 * W/L 5 keeps V_SG near 0.29 V at 81 nA at ss, 0 C.
 *
-* Every switch is a single 1/0.5 finger. An off switch's gate sits at vdd,
+* Every switch is a single 1 um finger. An off switch's gate sits at vdd,
 * and its overlap tunnels about 2 pA per um of width at fast_hot into the
 * floating source of the deselected pair, which lets it out into x through
 * the well of the device on x. Wider high-range switches (8/0.5 tail, 4/0.5
-* drains) put 22 pA into x; these cost 13 mV of drain drop at 81 nA, ss, 0 C.
+* drains) put 22 pA into x. The length is 0.65 um rather than 0.5 so that
+* the gate via and the rising well strip of a one-finger row keep the
+* Metal2 spacing.
 XPH1 dh1 inp sh inp sg13_lv_pmos w=10u l=2u ng=4
 XPH2 dh2 inn sh inn sg13_lv_pmos w=10u l=2u ng=4
-XTH sh lo tail tail sg13_lv_pmos w=1u l=0.5u
-XDH1 n1 lo dh1 dh1 sg13_lv_pmos w=1u l=0.5u
-XDH2 out lo dh2 dh2 sg13_lv_pmos w=1u l=0.5u
-XHH1 dh1 hi sh sh sg13_lv_pmos w=1u l=0.5u
-XHH2 dh2 hi sh sh sg13_lv_pmos w=1u l=0.5u
+XTH sh lo tail tail sg13_lv_pmos w=1u l=0.65u
+XDH1 n1 lo dh1 dh1 sg13_lv_pmos w=1u l=0.65u
+XDH2 out lo dh2 dh2 sg13_lv_pmos w=1u l=0.65u
+XHH1 dh1 hi sh sh sg13_lv_pmos w=1u l=0.65u
+XHH2 dh2 hi sh sh sg13_lv_pmos w=1u l=0.65u
 
 * NMOS MIRROR LOAD
 * Each side is a stack of 102 units of 2.93/0.5 (W/L 1/17, 150 um2), typed

@@ -89,7 +89,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 
 | Cell | Contents |
 |---|---|
-| ota | DTMOS PMOS pair, 2/10 in two fingers, each device in its own n-well tied to its gate; NMOS mirror load of eight 4/10 devices in series (W/L = 1/20) |
+| ota | Two DTMOS PMOS pairs, 4/10 for the low range and 10/2 for the high range, each device in its own n-well tied to its gate, selected by 1/0.65 PMOS tail and drain switches with a deselected pair's drains held at its source; NMOS mirror load of 102 units of 2.93/0.5 in series on each side (W/L = 1/17), shared by both ranges |
 | input | Regulated low-voltage input on iin1: a 1 nA NMOS cascode on vbl holds the pin, a sink of seven 2/10 units in series takes I_S + I_in1, and a copy of the same seven units draws the same current out of x through a cascode, whose gate a PMOS pair on 0.5 nA drives so that the copy's drain sits at the pin; a 1 nA source returns the cascode current to x |
 | tails | Three chains built like the input block, each copy feeding a 12/10 PMOS diode whose mirror is the OTA tail source; chain 2 carries iin2 and I_B2 |
 | bias | PMOS master of ten 2/8 units on iref, nine of them switched off by range for the x10 high range, with about 24 pF of accumulation PMOS (1600 um²) from its gate to vdd; ten-unit outputs for I_B1, I_B2, I_B3, I_S and I_S', eight-unit outputs for I_0 and I_0'; two stacked NMOS self-cascodes for vcm (about 6.8 U_T) and one for the cascode gate vbl |
@@ -100,7 +100,7 @@ The bias, ota and tails cells are drawn from the kit's device generators by shor
 | Cell | Area | Wiring capacitance | Picture |
 |---|---|---|---|
 | bias | 20560 um² | 772 fF | doc/layout/bias.png |
-| ota | 4131 um² | 152 fF | doc/layout/ota.png |
+| ota | 12743 um² | 259 fF | doc/layout/ota.png |
 | tails | 17578 um² | 724 fF | doc/layout/tails.png |
 
 Every NMOS mirror is a series stack of long units, because a 10 um NMOS passes 11 nA per square at V_GS = 0 at fast_hot. The kit's device subcircuits fill in the junction areas and perimeters (checked on one OTA device in an operating-point listing), and the schematics carry the kit's cparasitic on internal nodes as estimated wire load. Every run uses `method=gear reltol=1e-4 abstol=1e-15 rshunt=1e12`. The 1 TOhm shunts and the node guesses in the benches are there so that ngspice reaches the operating point at slow_cold; a DC bench refuses a run that fell back to a transient operating point.

@@ -148,27 +148,30 @@ The bias_outputs figures come from `signoff sim signoff/bias.toml bias_outputs -
 
 ## OTA cell
 
-The ota cell has four rows, drawn with the same shared script as the bias cell.
+The ota cell has thirteen rows, drawn with the same shared script as the bias cell.
 
 | Rows, bottom up | Devices |
 |---|---|
-| 1 | XN1A to XN1D, then XN2A to XN2D, a vss dummy at each end |
-| 2 | XN2E to XN2H, then XN1E to XN1H, a vss dummy at each end |
-| 3 | XP1 in its own well on inp |
-| 4 | XP2 in its own well on inn |
+| 1 | XD_1 to XD_51, then XC_1 to XC_51, a vss dummy at each end |
+| 2 | XC_52 to XC_102, then XD_52 to XD_102, a vss dummy at each end |
+| 3, 4 | XPL1 in its own well on inp, XPL2 in its own well on inn |
+| 5, 6 | XPH1 in its own well on inp, XPH2 in its own well on inn |
+| 7 to 10 | XDL1, XDL2, XDH1 and XDH2, each in a well on its pair-side drain (dl1, dl2, dh1, dh2) |
+| 11, 12 | XHL1 with XHL2 in a well on sl, XHH1 with XHH2 in a well on sh |
+| 13 | XTL and XTH in a well on tail |
 
-- Each load stack is split into halves that cross between the two NMOS rows, so both stacks have the same centroid. The half-stack nodes n1d and n2d appear in two rows and therefore get tracks and trunks.
-- A DTMOS row has its gate net as its tap net, so the gate strap and the well tie land on one trunk. The wells are 3 um apart, like every pair of rows with different taps.
-- The pair has no dummies. A dummy in a DTMOS well would sit on the input net and add gate capacitance to x.
-- A cell without quiet nets (`quiet` unset in its script) gets a well whose left edge lies at x = 0, clear of the trunks.
-- LVS names a well with no tie by its position (`well@(0,30.01)`) and reports inn lacking one sg13_lv_pmos body, which is how the planted fault of a floating DTMOS well is caught.
+- Each load stack is split into halves of 51 units that cross between the two NMOS rows, so both stacks have the same centroid. The half-stack nodes d_51 and c_51 appear in two rows and therefore get tracks and trunks. The script names the inner nodes as circuit/stack.tcl does.
+- A DTMOS row has its gate net as its tap net, so the gate strap and the well tie land on one trunk. Rows 3 to 6 alternate inp and inn, so every pair device gets a well of its own, 3 um from the next.
+- The pairs have no dummies. A dummy in a DTMOS well would sit on an input net and add gate capacitance to x.
+- The switches are single fingers 0.65 um long. At 0.5 um the Metal2 riser of the well strip comes 0.14 um from the gate via of the same finger (M2.b asks for 0.21 um), and a one-finger row always has its tap strip beside its first gate.
+- LVS names a well with no tie by its position and reports inn lacking one sg13_lv_pmos body, which is how the planted fault of a floating DTMOS well (XPL2's well on a net of its own) is caught.
 
-The offset row drives a 5 nA tail from a 2/8 PMOS mirror and holds both inputs and the output at 0.2 V. signoff notes the kit devices of this mirror as devices in no layout, which is expected. The figures below are from `signoff run signoff/ota.toml` (extracted) and `signoff sim signoff/ota.toml ota_transfer --corner CORNER --schematic`.
+The offset row drives a 5 nA tail from a 2/8 PMOS mirror and holds both inputs and the output at 0.2 V, low range. Its deck relaxes the current tolerance to 10 fA, because with 1 fA the schematic's operating point at typical fell back to a transient. The figures below are from `signoff run signoff/ota.toml` (extracted) and `signoff sim signoff/ota.toml ota_transfer --corner CORNER --schematic`.
 
 | Corner | Offset, schematic | Offset, extracted | Load diode level, schematic |
 |---|---|---|---|
-| typical | -0.667 % | -0.667 % | 124 mV |
-| slow_cold | -0.018 % | -0.018 % | 180 mV |
-| fast_hot | -9.96 % | -9.96 % | 58 mV |
+| typical | 1.087 % | 1.068 % | 215 mV |
+| slow_cold | 1.378 % | 1.372 % | 292 mV |
+| fast_hot | -0.436 % | -0.477 % | 125 mV |
 
-At fast_hot the load diode sits near 2 UT, so the output device, held at 0.2 V, copies about 10 % more than the diode carries. This is the load triode of the product_corners row, and it sets the bound of 12 %. The extracted cell has 152 fF of wiring capacitance. With both the bias and the ota cell extracted, grid_low reads 5.57 % at typical (`signoff sim signoff/muldiv.toml grid_low --corner typical -j 2`), the same as with the bias cell alone.
+The first cut's 1/20 loads gave -9.96 % at fast_hot, where the load diode sat near 2 U_T. With the short-unit stacks the row's bound is 3 %. The extracted cell has 12743 um² and 259 fF of wiring capacitance. DRC runs in about 15 s.

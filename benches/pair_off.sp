@@ -22,41 +22,24 @@ xdut vcm x tail x hi lo vss ota
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
+
 * Within a range each point starts from the one before, and x starts at
 * vcm, because a fresh start at x = vcm - 80 mV fell back to a transient
 * in the high range at fast_hot.
-let case = 0
 foreach range 0 1
   alterparam range = $range
   reset
   foreach level 0.2 0.35
     foreach offset 0 -0.08 0.08
-      let x = $level + $offset
       alter vvcm dc = $level
+      let x = $level + $offset
       alter vx dc = x
       op
 
-      * Terminal currents, positive out of the device. The deselected x
-      * device has its gate and well on x, and the drain switch on its x
-      * side has its source on out, which is x here.
-      if $range = 0
-        let gate = @n.xdut.xph2.nsg13_lv_pmos[ige] + @n.xdut.xph2.nsg13_lv_pmos[ibe]
-        let switch = @n.xdut.xdh2.nsg13_lv_pmos[ide]
-        let inner = @n.xdut.xdh1.nsg13_lv_pmos[ide]
-      else
-        let gate = @n.xdut.xpl2.nsg13_lv_pmos[ige] + @n.xdut.xpl2.nsg13_lv_pmos[ibe]
-        let switch = @n.xdut.xdl2.nsg13_lv_pmos[ide]
-        let inner = @n.xdut.xdl1.nsg13_lv_pmos[ide]
-      end
-      let draw = -(gate + switch)
-      let n1 = inner
-      let selected = $range
-      let common = $level
-      let difference = $offset
-      wrdata pair_off_{$&case}.dat selected common difference draw n1
-      let case = case + 1
+      * Every device's terminal currents, for the post to sum by net. The
+      * extracted cell renames its devices, so none is named here.
+      echo "pair_off case range $range vcm $level offset $offset"
+      show all : ige ibe ide ise
     end
   end
 end

@@ -184,53 +184,121 @@ test loop-3 {missing log fails} -body {
 
 # PAIR_OFF
 
-# Writes one pair_off_N.dat for each {selected draw n1} case, in amperes.
-proc pair_cases {name cases {garble ""}} {
-    set path [folder $name op_clean.log {}]
-    set index 0
-    foreach case $cases {
-        lassign $case selected draw n1
-        set handle [open [file join $path pair_off_$index.dat] w]
-        puts $handle " selected  common  difference  draw  n1"
-        if {$garble ne ""} {
-            set draw $garble
+# A one-OTA netlist in the schematic's names, and one with the extracted
+# cell's numbered devices, where the high pair's x device is two fingers
+# and the low-range drain switch has out as its source.
+set pair_cells {
+.subckt ota inp inn tail out hi lo vss
+XPH2 dh2 inn sh inn sg13_lv_pmos w=10u l=2u ng=4
+XDH2 out lo dh2 dh2 sg13_lv_pmos w=1u l=0.65u
+XDH1 n1 lo dh1 dh1 sg13_lv_pmos w=1u l=0.65u
+XPL2 dl2 inn sl inn sg13_lv_pmos w=4u l=10u ng=2
+XDL2 out hi dl2 dl2 sg13_lv_pmos w=1u l=0.65u
+XDL1 n1 hi dl1 dl1 sg13_lv_pmos w=1u l=0.65u
+XD_1 n1 n1 d_1 vss sg13_lv_nmos w=2.93u l=0.5u
+.ends ota
+}
+set pair_extracted {
+.subckt ota inp inn tail out hi lo vss
+X7 sh inn dh2 inn sg13_lv_pmos w=5u l=2u
+X24 dh2 inn sh inn sg13_lv_pmos w=5u
++ l=2u
+X2 dh2 lo out dh2 sg13_lv_pmos w=1u l=0.65u
+X3 dh1 lo n1 dh1 sg13_lv_pmos w=1u l=0.65u
+X9 dl2 inn sl inn sg13_lv_pmos w=4u l=10u
+X5 dl2 hi out dl2 sg13_lv_pmos w=1u l=0.65u
+X6 n1 hi dl1 dl1 sg13_lv_pmos w=1u l=0.65u
+.ends ota
+}
+
+# One listing block: devices, then the four currents for each, in amperes.
+proc listing {devices currents} {
+    set text " PSP103VA: A simulator independent device loaded with OSDI\n     device"
+    foreach device $devices {
+        append text " n.xdut.$device.nsg13_lv_p"
+    }
+    append text "\n"
+    foreach parameter {ige ibe ide ise} index {0 1 2 3} {
+        append text "        $parameter"
+        foreach values $currents {
+            append text "  [lindex $values $index]"
         }
-        puts $handle " $selected  0.2  0  $draw  $n1"
+        append text "\n"
+    }
+    return $text
+}
+
+# Writes run.log from the clean operating-point log and a list of cases,
+# each {range blocks}, and cells.spice from a netlist.
+proc pair_folder {name cells points {log op_clean.log}} {
+    set path [folder $name $log {}]
+    set handle [open [file join $path run.log] a]
+    foreach {range blocks} $points {
+        puts $handle "pair_off case range $range vcm 0.2 offset 0"
+        puts $handle " Vsource: Independent voltage source\n     device                    vx\n        ige             ?????????"
+        foreach block $blocks {
+            puts $handle [listing {*}$block]
+        }
+    }
+    close $handle
+    if {$cells ne ""} {
+        set handle [open [file join $path cells.spice] w]
+        puts $handle $cells
         close $handle
-        incr index
     }
     return $path
 }
 
+# Schematic names: x device gate 1 pA and well 2 pA, XDH2 4 pA out of its
+# drain on out, XDH1 5 pA into n1; in the high range 6 pA and 1 pA.
+proc low_block {gate well switch inner} {
+    list {xph2 xdh2 xdh1} [list [list $gate $well 0 0] [list 0 0 $switch 0] [list 0 0 $inner 0]]
+}
+proc high_block {gate well switch inner} {
+    list {xpl2 xdl2 xdl1} [list [list $gate $well 0 0] [list 0 0 $switch 0] [list 0 0 $inner 0]]
+}
+
 test pair_off-1 {worst draw of each range in picoamps} -body {
-    set figures [post pair_off [pair_cases pair1 {{0 2e-12 1e-12} {0 -3e-12 0} {1 6e-12 -4e-12} {1 1e-12 2e-12}}]]
-    dict values $figures
-} -match near -result {{3 1 6 -4 6} 1e-9}
+    set points [list 0 [list [low_block 1e-12 2e-12 4e-12 5e-12]] 1 [list [high_block 2e-12 4e-12 -12e-12 1e-12]]]
+    dict values [post pair_off [pair_folder pair1 $pair_cells $points]]
+} -match near -result {{7 5 6 1 7} 1e-9}
 
 test pair_off-2 {larger draw listed first} -body {
-    set figures [post pair_off [pair_cases pair2 {{0 -7e-12 0} {0 5e-12 0} {1 1e-12 0} {1 2e-12 0}}]]
-    list [dict get $figures off_x_low_pa] [dict get $figures off_x_pa]
-} -match near -result {{7 7} 1e-9}
+    set points [list 0 [list [low_block 5e-12 0 4e-12 0]] 0 [list [low_block 1e-12 0 0 0]] 1 [list [high_block 1e-12 0 0 0]]]
+    dict get [post pair_off [pair_folder pair2 $pair_cells $points]] off_x_low_pa
+} -match near -result {9 1e-9}
 
 test pair_off-3 {larger draw listed last} -body {
-    set figures [post pair_off [pair_cases pair3 {{0 5e-12 0} {0 -7e-12 0} {1 2e-12 0} {1 9e-12 0}}]]
-    list [dict get $figures off_x_low_pa] [dict get $figures off_x_high_pa] [dict get $figures off_x_pa]
-} -match near -result {{7 9 9} 1e-9}
+    set points [list 0 [list [low_block 1e-12 0 0 0]] 0 [list [low_block 5e-12 0 4e-12 0]] 1 [list [high_block 1e-12 0 0 0]]]
+    dict get [post pair_off [pair_folder pair3 $pair_cells $points]] off_x_low_pa
+} -match near -result {9 1e-9}
 
-test pair_off-4 {a range with no case fails} -body {
-    post pair_off [pair_cases pair4 {{0 1e-12 0}}]
+test pair_off-4 {extracted fingers add, and a source on out counts} -body {
+    set low [list {x7 x24 x2 x3} {{1e-12 0 0 0} {2e-12 1e-12 0 0} {0 0 0 3e-12} {0 0 0 4e-12}}]
+    set high [list {x9 x5 x6} {{1e-12 0 0 0} {0 0 0 -9e-12} {0 0 2e-12 0}}]
+    dict values [post pair_off [pair_folder pair4 $pair_extracted [list 0 [list $low] 1 [list $high]]]]
+} -match near -result {{7 4 8 2 8} 1e-9}
+
+test pair_off-5 {a range with no case fails} -body {
+    post pair_off [pair_folder pair5 $pair_cells [list 0 [list [low_block 1e-12 0 0 0]]]]
 } -returnCodes error -match glob -result {*no case in the high range*}
 
-test pair_off-5 {garbled draw fails} -body {
-    post pair_off [pair_cases pair5 {{0 1e-12 0} {1 1e-12 0}} 1.2.3e-12]
-} -returnCodes error -match glob -result {*non-numeric*}
+test pair_off-6 {garbled current fails} -body {
+    set points [list 0 [list [low_block 1e-12 2.0.1e-12 0 0]] 1 [list [high_block 1e-12 0 0 0]]]
+    post pair_off [pair_folder pair6 $pair_cells $points]
+} -returnCodes error -match glob -result {*ibe of xph2*}
 
-test pair_off-6 {missing data fails} -body {
-    post pair_off [folder pair6 op_clean.log {}]
-} -returnCodes error -match glob -result {*no pair_off_*}
+test pair_off-7 {a device with no listed currents fails} -body {
+    set points [list 0 [list [list {xph2 xdh2} {{1e-12 0 0 0} {0 0 0 0}}]] 1 [list [high_block 1e-12 0 0 0]]]
+    post pair_off [pair_folder pair7 $pair_cells $points]
+} -returnCodes error -match glob -result {*no currents for xdh1*}
 
-test pair_off-7 {transient operating point fails} -body {
-    post pair_off [folder pair7 op_fallback.log {}]
+test pair_off-8 {missing netlist fails} -body {
+    post pair_off [pair_folder pair8 "" [list 0 [list [low_block 1e-12 0 0 0]]]]
+} -returnCodes error -match glob -result {*no such file*cells.spice*}
+
+test pair_off-9 {transient operating point fails} -body {
+    post pair_off [pair_folder pair9 $pair_cells {} op_fallback.log]
 } -returnCodes error -match glob -result {*fell back to a transient*}
 
 cleanupTests

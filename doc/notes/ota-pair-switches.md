@@ -15,4 +15,4 @@
 
 We took 1/0.5 throughout, then 1/0.65 so that the one-finger rows keep the Metal2 spacing (layout flow note). The committed cell gives 7.08 pA in the low range and 4.64 pA in the high range, with 2.3 and 1.8 pA into n1, which the load copies onto x (`signoff sim signoff/muldiv.toml pair_off --corner fast_hot --schematic`). With 1/0.5 switches the loop testbench at fast_hot gave return_sign 1 at all six points (return ratios 1702, 33 and 16 in the low range, 106, 79 and 17 in the high range) and 75.4 degrees of phase margin; it has not been rerun with 0.65 um.
 
-The row's figure comes from the terminal currents of the deselected devices, which only the schematic names. Once the ota cell is simulated extracted in the top, the pair_off testbench needs its schematic.
+The row's figure is summed from the terminal currents of every device that touches the deselected pair's source and drains. The extracted cell renames and splits its devices, so the testbench lists every device's currents and its post finds them by net in the netlist that was simulated. The extracted cell gives 5.12 pA in the low range and 3.10 pA in the high range (`signoff sim signoff/muldiv.toml pair_off --corner fast_hot`, ota extracted); its junction areas are those of the drawn diffusions.

@@ -1,26 +1,28 @@
-* ota_transfer: output current of one OTA at zero differential input, 5 nA tail
+* ota_transfer: output current of one OTA at zero differential input, 5 nA and 50 nA tails
 
 vdd vdd 0 {vdd}
 xdut inp inn tail out hi lo vss ota
 vss vss 0 0
 
-* LOW RANGE
-vhi hi 0 0
-vlo lo 0 {vdd}
+* RANGE
+.param range=0
+vhi hi 0 {range*vdd}
+vlo lo 0 {(1 - range)*vdd}
 
 * TAIL
 * A PMOS mirror of 2/8 units, as in the bias outputs, so the tail node has a
 * real output conductance and capacitance.
-iref ref 0 5n
+iref ref 0 {5n + 45n*range}
 xref ref ref vdd vdd sg13_lv_pmos w=2u l=8u
 xtail source ref vdd vdd sg13_lv_pmos w=2u l=8u
 vtail source tail 0
 
 * INPUTS AND OUTPUT
-* Near the common-mode level and the low-voltage input levels of the top.
-vinp inp 0 0.2
-vinn inn 0 0.2
-vout out 0 0.2
+* Near the common-mode level and the low-voltage input levels of the top,
+* 0.1 V higher in the high range, where vcm is.
+vinp inp 0 {0.2 + 0.1*range}
+vinn inn 0 {0.2 + 0.1*range}
+vout out 0 {0.2 + 0.1*range}
 
 * The schematic's operating point at typical fell back to a transient with
 * the sign-off's 1 fA current tolerance, and converges with 10 fA, a
@@ -36,5 +38,13 @@ let tail = i(vtail)
 let out = i(vout)
 let diode = v(xdut.n1)
 wrdata ota_transfer.dat tail out diode
+
+alterparam range = 1
+reset
+op
+let tail = i(vtail)
+let out = i(vout)
+let diode = v(xdut.n1)
+wrdata ota_transfer_high.dat tail out diode
 .endc
 .end

@@ -301,5 +301,34 @@ test pair_off-9 {transient operating point fails} -body {
     post pair_off [pair_folder pair9 $pair_cells {} op_fallback.log]
 } -returnCodes error -match glob -result {*fell back to a transient*}
 
+# OTA_TRANSFER
+
+# Writes the operating-point tables of both ranges, {tail out diode} each.
+proc transfer_folder {name low high} {
+    set path [folder $name op_clean.log {}]
+    foreach file {ota_transfer ota_transfer_high} values [list $low $high] {
+        if {$values eq ""} {
+            continue
+        }
+        set handle [open [file join $path $file.dat] w]
+        puts $handle " vdd  tail  out  diode"
+        puts $handle " 0.8  [join $values "  "]"
+        close $handle
+    }
+    return $path
+}
+
+test ota_transfer-1 {offset in percent of each tail} -body {
+    dict values [post ota_transfer [transfer_folder transfer1 {5e-9 5e-11 0.2} {5e-8 -1e-9 0.35}]]
+} -match near -result {{5 1 200 50 -2 350} 1e-9}
+
+test ota_transfer-2 {missing high-range table fails} -body {
+    post ota_transfer [transfer_folder transfer2 {5e-9 5e-11 0.2} {}]
+} -returnCodes error -match glob -result {*no such file*ota_transfer_high.dat*}
+
+test ota_transfer-3 {garbled output fails} -body {
+    post ota_transfer [transfer_folder transfer3 {5e-9 5e-11 0.2} {5e-8 1.0e-9e 0.35}]
+} -returnCodes error -match glob -result {*non-numeric*}
+
 cleanupTests
 file delete -force $scratch

@@ -18,6 +18,6 @@ At (40, 40) nA and typical, the tails chains deliver 55.9 nA for the 50 nA of I_
 
 ## Low range at fast_hot
 
-With the first cut's OTA in the same deck, grid_low at fast_hot gives 39.8 % (the run folder's deck rerun with that subcircuit). The new OTA alone is within 0.5 % at fast_hot (ota_transfer), so the difference lies in how the loads meet the rest. At (0, 0) sum sits at 0.109 V, 17 mV under the OTA2 and OTA3 load diodes (0.126 V), so both load copies run 3.3 % low near triode and put 0.18 nA (5.6 % of full scale) into sum. The output reads -0.35 nA there, so most of the offset comes after sum, in outsum. The copies need sum at or above the load diode level at fast_hot, which outsum sets.
+With the first cut's OTA in the same deck, grid_low at fast_hot gives 39.8 % (the run folder's deck rerun with that subcircuit). The new OTA alone is within 0.5 % at fast_hot (ota_transfer), so the difference lies in how the loads meet the rest. At (0, 0) sum sits at 0.109 V, 17 mV under the OTA2 and OTA3 load diodes (0.126 V), so both load copies run 3.3 % low near triode and put 0.18 nA (5.6 % of full scale) into sum. The output reads -0.35 nA there, so the loads account for about half of the offset and the rest comes after sum. The copies need sum at or above the load diode level at fast_hot, which outsum sets.
 
 We have not made three attempts on these rows from the OTA, because the remaining error in both lies in the chains and outsum, which are being rebuilt on short units.

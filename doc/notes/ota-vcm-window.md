@@ -1,10 +1,10 @@
 # vcm window of the OTA
 
-The OTA works between two bounds on vcm. Below the window the device on x that carries 0.9 of its tail loses its drain-source room above the load diode. Above it the tail source loses its room under vdd. With the range-switched pairs, their 1/0.5 switches and 102 × (2.93/0.5) loads, the window at 0.75 V and slow transistors is:
+The OTA works between two bounds on vcm. Below the window the device on x that carries 0.9 of its tail loses its drain-source room above the load diode. Above it the tail source loses its room under vdd. With the range-switched pairs, their 1/0.65 switches and 102 × (2.93/0.5) loads, the window at 0.75 V and slow transistors is:
 
 | Range | 0 C | 70 C |
 |---|---|---|
-| Low | 0.20 to 0.36 V | 0.23 to 0.39 V |
+| Low | 0.20 to 0.36 V | 0.24 to 0.39 V |
 | High | 0.30 to 0.36 V | 0.36 to 0.39 V |
 
 A vcm generator for the high range must therefore rise by about 60 mV from 0 to 70 C and hold its level within about ±15 mV at 70 C.
@@ -17,11 +17,11 @@ The runs are `signoff sim signoff/muldiv.toml ota_window --corner slow_cold --sc
 
 | Case | 0 C low edge | 0 C high edge | 70 C low edge | 70 C high edge |
 |---|---|---|---|---|
-| Low range, (+4, +4) | 0.20 | 0.41 | 0.23 | 0.45 |
-| Low range, (-4, +4) | 0.16 or lower | 0.36 | 0.16 or lower | 0.39 |
+| Low range, (+4, +4) | 0.20 | 0.41 | 0.24 | 0.45 |
+| Low range, (-4, +4) | 0.16 or lower | 0.36 | 0.17 | 0.39 |
 | High range, (+40, +40) | 0.30 | 0.41 | 0.36 | 0.45 |
 | High range, (-40, +40) | 0.23 | 0.36 | 0.27 | 0.39 |
 
 The (+40, +40) case sets the low edge, because there OTA2's device on x carries 81 nA into n1. The (-40, +40) case sets the high edge, because there the device on vcm carries it and lifts the common source by about 2 U_T. The DTMOS bound never limits inside the window (294 mV at 81 nA, 0 C).
 
-Some sweep points converge only through a transient and give isolated outliers inside the window. The edges are the lowest and highest points where every margin holds, and none of them lies next to an outlier. The testbench's tails and input draw are idealised, so the figures are for the OTA alone. The headroom testbench on the whole macro has the final word.
+Some sweep points converge only through a transient and give isolated outliers. The edges are the lowest and highest points where every margin holds, read past one outlier at 0.43 V in the low range's (+4, +4) case at 0 C, which the bench prints as its high edge. With 1/0.5 switches every edge was the same except the low range's at 70 C, which were 10 mV lower. The testbench's tails and input draw are idealised, so the figures are for the OTA alone. The headroom testbench on the whole macro has the final word.

@@ -8,9 +8,12 @@ The switched-pair OTA was run in the whole macro with the other blocks as they s
 | error_high | grid_high, typical | 29.8 % | 8 % |
 | error_high | grid_high, slow_cold | 28.9 % | 8 % |
 | loop_sign | loop, fast_hot | 1 | 1 |
-| loop_stability | loop, fast_hot | 75.4 degrees | 60 degrees |
+| loop_stability | loop, fast_hot | 75.2 degrees | 60 degrees |
+| headroom_nmos_diode | headroom, typical / fast_hot / slow, 70 C | 3.85 / 1.23 / 3.33 U_T | 4 U_T |
+| headroom_dtmos_vsg | headroom, typical / fast_hot / slow, 70 C | 247 / 170 / 251 mV | 300 mV |
+| headroom_tail_slow_hot | headroom, slow, 70 C | 5.89 U_T | 4 U_T |
 
-Each miss has its cause outside the OTA, found from operating points of the same decks.
+The headroom testbench at slow_cold falls back to a transient operating point at (4, 4) nA in the low range, so it gives no figures there; a current tolerance of 10 fA did not help. "Slow, 70 C" is slow_cold with `--at temp=70`. The grid rows miss with causes outside the OTA, found from operating points of the same decks.
 
 ## High range
 

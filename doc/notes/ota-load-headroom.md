@@ -15,4 +15,6 @@ headroom_nmos_diode asks for 4 U_T (118 mV at 70 C) on every NMOS diode at the g
 
 The last three meet 4 U_T at 0.5 nA but not at 0.1 nA, and lift the diode at 90 nA and slow_cold by 73 to 132 mV, more than the 60 mV that the committed window has. "Closed" is worked from the committed window and the diode rise, not simulated with each stack.
 
+In the whole macro the headroom testbench gives 3.85 U_T at typical, 1.23 U_T at fast_hot and 3.33 U_T at slow transistors, 0.75 V and 70 C (`signoff sim signoff/muldiv.toml headroom --corner CORNER --schematic`, the last with `--at temp=70`), against 1.3 and 0.35 U_T with the first cut's loads. That figure is the least of the three load diodes and sum.
+
 We kept the committed stack, which the architecture also chose, and the row stays pending for the OTA loads at fast_hot. A load held in saturation at any threshold (a diode whose drain sits above its gate) would be the next thing to try.

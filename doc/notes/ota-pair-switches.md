@@ -13,6 +13,6 @@
 | 2/0.5, 1/0.5 | 1/0.5 | 8.0 pA | 4.6 pA | 13 mV |
 | 1/0.5, 1/0.5 | 1/0.5 | 7.1 pA | 5.3 pA | 13 mV |
 
-We took 1/0.5 throughout, then 1/0.65 so that the one-finger rows keep the Metal2 spacing (layout flow note). The committed cell gives 7.08 pA in the low range and 4.64 pA in the high range, with 2.3 and 1.8 pA into n1, which the load copies onto x (`signoff sim signoff/muldiv.toml pair_off --corner fast_hot --schematic`). With 1/0.5 switches the loop testbench at fast_hot gave return_sign 1 at all six points (return ratios 1702, 33 and 16 in the low range, 106, 79 and 17 in the high range) and 75.4 degrees of phase margin; it has not been rerun with 0.65 um.
+We took 1/0.5 throughout, then 1/0.65 so that the one-finger rows keep the Metal2 spacing (layout flow note). The committed cell gives 7.08 pA in the low range and 4.64 pA in the high range, with 2.3 and 1.8 pA into n1, which the load copies onto x (`signoff sim signoff/muldiv.toml pair_off --corner fast_hot --schematic`). With the committed switches the loop testbench at fast_hot gives return_sign 1 at all six points (return ratios at 1 Hz of 1344, 33 and 16 in the low range, 103, 77 and 17 in the high range) and 75.2 degrees of phase margin (`signoff sim signoff/muldiv.toml loop --corner fast_hot --schematic`). The return ratio of 1344 at I_in1 = 0 shows how little holds x there, so any new leakage onto x should be checked against this point.
 
 The row's figure is summed from the terminal currents of every device that touches the deselected pair's source and drains. The extracted cell renames and splits its devices, so the testbench lists every device's currents and its post finds them by net in the netlist that was simulated. The extracted cell gives 5.12 pA in the low range and 3.10 pA in the high range (`signoff sim signoff/muldiv.toml pair_off --corner fast_hot`, ota extracted); its junction areas are those of the drawn diffusions.

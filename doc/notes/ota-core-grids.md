@@ -5,6 +5,8 @@ The switched-pair OTA was run in the whole macro with the other blocks as they s
 | Row | Run | Figure | Limit |
 |---|---|---|---|
 | error_low | grid_low, fast_hot | 47.1 % | 8 % |
+| product_corners | modulator, typical / slow_cold / fast_hot | 6.33 / 5.76 / 7.76 % | 8 % |
+| thd | thd, fast_hot | 2.15 % | 2 % |
 | error_high | grid_high, typical | 29.8 % | 8 % |
 | error_high | grid_high, slow_cold | 28.9 % | 8 % |
 | loop_sign | loop, fast_hot | 1 | 1 |

@@ -1,6 +1,13 @@
 * DTMOS OTA: I(out) = T*tanh((v(inp) - v(inn))/2nUT), flowing out of out
 .subckt ota inp inn tail out hi lo vss
 
+* Every switch is a single 1 um finger. An off switch's gate sits at vdd,
+* and its overlap tunnels about 2 pA per um of width at fast_hot into the
+* floating source of the deselected pair, which lets it out into x through
+* the well of the device on x, so the switches are kept narrow. The length
+* is 0.65 um rather than 0.5 so that the gate via and the rising well strip
+* of a one-finger row keep the Metal2 spacing.
+
 * LOW-RANGE PAIR, SELECTED WITH HI LOW
 * 4/10 keeps V_SG under 300 mV at 8 nA at ss, 0 C. The drain switches have
 * their wells on the pair side.
@@ -18,14 +25,6 @@ XHL2 dl2 lo sl sl sg13_lv_pmos w=1u l=0.65u
 
 * HIGH-RANGE PAIR, SELECTED WITH HI HIGH
 * W/L 5 keeps V_SG near 0.29 V at 81 nA at ss, 0 C.
-*
-* Every switch is a single 1 um finger. An off switch's gate sits at vdd,
-* and its overlap tunnels about 2 pA per um of width at fast_hot into the
-* floating source of the deselected pair, which lets it out into x through
-* the well of the device on x. Wider high-range switches (8/0.5 tail, 4/0.5
-* drains) put 22 pA into x. The length is 0.65 um rather than 0.5 so that
-* the gate via and the rising well strip of a one-finger row keep the
-* Metal2 spacing.
 XPH1 dh1 inp sh inp sg13_lv_pmos w=10u l=2u ng=4
 XPH2 dh2 inn sh inn sg13_lv_pmos w=10u l=2u ng=4
 XTH sh lo tail tail sg13_lv_pmos w=1u l=0.65u

@@ -12,7 +12,7 @@ The copy ratio was measured with `signoff sim signoff/muldiv.toml load_match --c
 | 5 nA | -1.28 | 1.11 | 240 mV |
 | 50 nA | -0.50 | 0.78 | 338 mV |
 
-The first cut's loads had 320 um² a side, so by area alone the ota share of the feedthrough spread (1.73 % sigma, layout flow note) grows by up to 1.46 times. feedthrough has not been rerun with these loads.
+The first cut's loads had 320 um² a side, so by area alone the ota share of the feedthrough spread (1.73 % sigma, layout flow note) grows by up to 1.46 times. With these loads the feedthrough sigma at typical is 3.67 % over 30 samples, schematic, and its mean moves (feedthrough with the short-unit OTA loads note).
 
 ## Copy error by corner
 

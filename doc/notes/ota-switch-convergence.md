@@ -16,6 +16,6 @@
 | Committed, with node guesses on every pair's source and drains | 2 |
 | Committed, with a current tolerance of 10 fA | 2 |
 
-The selected pair's switches set it off: at ss and 0 C their gates at 0 V leave them only just above threshold, in series with a pair in weak inversion. The count does not follow the switch width, so a width picked for it would hold only until the next change elsewhere, and we left the switches at 1 um. The ota_transfer testbench met the same kind of failure at typical, which its 10 fA tolerance cured.
+The selected pair's switches set it off: at ss and 0 C a drain switch with its gate at 0 V sees only the 0.33 V of the load diode, about 0.1 V under its threshold, so it runs in weak inversion in series with a pair that does too. The count does not follow the switch width, so a width picked for it would hold only until the next change elsewhere, and we left the switches at 1 um. The ota_transfer testbench met the same kind of failure at typical, which its 10 fA tolerance cured.
 
 **Open.** The headroom rows have no slow_cold figure. A starting point from a converged neighbour (the same deck stepping the inputs from zero to the grid corner, as the grid testbenches do) is the next thing to try in that testbench.

@@ -302,5 +302,153 @@ test loop-3 {missing log fails} -body {
     post loop [folder loop3 {} {}]
 } -returnCodes error -match glob -result {*no log*}
 
+# PAIR_OFF
+
+# A one-OTA netlist in the schematic's names, and one with the extracted
+# cell's numbered devices, where the high pair's x device is two fingers
+# and the low-range drain switch has out as its source.
+set pair_cells {
+.subckt ota inp inn tail out hi lo vss
+XPH2 dh2 inn sh inn sg13_lv_pmos w=10u l=2u ng=4
+XDH2 out lo dh2 dh2 sg13_lv_pmos w=1u l=0.65u
+XDH1 n1 lo dh1 dh1 sg13_lv_pmos w=1u l=0.65u
+XPL2 dl2 inn sl inn sg13_lv_pmos w=4u l=10u ng=2
+XDL2 out hi dl2 dl2 sg13_lv_pmos w=1u l=0.65u
+XDL1 n1 hi dl1 dl1 sg13_lv_pmos w=1u l=0.65u
+XD_1 n1 n1 d_1 vss sg13_lv_nmos w=2.93u l=0.5u
+.ends ota
+}
+set pair_extracted {
+.subckt ota inp inn tail out hi lo vss
+X7 sh inn dh2 inn sg13_lv_pmos w=5u l=2u
+X24 dh2 inn sh inn sg13_lv_pmos w=5u
++ l=2u
+X2 dh2 lo out dh2 sg13_lv_pmos w=1u l=0.65u
+X3 dh1 lo n1 dh1 sg13_lv_pmos w=1u l=0.65u
+X9 dl2 inn sl inn sg13_lv_pmos w=4u l=10u
+X5 dl2 hi out dl2 sg13_lv_pmos w=1u l=0.65u
+X6 n1 hi dl1 dl1 sg13_lv_pmos w=1u l=0.65u
+.ends ota
+}
+
+# One listing block: devices, then the four currents for each, in amperes.
+proc listing {devices currents} {
+    set text " PSP103VA: A simulator independent device loaded with OSDI\n     device"
+    foreach device $devices {
+        append text " n.xdut.$device.nsg13_lv_p"
+    }
+    append text "\n"
+    foreach parameter {ige ibe ide ise} index {0 1 2 3} {
+        append text "        $parameter"
+        foreach values $currents {
+            append text "  [lindex $values $index]"
+        }
+        append text "\n"
+    }
+    return $text
+}
+
+# Writes run.log from the clean operating-point log and a list of cases,
+# each {range blocks}, and cells.spice from a netlist.
+proc pair_folder {name cells points {log op_clean.log}} {
+    set path [folder $name $log {}]
+    set handle [open [file join $path run.log] a]
+    foreach {range blocks} $points {
+        puts $handle "pair_off case range $range vcm 0.2 offset 0"
+        puts $handle " Vsource: Independent voltage source\n     device                    vx\n        ige             ?????????"
+        foreach block $blocks {
+            puts $handle [listing {*}$block]
+        }
+    }
+    close $handle
+    if {$cells ne ""} {
+        set handle [open [file join $path cells.spice] w]
+        puts $handle $cells
+        close $handle
+    }
+    return $path
+}
+
+# Schematic names: x device gate 1 pA and well 2 pA, XDH2 4 pA out of its
+# drain on out, XDH1 5 pA into n1; in the high range 6 pA and 1 pA.
+proc low_block {gate well switch inner} {
+    list {xph2 xdh2 xdh1} [list [list $gate $well 0 0] [list 0 0 $switch 0] [list 0 0 $inner 0]]
+}
+proc high_block {gate well switch inner} {
+    list {xpl2 xdl2 xdl1} [list [list $gate $well 0 0] [list 0 0 $switch 0] [list 0 0 $inner 0]]
+}
+
+test pair_off-1 {worst draw of each range in picoamps} -body {
+    set points [list 0 [list [low_block 1e-12 2e-12 4e-12 5e-12]] 1 [list [high_block 2e-12 4e-12 -12e-12 1e-12]]]
+    dict values [post pair_off [pair_folder pair1 $pair_cells $points]]
+} -match near -result {{7 5 6 1 7} 1e-9}
+
+test pair_off-2 {larger draw listed first} -body {
+    set points [list 0 [list [low_block 5e-12 0 4e-12 0]] 0 [list [low_block 1e-12 0 0 0]] 1 [list [high_block 1e-12 0 0 0]]]
+    dict get [post pair_off [pair_folder pair2 $pair_cells $points]] off_x_low_pa
+} -match near -result {9 1e-9}
+
+test pair_off-3 {larger draw listed last} -body {
+    set points [list 0 [list [low_block 1e-12 0 0 0]] 0 [list [low_block 5e-12 0 4e-12 0]] 1 [list [high_block 1e-12 0 0 0]]]
+    dict get [post pair_off [pair_folder pair3 $pair_cells $points]] off_x_low_pa
+} -match near -result {9 1e-9}
+
+test pair_off-4 {extracted fingers add, and a source on out counts} -body {
+    set low [list {x7 x24 x2 x3} {{1e-12 0 0 0} {2e-12 1e-12 0 0} {0 0 0 3e-12} {0 0 0 4e-12}}]
+    set high [list {x9 x5 x6} {{1e-12 0 0 0} {0 0 0 -9e-12} {0 0 2e-12 0}}]
+    dict values [post pair_off [pair_folder pair4 $pair_extracted [list 0 [list $low] 1 [list $high]]]]
+} -match near -result {{7 4 8 2 8} 1e-9}
+
+test pair_off-5 {a range with no case fails} -body {
+    post pair_off [pair_folder pair5 $pair_cells [list 0 [list [low_block 1e-12 0 0 0]]]]
+} -returnCodes error -match glob -result {*no case in the high range*}
+
+test pair_off-6 {garbled current fails} -body {
+    set points [list 0 [list [low_block 1e-12 2.0.1e-12 0 0]] 1 [list [high_block 1e-12 0 0 0]]]
+    post pair_off [pair_folder pair6 $pair_cells $points]
+} -returnCodes error -match glob -result {*ibe of xph2*}
+
+test pair_off-7 {a device with no listed currents fails} -body {
+    set points [list 0 [list [list {xph2 xdh2} {{1e-12 0 0 0} {0 0 0 0}}]] 1 [list [high_block 1e-12 0 0 0]]]
+    post pair_off [pair_folder pair7 $pair_cells $points]
+} -returnCodes error -match glob -result {*no currents for xdh1*}
+
+test pair_off-8 {missing netlist fails} -body {
+    post pair_off [pair_folder pair8 "" [list 0 [list [low_block 1e-12 0 0 0]]]]
+} -returnCodes error -match glob -result {*no such file*cells.spice*}
+
+test pair_off-9 {transient operating point fails} -body {
+    post pair_off [pair_folder pair9 $pair_cells {} op_fallback.log]
+} -returnCodes error -match glob -result {*fell back to a transient*}
+
+# OTA_TRANSFER
+
+# Writes the operating-point tables of both ranges, {tail out diode} each.
+proc transfer_folder {name low high} {
+    set path [folder $name op_clean.log {}]
+    foreach file {ota_transfer ota_transfer_high} values [list $low $high] {
+        if {$values eq ""} {
+            continue
+        }
+        set handle [open [file join $path $file.dat] w]
+        puts $handle " vdd  tail  out  diode"
+        puts $handle " 0.8  [join $values "  "]"
+        close $handle
+    }
+    return $path
+}
+
+test ota_transfer-1 {offset in percent of each tail} -body {
+    dict values [post ota_transfer [transfer_folder transfer1 {5e-9 5e-11 0.2} {5e-8 -1e-9 0.35}]]
+} -match near -result {{5 1 200 50 -2 350} 1e-9}
+
+test ota_transfer-2 {missing high-range table fails} -body {
+    post ota_transfer [transfer_folder transfer2 {5e-9 5e-11 0.2} {}]
+} -returnCodes error -match glob -result {*no such file*ota_transfer_high.dat*}
+
+test ota_transfer-3 {garbled output fails} -body {
+    post ota_transfer [transfer_folder transfer3 {5e-9 5e-11 0.2} {5e-8 1.0e-9e 0.35}]
+} -returnCodes error -match glob -result {*non-numeric*}
+
 cleanupTests
 file delete -force $scratch

@@ -17,6 +17,7 @@ XMA iref iref vdd vdd sg13_lv_pmos w=2u l=8u
 XMB nsw iref vdd vdd sg13_lv_pmos w=18u l=8u ng=9
 * Off switch leaks about 15 pA at fast_hot with 0.3/2; range high turns it off.
 XSW iref range nsw vdd sg13_lv_pmos w=0.3u l=2u
+XHD nsw lo vdd vdd sg13_lv_pmos w=0.3u l=2u
 
 * Accumulation-mode PMOS, gate on vdd and well on the master gate: 1600 um2,
 * about 24 pF, so the 100 fF of the reference does not move the bias under
@@ -98,6 +99,7 @@ XK3_9 k3_8 ng3 k3_9 vss sg13_lv_nmos w=0.3u l=0.25u
 XK3_10 k3_9 ng3 k3_10 vss sg13_lv_nmos w=0.3u l=0.25u
 XK3_11 k3_10 ng3 k3_11 vss sg13_lv_nmos w=0.3u l=0.25u
 XK3_12 k3_11 ng3 x2 vss sg13_lv_nmos w=0.3u l=0.25u
+XLV k3_3 lo x2 vss sg13_lv_nmos w=0.15u l=0.13u
 
 * Feeds from the master gate: one or two units in the low range, ten times
 * the length in the high range, where the switch opens across the 0.5/9

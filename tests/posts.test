@@ -182,5 +182,72 @@ test loop-3 {missing log fails} -body {
     post loop [folder loop3 {} {}]
 } -returnCodes error -match glob -result {*no log*}
 
+# RANGE CHANGE
+
+# Writes range_change.dat, low range to 2 ms, high to 4 ms and low again to
+# stop, with a 5 nA kick for 50 us after each edge, and the two operating
+# points in range_change_static.dat.
+proc steps {folder low high back {stop 6e-3} {statics {1.8e-9 0.18e-9}}} {
+    set handle [open [file join $folder range_change.dat] w]
+    puts $handle " time              iout"
+    for {set index 0} {$index <= round($stop * 1e5)} {incr index} {
+        set t [expr {$index / 1e5}]
+        set level [expr {$index <= 200 ? $low : ($index <= 400 ? $high : $back)}]
+        if {($index > 200 && $index < 205) || ($index > 400 && $index < 405)} {
+            set level [expr {$level + 5e-9}]
+        }
+        puts $handle [format " %.10e  %.10e" $t $level]
+    }
+    close $handle
+    set handle [open [file join $folder range_change_static.dat] w]
+    puts $handle " time              low_static        high_static"
+    puts $handle " 0.0000000000e+00  [join $statics {  }]"
+    close $handle
+    return $folder
+}
+
+test range_change-1 {one percent low, two percent high, kicks left out} -body {
+    set figures [post range_change [steps [folder range1 op_clean.log {}] 1.832e-9 -0.46e-9 1.832e-9]]
+    list [dict get $figures low_error_pct] [dict get $figures high_error_pct] [dict get $figures settled_error_pct]
+} -match near -result {{1 2 2} 1e-6}
+
+test range_change-2 {high range left at the low-range output is caught} -body {
+    set figures [post range_change [steps [folder range2 op_clean.log {}] 1.8e-9 1.8e-9 1.8e-9]]
+    list [dict get $figures high_na] [dict get $figures high_error_pct]
+} -match near -result {{1.8 5.0625} 1e-6}
+
+test range_change-3 {worse return counts} -body {
+    set figures [post range_change [steps [folder range3 op_clean.log {}] 1.816e-9 0.18e-9 1.752e-9]]
+    dict get $figures low_error_pct
+} -match near -result {1.5 1e-6}
+
+test range_change-4 {worse first visit counts} -body {
+    set figures [post range_change [steps [folder range4 op_clean.log {}] 1.752e-9 0.18e-9 1.816e-9]]
+    dict get $figures low_error_pct
+} -match near -result {1.5 1e-6}
+
+test range_change-5 {inverted output is far off} -body {
+    set figures [post range_change [steps [folder range5 op_clean.log {}] -1.8e-9 -0.18e-9 -1.8e-9]]
+    list [dict get $figures low_error_pct] [dict get $figures high_error_pct]
+} -match near -result {{112.5 1.125} 1e-6}
+
+test range_change-6 {run stopped after the first edge fails} -body {
+    post range_change [steps [folder range6 op_clean.log {}] 1.8e-9 0.18e-9 1.8e-9 2.5e-3]
+} -returnCodes error -match glob -result {*outside the data*}
+
+test range_change-7 {garbled operating point fails} -body {
+    post range_change [steps [folder range7 op_clean.log {}] 1.8e-9 0.18e-9 1.8e-9 6e-3 {1.8e-9 nan}]
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test range_change-8 {missing waveform fails} -body {
+    set path [steps [folder range8 op_clean.log {}] 1.8e-9 0.18e-9 1.8e-9]
+    file delete [file join $path range_change.dat]
+    post range_change $path
+} -returnCodes error -match glob -result {*no such file*}
+
+test range_change-9 {transient operating point fails} -body {
+    post range_change [steps [folder range9 op_fallback.log {}] 1.8e-9 0.18e-9 1.8e-9]
+} -returnCodes error -match glob -result {*fell back to a transient*}
+
 cleanupTests
 file delete -force $scratch

@@ -1,4 +1,4 @@
-* outsum_point: outsum alone at high-range currents, copy drain on the 0.3 V output
+* outsum_point: outsum alone at the currents of both ranges, copy drain on the 0.3 V output
 vdd vdd 0 {vdd}
 isum 0 sum dc 40n ac 1
 xdut sum out 0 outsum
@@ -32,6 +32,21 @@ echo "drain_over_sum_72_mv = $&room"
 
 * COPY ERROR
 * With the copy drain at 0.3 V and at sum; the difference is the DIBL error.
+alter isum dc = 4.5n
+alter vout dc = 0.3
+op
+let copy = -i(vout)
+set copy = $&copy
+let level = v(sum)
+set level = $&level
+alter vout dc = $level
+op
+let matched = -i(vout)
+let error = 100 * ($copy / 4.5e-9 - 1)
+let dibl = 100 * ($copy - matched) / 4.5e-9
+echo "copy_4_pct = $&error"
+echo "dibl_4_pct = $&dibl"
+
 alter isum dc = 45n
 alter vout dc = 0.3
 op

@@ -37,14 +37,20 @@ XO7 i0x iref vdd vdd sg13_lv_pmos w=16u l=8u ng=8
 
 * COMMON-MODE LEVEL
 * Three stacked self-cascodes of 0.3/0.25 units, fed 0.25, 0.25 and 0.5 nA
-* in both ranges. Each top unit over its twenty in series gives about
-* 4 UT, and vcm comes to about 12.5 UT. Units shorter than 0.25 um would
-* sit in moderate inversion at slow_cold, and longer ones lose their
-* threshold at fast_hot, where the gates must still clear vcm.
-XG1 ng1 ng1 x1 vss sg13_lv_nmos w=0.3u l=0.25u
-XG2 ng2 ng2 x2 vss sg13_lv_nmos w=0.3u l=0.25u
-XG3 ng3 ng3 vcm vss sg13_lv_nmos w=0.3u l=0.25u
-* Typed out by circuit/stack.tcl.
+* in both ranges. The top of each is three units (two in the last stage) so
+* that it stays saturated at fast_hot, where a single unit sat at 1 UT and
+* left vcm 42 mV under its slow value at 70 C. Units shorter than 0.25 um
+* would sit in moderate inversion at slow_cold, and longer ones lose their
+* threshold at fast_hot.
+* The stacks were typed out by circuit/stack.tcl.
+XG1_1 ng1 ng1 g1_1 vss sg13_lv_nmos w=0.3u l=0.25u
+XG1_2 g1_1 ng1 g1_2 vss sg13_lv_nmos w=0.3u l=0.25u
+XG1_3 g1_2 ng1 x1 vss sg13_lv_nmos w=0.3u l=0.25u
+XG2_1 ng2 ng2 g2_1 vss sg13_lv_nmos w=0.3u l=0.25u
+XG2_2 g2_1 ng2 g2_2 vss sg13_lv_nmos w=0.3u l=0.25u
+XG2_3 g2_2 ng2 x2 vss sg13_lv_nmos w=0.3u l=0.25u
+XG3_1 ng3 ng3 g3_1 vss sg13_lv_nmos w=0.3u l=0.25u
+XG3_2 g3_1 ng3 vcm vss sg13_lv_nmos w=0.3u l=0.25u
 XK1_1 x1 ng1 k1_1 vss sg13_lv_nmos w=0.3u l=0.25u
 XK1_2 k1_1 ng1 k1_2 vss sg13_lv_nmos w=0.3u l=0.25u
 XK1_3 k1_2 ng1 k1_3 vss sg13_lv_nmos w=0.3u l=0.25u
@@ -64,7 +70,47 @@ XK1_16 k1_15 ng1 k1_16 vss sg13_lv_nmos w=0.3u l=0.25u
 XK1_17 k1_16 ng1 k1_17 vss sg13_lv_nmos w=0.3u l=0.25u
 XK1_18 k1_17 ng1 k1_18 vss sg13_lv_nmos w=0.3u l=0.25u
 XK1_19 k1_18 ng1 k1_19 vss sg13_lv_nmos w=0.3u l=0.25u
-XK1_20 k1_19 ng1 vss vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_20 k1_19 ng1 k1_20 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_21 k1_20 ng1 k1_21 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_22 k1_21 ng1 k1_22 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_23 k1_22 ng1 k1_23 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_24 k1_23 ng1 k1_24 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_25 k1_24 ng1 k1_25 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_26 k1_25 ng1 k1_26 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_27 k1_26 ng1 k1_27 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_28 k1_27 ng1 k1_28 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_29 k1_28 ng1 k1_29 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_30 k1_29 ng1 k1_30 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_31 k1_30 ng1 k1_31 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_32 k1_31 ng1 k1_32 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_33 k1_32 ng1 k1_33 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_34 k1_33 ng1 k1_34 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_35 k1_34 ng1 k1_35 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_36 k1_35 ng1 k1_36 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_37 k1_36 ng1 k1_37 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_38 k1_37 ng1 k1_38 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_39 k1_38 ng1 k1_39 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_40 k1_39 ng1 k1_40 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_41 k1_40 ng1 k1_41 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_42 k1_41 ng1 k1_42 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_43 k1_42 ng1 k1_43 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_44 k1_43 ng1 k1_44 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_45 k1_44 ng1 k1_45 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_46 k1_45 ng1 k1_46 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_47 k1_46 ng1 k1_47 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_48 k1_47 ng1 k1_48 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_49 k1_48 ng1 k1_49 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_50 k1_49 ng1 k1_50 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_51 k1_50 ng1 k1_51 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_52 k1_51 ng1 k1_52 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_53 k1_52 ng1 k1_53 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_54 k1_53 ng1 k1_54 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_55 k1_54 ng1 k1_55 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_56 k1_55 ng1 k1_56 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_57 k1_56 ng1 k1_57 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_58 k1_57 ng1 k1_58 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_59 k1_58 ng1 k1_59 vss sg13_lv_nmos w=0.3u l=0.25u
+XK1_60 k1_59 ng1 vss vss sg13_lv_nmos w=0.3u l=0.25u
 
 XK2_1 x2 ng2 k2_1 vss sg13_lv_nmos w=0.3u l=0.25u
 XK2_2 k2_1 ng2 k2_2 vss sg13_lv_nmos w=0.3u l=0.25u
@@ -85,7 +131,47 @@ XK2_16 k2_15 ng2 k2_16 vss sg13_lv_nmos w=0.3u l=0.25u
 XK2_17 k2_16 ng2 k2_17 vss sg13_lv_nmos w=0.3u l=0.25u
 XK2_18 k2_17 ng2 k2_18 vss sg13_lv_nmos w=0.3u l=0.25u
 XK2_19 k2_18 ng2 k2_19 vss sg13_lv_nmos w=0.3u l=0.25u
-XK2_20 k2_19 ng2 x1 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_20 k2_19 ng2 k2_20 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_21 k2_20 ng2 k2_21 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_22 k2_21 ng2 k2_22 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_23 k2_22 ng2 k2_23 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_24 k2_23 ng2 k2_24 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_25 k2_24 ng2 k2_25 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_26 k2_25 ng2 k2_26 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_27 k2_26 ng2 k2_27 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_28 k2_27 ng2 k2_28 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_29 k2_28 ng2 k2_29 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_30 k2_29 ng2 k2_30 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_31 k2_30 ng2 k2_31 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_32 k2_31 ng2 k2_32 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_33 k2_32 ng2 k2_33 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_34 k2_33 ng2 k2_34 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_35 k2_34 ng2 k2_35 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_36 k2_35 ng2 k2_36 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_37 k2_36 ng2 k2_37 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_38 k2_37 ng2 k2_38 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_39 k2_38 ng2 k2_39 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_40 k2_39 ng2 k2_40 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_41 k2_40 ng2 k2_41 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_42 k2_41 ng2 k2_42 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_43 k2_42 ng2 k2_43 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_44 k2_43 ng2 k2_44 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_45 k2_44 ng2 k2_45 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_46 k2_45 ng2 k2_46 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_47 k2_46 ng2 k2_47 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_48 k2_47 ng2 k2_48 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_49 k2_48 ng2 k2_49 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_50 k2_49 ng2 k2_50 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_51 k2_50 ng2 k2_51 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_52 k2_51 ng2 k2_52 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_53 k2_52 ng2 k2_53 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_54 k2_53 ng2 k2_54 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_55 k2_54 ng2 k2_55 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_56 k2_55 ng2 k2_56 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_57 k2_56 ng2 k2_57 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_58 k2_57 ng2 k2_58 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_59 k2_58 ng2 k2_59 vss sg13_lv_nmos w=0.3u l=0.25u
+XK2_60 k2_59 ng2 x1 vss sg13_lv_nmos w=0.3u l=0.25u
 
 XK3_1 vcm ng3 k3_1 vss sg13_lv_nmos w=0.3u l=0.25u
 XK3_2 k3_1 ng3 k3_2 vss sg13_lv_nmos w=0.3u l=0.25u
@@ -98,8 +184,58 @@ XK3_8 k3_7 ng3 k3_8 vss sg13_lv_nmos w=0.3u l=0.25u
 XK3_9 k3_8 ng3 k3_9 vss sg13_lv_nmos w=0.3u l=0.25u
 XK3_10 k3_9 ng3 k3_10 vss sg13_lv_nmos w=0.3u l=0.25u
 XK3_11 k3_10 ng3 k3_11 vss sg13_lv_nmos w=0.3u l=0.25u
-XK3_12 k3_11 ng3 x2 vss sg13_lv_nmos w=0.3u l=0.25u
-XLV k3_3 lo x2 vss sg13_lv_nmos w=0.15u l=0.13u
+XK3_12 k3_11 ng3 k3_12 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_13 k3_12 ng3 k3_13 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_14 k3_13 ng3 k3_14 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_15 k3_14 ng3 k3_15 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_16 k3_15 ng3 k3_16 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_17 k3_16 ng3 k3_17 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_18 k3_17 ng3 k3_18 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_19 k3_18 ng3 k3_19 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_20 k3_19 ng3 k3_20 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_21 k3_20 ng3 k3_21 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_22 k3_21 ng3 k3_22 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_23 k3_22 ng3 k3_23 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_24 k3_23 ng3 k3_24 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_25 k3_24 ng3 k3_25 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_26 k3_25 ng3 k3_26 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_27 k3_26 ng3 k3_27 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_28 k3_27 ng3 k3_28 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_29 k3_28 ng3 k3_29 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_30 k3_29 ng3 k3_30 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_31 k3_30 ng3 k3_31 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_32 k3_31 ng3 k3_32 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_33 k3_32 ng3 k3_33 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_34 k3_33 ng3 k3_34 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_35 k3_34 ng3 k3_35 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_36 k3_35 ng3 k3_36 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_37 k3_36 ng3 k3_37 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_38 k3_37 ng3 k3_38 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_39 k3_38 ng3 k3_39 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_40 k3_39 ng3 k3_40 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_41 k3_40 ng3 k3_41 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_42 k3_41 ng3 k3_42 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_43 k3_42 ng3 k3_43 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_44 k3_43 ng3 k3_44 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_45 k3_44 ng3 k3_45 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_46 k3_45 ng3 k3_46 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_47 k3_46 ng3 k3_47 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_48 k3_47 ng3 k3_48 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_49 k3_48 ng3 k3_49 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_50 k3_49 ng3 k3_50 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_51 k3_50 ng3 k3_51 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_52 k3_51 ng3 k3_52 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_53 k3_52 ng3 k3_53 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_54 k3_53 ng3 k3_54 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_55 k3_54 ng3 k3_55 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_56 k3_55 ng3 k3_56 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_57 k3_56 ng3 k3_57 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_58 k3_57 ng3 k3_58 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_59 k3_58 ng3 k3_59 vss sg13_lv_nmos w=0.3u l=0.25u
+XK3_60 k3_59 ng3 x2 vss sg13_lv_nmos w=0.3u l=0.25u
+* The low range shorts all but nine units of the last stage, because the
+* load stacks at a tenth of the current need about 45 mV less.
+XLV k3_9 lo x2 vss sg13_lv_nmos w=0.15u l=0.13u
 
 * Feeds from the master gate: one or two units in the low range, ten times
 * the length in the high range, where the switch opens across the 0.5/9

@@ -6,29 +6,336 @@ XPR nd pb vdd vdd sg13_lv_pmos w=4u l=8u ng=2
 * Twice the cascode gate generator top device at twice its current, so the
 * pin sits at the generator foot. 1 nA rather than 0.5 nA doubles the pin
 * pole against the 100 fF sensor, which sets the input bandwidth.
-XNC nd vbl pin vss sg13_lv_nmos w=1.8u l=10u ng=6
+XNC_1 nd vbl nc_1 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_2 nc_1 vbl nc_2 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_3 nc_2 vbl nc_3 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_4 nc_3 vbl nc_4 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_5 nc_4 vbl nc_5 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_6 nc_5 vbl nc_6 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_7 nc_6 vbl nc_7 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_8 nc_7 vbl nc_8 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_9 nc_8 vbl nc_9 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_10 nc_9 vbl nc_10 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_11 nc_10 vbl nc_11 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_12 nc_11 vbl nc_12 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_13 nc_12 vbl nc_13 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_14 nc_13 vbl nc_14 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_15 nc_14 vbl nc_15 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_16 nc_15 vbl nc_16 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_17 nc_16 vbl nc_17 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_18 nc_17 vbl nc_18 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_19 nc_18 vbl nc_19 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_20 nc_19 vbl nc_20 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_21 nc_20 vbl nc_21 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_22 nc_21 vbl nc_22 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_23 nc_22 vbl nc_23 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_24 nc_23 vbl nc_24 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_25 nc_24 vbl nc_25 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_26 nc_25 vbl nc_26 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_27 nc_26 vbl nc_27 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_28 nc_27 vbl nc_28 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_29 nc_28 vbl nc_29 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_30 nc_29 vbl nc_30 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_31 nc_30 vbl nc_31 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_32 nc_31 vbl nc_32 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_33 nc_32 vbl nc_33 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_34 nc_33 vbl pin vss sg13_lv_nmos w=1u l=0.25u ng=2
 
 * SINK AND COPY
-* Sink and copy are the same seven 2/10 units with one gate, and the copy's
-* drain c is held at the pin, so the copy equals the sink at any inversion
-* level. 2/10 units keep the sink gate high enough for the pin's cascode
-* in the low range: with 8/10 units the pin fell to 52 mV at 2 nA at
-* typical and to 23 mV at fast_hot.
-XS1A pin nd s1a vss sg13_lv_nmos w=2u l=10u
-XS1B s1a nd s1b vss sg13_lv_nmos w=2u l=10u
-XS1C s1b nd s1c vss sg13_lv_nmos w=2u l=10u
-XS1D s1c nd s1d vss sg13_lv_nmos w=2u l=10u
-XS1E s1d nd s1e vss sg13_lv_nmos w=2u l=10u
-XS1F s1e nd s1f vss sg13_lv_nmos w=2u l=10u
-XS1G s1f nd vss vss sg13_lv_nmos w=2u l=10u
-
-XS2A c nd s2a vss sg13_lv_nmos w=2u l=10u
-XS2B s2a nd s2b vss sg13_lv_nmos w=2u l=10u
-XS2C s2b nd s2c vss sg13_lv_nmos w=2u l=10u
-XS2D s2c nd s2d vss sg13_lv_nmos w=2u l=10u
-XS2E s2d nd s2e vss sg13_lv_nmos w=2u l=10u
-XS2F s2e nd s2f vss sg13_lv_nmos w=2u l=10u
-XS2G s2f nd vss vss sg13_lv_nmos w=2u l=10u
+XS1_1 pin nd s1_1 vss sg13_lv_nmos w=2u l=0.25u
+XS1_2 s1_1 nd s1_2 vss sg13_lv_nmos w=2u l=0.25u
+XS1_3 s1_2 nd s1_3 vss sg13_lv_nmos w=2u l=0.25u
+XS1_4 s1_3 nd s1_4 vss sg13_lv_nmos w=2u l=0.25u
+XS1_5 s1_4 nd s1_5 vss sg13_lv_nmos w=2u l=0.25u
+XS1_6 s1_5 nd s1_6 vss sg13_lv_nmos w=2u l=0.25u
+XS1_7 s1_6 nd s1_7 vss sg13_lv_nmos w=2u l=0.25u
+XS1_8 s1_7 nd s1_8 vss sg13_lv_nmos w=2u l=0.25u
+XS1_9 s1_8 nd s1_9 vss sg13_lv_nmos w=2u l=0.25u
+XS1_10 s1_9 nd s1_10 vss sg13_lv_nmos w=2u l=0.25u
+XS1_11 s1_10 nd s1_11 vss sg13_lv_nmos w=2u l=0.25u
+XS1_12 s1_11 nd s1_12 vss sg13_lv_nmos w=2u l=0.25u
+XS1_13 s1_12 nd s1_13 vss sg13_lv_nmos w=2u l=0.25u
+XS1_14 s1_13 nd s1_14 vss sg13_lv_nmos w=2u l=0.25u
+XS1_15 s1_14 nd s1_15 vss sg13_lv_nmos w=2u l=0.25u
+XS1_16 s1_15 nd s1_16 vss sg13_lv_nmos w=2u l=0.25u
+XS1_17 s1_16 nd s1_17 vss sg13_lv_nmos w=2u l=0.25u
+XS1_18 s1_17 nd s1_18 vss sg13_lv_nmos w=2u l=0.25u
+XS1_19 s1_18 nd s1_19 vss sg13_lv_nmos w=2u l=0.25u
+XS1_20 s1_19 nd s1_20 vss sg13_lv_nmos w=2u l=0.25u
+XS1_21 s1_20 nd s1_21 vss sg13_lv_nmos w=2u l=0.25u
+XS1_22 s1_21 nd s1_22 vss sg13_lv_nmos w=2u l=0.25u
+XS1_23 s1_22 nd s1_23 vss sg13_lv_nmos w=2u l=0.25u
+XS1_24 s1_23 nd s1_24 vss sg13_lv_nmos w=2u l=0.25u
+XS1_25 s1_24 nd s1_25 vss sg13_lv_nmos w=2u l=0.25u
+XS1_26 s1_25 nd s1_26 vss sg13_lv_nmos w=2u l=0.25u
+XS1_27 s1_26 nd s1_27 vss sg13_lv_nmos w=2u l=0.25u
+XS1_28 s1_27 nd s1_28 vss sg13_lv_nmos w=2u l=0.25u
+XS1_29 s1_28 nd s1_29 vss sg13_lv_nmos w=2u l=0.25u
+XS1_30 s1_29 nd s1_30 vss sg13_lv_nmos w=2u l=0.25u
+XS1_31 s1_30 nd s1_31 vss sg13_lv_nmos w=2u l=0.25u
+XS1_32 s1_31 nd s1_32 vss sg13_lv_nmos w=2u l=0.25u
+XS1_33 s1_32 nd s1_33 vss sg13_lv_nmos w=2u l=0.25u
+XS1_34 s1_33 nd s1_34 vss sg13_lv_nmos w=2u l=0.25u
+XS1_35 s1_34 nd s1_35 vss sg13_lv_nmos w=2u l=0.25u
+XS1_36 s1_35 nd s1_36 vss sg13_lv_nmos w=2u l=0.25u
+XS1_37 s1_36 nd s1_37 vss sg13_lv_nmos w=2u l=0.25u
+XS1_38 s1_37 nd s1_38 vss sg13_lv_nmos w=2u l=0.25u
+XS1_39 s1_38 nd s1_39 vss sg13_lv_nmos w=2u l=0.25u
+XS1_40 s1_39 nd s1_40 vss sg13_lv_nmos w=2u l=0.25u
+XS1_41 s1_40 nd s1_41 vss sg13_lv_nmos w=2u l=0.25u
+XS1_42 s1_41 nd s1_42 vss sg13_lv_nmos w=2u l=0.25u
+XS1_43 s1_42 nd s1_43 vss sg13_lv_nmos w=2u l=0.25u
+XS1_44 s1_43 nd s1_44 vss sg13_lv_nmos w=2u l=0.25u
+XS1_45 s1_44 nd s1_45 vss sg13_lv_nmos w=2u l=0.25u
+XS1_46 s1_45 nd s1_46 vss sg13_lv_nmos w=2u l=0.25u
+XS1_47 s1_46 nd s1_47 vss sg13_lv_nmos w=2u l=0.25u
+XS1_48 s1_47 nd s1_48 vss sg13_lv_nmos w=2u l=0.25u
+XS1_49 s1_48 nd s1_49 vss sg13_lv_nmos w=2u l=0.25u
+XS1_50 s1_49 nd s1_50 vss sg13_lv_nmos w=2u l=0.25u
+XS1_51 s1_50 nd s1_51 vss sg13_lv_nmos w=2u l=0.25u
+XS1_52 s1_51 nd s1_52 vss sg13_lv_nmos w=2u l=0.25u
+XS1_53 s1_52 nd s1_53 vss sg13_lv_nmos w=2u l=0.25u
+XS1_54 s1_53 nd s1_54 vss sg13_lv_nmos w=2u l=0.25u
+XS1_55 s1_54 nd s1_55 vss sg13_lv_nmos w=2u l=0.25u
+XS1_56 s1_55 nd s1_56 vss sg13_lv_nmos w=2u l=0.25u
+XS1_57 s1_56 nd s1_57 vss sg13_lv_nmos w=2u l=0.25u
+XS1_58 s1_57 nd s1_58 vss sg13_lv_nmos w=2u l=0.25u
+XS1_59 s1_58 nd s1_59 vss sg13_lv_nmos w=2u l=0.25u
+XS1_60 s1_59 nd s1_60 vss sg13_lv_nmos w=2u l=0.25u
+XS1_61 s1_60 nd s1_61 vss sg13_lv_nmos w=2u l=0.25u
+XS1_62 s1_61 nd s1_62 vss sg13_lv_nmos w=2u l=0.25u
+XS1_63 s1_62 nd s1_63 vss sg13_lv_nmos w=2u l=0.25u
+XS1_64 s1_63 nd s1_64 vss sg13_lv_nmos w=2u l=0.25u
+XS1_65 s1_64 nd s1_65 vss sg13_lv_nmos w=2u l=0.25u
+XS1_66 s1_65 nd s1_66 vss sg13_lv_nmos w=2u l=0.25u
+XS1_67 s1_66 nd s1_67 vss sg13_lv_nmos w=2u l=0.25u
+XS1_68 s1_67 nd s1_68 vss sg13_lv_nmos w=2u l=0.25u
+XS1_69 s1_68 nd s1_69 vss sg13_lv_nmos w=2u l=0.25u
+XS1_70 s1_69 nd s1_70 vss sg13_lv_nmos w=2u l=0.25u
+XS1_71 s1_70 nd s1_71 vss sg13_lv_nmos w=2u l=0.25u
+XS1_72 s1_71 nd s1_72 vss sg13_lv_nmos w=2u l=0.25u
+XS1_73 s1_72 nd s1_73 vss sg13_lv_nmos w=2u l=0.25u
+XS1_74 s1_73 nd s1_74 vss sg13_lv_nmos w=2u l=0.25u
+XS1_75 s1_74 nd s1_75 vss sg13_lv_nmos w=2u l=0.25u
+XS1_76 s1_75 nd s1_76 vss sg13_lv_nmos w=2u l=0.25u
+XS1_77 s1_76 nd s1_77 vss sg13_lv_nmos w=2u l=0.25u
+XS1_78 s1_77 nd s1_78 vss sg13_lv_nmos w=2u l=0.25u
+XS1_79 s1_78 nd s1_79 vss sg13_lv_nmos w=2u l=0.25u
+XS1_80 s1_79 nd s1_80 vss sg13_lv_nmos w=2u l=0.25u
+XS1_81 s1_80 nd s1_81 vss sg13_lv_nmos w=2u l=0.25u
+XS1_82 s1_81 nd s1_82 vss sg13_lv_nmos w=2u l=0.25u
+XS1_83 s1_82 nd s1_83 vss sg13_lv_nmos w=2u l=0.25u
+XS1_84 s1_83 nd s1_84 vss sg13_lv_nmos w=2u l=0.25u
+XS1_85 s1_84 nd s1_85 vss sg13_lv_nmos w=2u l=0.25u
+XS1_86 s1_85 nd s1_86 vss sg13_lv_nmos w=2u l=0.25u
+XS1_87 s1_86 nd s1_87 vss sg13_lv_nmos w=2u l=0.25u
+XS1_88 s1_87 nd s1_88 vss sg13_lv_nmos w=2u l=0.25u
+XS1_89 s1_88 nd s1_89 vss sg13_lv_nmos w=2u l=0.25u
+XS1_90 s1_89 nd s1_90 vss sg13_lv_nmos w=2u l=0.25u
+XS1_91 s1_90 nd s1_91 vss sg13_lv_nmos w=2u l=0.25u
+XS1_92 s1_91 nd s1_92 vss sg13_lv_nmos w=2u l=0.25u
+XS1_93 s1_92 nd s1_93 vss sg13_lv_nmos w=2u l=0.25u
+XS1_94 s1_93 nd s1_94 vss sg13_lv_nmos w=2u l=0.25u
+XS1_95 s1_94 nd s1_95 vss sg13_lv_nmos w=2u l=0.25u
+XS1_96 s1_95 nd s1_96 vss sg13_lv_nmos w=2u l=0.25u
+XS1_97 s1_96 nd s1_97 vss sg13_lv_nmos w=2u l=0.25u
+XS1_98 s1_97 nd s1_98 vss sg13_lv_nmos w=2u l=0.25u
+XS1_99 s1_98 nd s1_99 vss sg13_lv_nmos w=2u l=0.25u
+XS1_100 s1_99 nd s1_100 vss sg13_lv_nmos w=2u l=0.25u
+XS1_101 s1_100 nd s1_101 vss sg13_lv_nmos w=2u l=0.25u
+XS1_102 s1_101 nd s1_102 vss sg13_lv_nmos w=2u l=0.25u
+XS1_103 s1_102 nd s1_103 vss sg13_lv_nmos w=2u l=0.25u
+XS1_104 s1_103 nd s1_104 vss sg13_lv_nmos w=2u l=0.25u
+XS1_105 s1_104 nd s1_105 vss sg13_lv_nmos w=2u l=0.25u
+XS1_106 s1_105 nd s1_106 vss sg13_lv_nmos w=2u l=0.25u
+XS1_107 s1_106 nd s1_107 vss sg13_lv_nmos w=2u l=0.25u
+XS1_108 s1_107 nd s1_108 vss sg13_lv_nmos w=2u l=0.25u
+XS1_109 s1_108 nd s1_109 vss sg13_lv_nmos w=2u l=0.25u
+XS1_110 s1_109 nd s1_110 vss sg13_lv_nmos w=2u l=0.25u
+XS1_111 s1_110 nd s1_111 vss sg13_lv_nmos w=2u l=0.25u
+XS1_112 s1_111 nd s1_112 vss sg13_lv_nmos w=2u l=0.25u
+XS1_113 s1_112 nd s1_113 vss sg13_lv_nmos w=2u l=0.25u
+XS1_114 s1_113 nd s1_114 vss sg13_lv_nmos w=2u l=0.25u
+XS1_115 s1_114 nd s1_115 vss sg13_lv_nmos w=2u l=0.25u
+XS1_116 s1_115 nd s1_116 vss sg13_lv_nmos w=2u l=0.25u
+XS1_117 s1_116 nd s1_117 vss sg13_lv_nmos w=2u l=0.25u
+XS1_118 s1_117 nd s1_118 vss sg13_lv_nmos w=2u l=0.25u
+XS1_119 s1_118 nd s1_119 vss sg13_lv_nmos w=2u l=0.25u
+XS1_120 s1_119 nd s1_120 vss sg13_lv_nmos w=2u l=0.25u
+XS1_121 s1_120 nd s1_121 vss sg13_lv_nmos w=2u l=0.25u
+XS1_122 s1_121 nd s1_122 vss sg13_lv_nmos w=2u l=0.25u
+XS1_123 s1_122 nd s1_123 vss sg13_lv_nmos w=2u l=0.25u
+XS1_124 s1_123 nd s1_124 vss sg13_lv_nmos w=2u l=0.25u
+XS1_125 s1_124 nd s1_125 vss sg13_lv_nmos w=2u l=0.25u
+XS1_126 s1_125 nd s1_126 vss sg13_lv_nmos w=2u l=0.25u
+XS1_127 s1_126 nd s1_127 vss sg13_lv_nmos w=2u l=0.25u
+XS1_128 s1_127 nd s1_128 vss sg13_lv_nmos w=2u l=0.25u
+XS1_129 s1_128 nd s1_129 vss sg13_lv_nmos w=2u l=0.25u
+XS1_130 s1_129 nd s1_130 vss sg13_lv_nmos w=2u l=0.25u
+XS1_131 s1_130 nd s1_131 vss sg13_lv_nmos w=2u l=0.25u
+XS1_132 s1_131 nd s1_132 vss sg13_lv_nmos w=2u l=0.25u
+XS1_133 s1_132 nd s1_133 vss sg13_lv_nmos w=2u l=0.25u
+XS1_134 s1_133 nd s1_134 vss sg13_lv_nmos w=2u l=0.25u
+XS1_135 s1_134 nd s1_135 vss sg13_lv_nmos w=2u l=0.25u
+XS1_136 s1_135 nd s1_136 vss sg13_lv_nmos w=2u l=0.25u
+XS1_137 s1_136 nd s1_137 vss sg13_lv_nmos w=2u l=0.25u
+XS1_138 s1_137 nd s1_138 vss sg13_lv_nmos w=2u l=0.25u
+XS1_139 s1_138 nd s1_139 vss sg13_lv_nmos w=2u l=0.25u
+XS1_140 s1_139 nd s1_140 vss sg13_lv_nmos w=2u l=0.25u
+XS1_141 s1_140 nd s1_141 vss sg13_lv_nmos w=2u l=0.25u
+XS1_142 s1_141 nd s1_142 vss sg13_lv_nmos w=2u l=0.25u
+XS1_143 s1_142 nd s1_143 vss sg13_lv_nmos w=2u l=0.25u
+XS1_144 s1_143 nd s1_144 vss sg13_lv_nmos w=2u l=0.25u
+XS1_145 s1_144 nd s1_145 vss sg13_lv_nmos w=2u l=0.25u
+XS1_146 s1_145 nd s1_146 vss sg13_lv_nmos w=2u l=0.25u
+XS1_147 s1_146 nd vss vss sg13_lv_nmos w=2u l=0.25u
+XS2_1 c nd s2_1 vss sg13_lv_nmos w=2u l=0.25u
+XS2_2 s2_1 nd s2_2 vss sg13_lv_nmos w=2u l=0.25u
+XS2_3 s2_2 nd s2_3 vss sg13_lv_nmos w=2u l=0.25u
+XS2_4 s2_3 nd s2_4 vss sg13_lv_nmos w=2u l=0.25u
+XS2_5 s2_4 nd s2_5 vss sg13_lv_nmos w=2u l=0.25u
+XS2_6 s2_5 nd s2_6 vss sg13_lv_nmos w=2u l=0.25u
+XS2_7 s2_6 nd s2_7 vss sg13_lv_nmos w=2u l=0.25u
+XS2_8 s2_7 nd s2_8 vss sg13_lv_nmos w=2u l=0.25u
+XS2_9 s2_8 nd s2_9 vss sg13_lv_nmos w=2u l=0.25u
+XS2_10 s2_9 nd s2_10 vss sg13_lv_nmos w=2u l=0.25u
+XS2_11 s2_10 nd s2_11 vss sg13_lv_nmos w=2u l=0.25u
+XS2_12 s2_11 nd s2_12 vss sg13_lv_nmos w=2u l=0.25u
+XS2_13 s2_12 nd s2_13 vss sg13_lv_nmos w=2u l=0.25u
+XS2_14 s2_13 nd s2_14 vss sg13_lv_nmos w=2u l=0.25u
+XS2_15 s2_14 nd s2_15 vss sg13_lv_nmos w=2u l=0.25u
+XS2_16 s2_15 nd s2_16 vss sg13_lv_nmos w=2u l=0.25u
+XS2_17 s2_16 nd s2_17 vss sg13_lv_nmos w=2u l=0.25u
+XS2_18 s2_17 nd s2_18 vss sg13_lv_nmos w=2u l=0.25u
+XS2_19 s2_18 nd s2_19 vss sg13_lv_nmos w=2u l=0.25u
+XS2_20 s2_19 nd s2_20 vss sg13_lv_nmos w=2u l=0.25u
+XS2_21 s2_20 nd s2_21 vss sg13_lv_nmos w=2u l=0.25u
+XS2_22 s2_21 nd s2_22 vss sg13_lv_nmos w=2u l=0.25u
+XS2_23 s2_22 nd s2_23 vss sg13_lv_nmos w=2u l=0.25u
+XS2_24 s2_23 nd s2_24 vss sg13_lv_nmos w=2u l=0.25u
+XS2_25 s2_24 nd s2_25 vss sg13_lv_nmos w=2u l=0.25u
+XS2_26 s2_25 nd s2_26 vss sg13_lv_nmos w=2u l=0.25u
+XS2_27 s2_26 nd s2_27 vss sg13_lv_nmos w=2u l=0.25u
+XS2_28 s2_27 nd s2_28 vss sg13_lv_nmos w=2u l=0.25u
+XS2_29 s2_28 nd s2_29 vss sg13_lv_nmos w=2u l=0.25u
+XS2_30 s2_29 nd s2_30 vss sg13_lv_nmos w=2u l=0.25u
+XS2_31 s2_30 nd s2_31 vss sg13_lv_nmos w=2u l=0.25u
+XS2_32 s2_31 nd s2_32 vss sg13_lv_nmos w=2u l=0.25u
+XS2_33 s2_32 nd s2_33 vss sg13_lv_nmos w=2u l=0.25u
+XS2_34 s2_33 nd s2_34 vss sg13_lv_nmos w=2u l=0.25u
+XS2_35 s2_34 nd s2_35 vss sg13_lv_nmos w=2u l=0.25u
+XS2_36 s2_35 nd s2_36 vss sg13_lv_nmos w=2u l=0.25u
+XS2_37 s2_36 nd s2_37 vss sg13_lv_nmos w=2u l=0.25u
+XS2_38 s2_37 nd s2_38 vss sg13_lv_nmos w=2u l=0.25u
+XS2_39 s2_38 nd s2_39 vss sg13_lv_nmos w=2u l=0.25u
+XS2_40 s2_39 nd s2_40 vss sg13_lv_nmos w=2u l=0.25u
+XS2_41 s2_40 nd s2_41 vss sg13_lv_nmos w=2u l=0.25u
+XS2_42 s2_41 nd s2_42 vss sg13_lv_nmos w=2u l=0.25u
+XS2_43 s2_42 nd s2_43 vss sg13_lv_nmos w=2u l=0.25u
+XS2_44 s2_43 nd s2_44 vss sg13_lv_nmos w=2u l=0.25u
+XS2_45 s2_44 nd s2_45 vss sg13_lv_nmos w=2u l=0.25u
+XS2_46 s2_45 nd s2_46 vss sg13_lv_nmos w=2u l=0.25u
+XS2_47 s2_46 nd s2_47 vss sg13_lv_nmos w=2u l=0.25u
+XS2_48 s2_47 nd s2_48 vss sg13_lv_nmos w=2u l=0.25u
+XS2_49 s2_48 nd s2_49 vss sg13_lv_nmos w=2u l=0.25u
+XS2_50 s2_49 nd s2_50 vss sg13_lv_nmos w=2u l=0.25u
+XS2_51 s2_50 nd s2_51 vss sg13_lv_nmos w=2u l=0.25u
+XS2_52 s2_51 nd s2_52 vss sg13_lv_nmos w=2u l=0.25u
+XS2_53 s2_52 nd s2_53 vss sg13_lv_nmos w=2u l=0.25u
+XS2_54 s2_53 nd s2_54 vss sg13_lv_nmos w=2u l=0.25u
+XS2_55 s2_54 nd s2_55 vss sg13_lv_nmos w=2u l=0.25u
+XS2_56 s2_55 nd s2_56 vss sg13_lv_nmos w=2u l=0.25u
+XS2_57 s2_56 nd s2_57 vss sg13_lv_nmos w=2u l=0.25u
+XS2_58 s2_57 nd s2_58 vss sg13_lv_nmos w=2u l=0.25u
+XS2_59 s2_58 nd s2_59 vss sg13_lv_nmos w=2u l=0.25u
+XS2_60 s2_59 nd s2_60 vss sg13_lv_nmos w=2u l=0.25u
+XS2_61 s2_60 nd s2_61 vss sg13_lv_nmos w=2u l=0.25u
+XS2_62 s2_61 nd s2_62 vss sg13_lv_nmos w=2u l=0.25u
+XS2_63 s2_62 nd s2_63 vss sg13_lv_nmos w=2u l=0.25u
+XS2_64 s2_63 nd s2_64 vss sg13_lv_nmos w=2u l=0.25u
+XS2_65 s2_64 nd s2_65 vss sg13_lv_nmos w=2u l=0.25u
+XS2_66 s2_65 nd s2_66 vss sg13_lv_nmos w=2u l=0.25u
+XS2_67 s2_66 nd s2_67 vss sg13_lv_nmos w=2u l=0.25u
+XS2_68 s2_67 nd s2_68 vss sg13_lv_nmos w=2u l=0.25u
+XS2_69 s2_68 nd s2_69 vss sg13_lv_nmos w=2u l=0.25u
+XS2_70 s2_69 nd s2_70 vss sg13_lv_nmos w=2u l=0.25u
+XS2_71 s2_70 nd s2_71 vss sg13_lv_nmos w=2u l=0.25u
+XS2_72 s2_71 nd s2_72 vss sg13_lv_nmos w=2u l=0.25u
+XS2_73 s2_72 nd s2_73 vss sg13_lv_nmos w=2u l=0.25u
+XS2_74 s2_73 nd s2_74 vss sg13_lv_nmos w=2u l=0.25u
+XS2_75 s2_74 nd s2_75 vss sg13_lv_nmos w=2u l=0.25u
+XS2_76 s2_75 nd s2_76 vss sg13_lv_nmos w=2u l=0.25u
+XS2_77 s2_76 nd s2_77 vss sg13_lv_nmos w=2u l=0.25u
+XS2_78 s2_77 nd s2_78 vss sg13_lv_nmos w=2u l=0.25u
+XS2_79 s2_78 nd s2_79 vss sg13_lv_nmos w=2u l=0.25u
+XS2_80 s2_79 nd s2_80 vss sg13_lv_nmos w=2u l=0.25u
+XS2_81 s2_80 nd s2_81 vss sg13_lv_nmos w=2u l=0.25u
+XS2_82 s2_81 nd s2_82 vss sg13_lv_nmos w=2u l=0.25u
+XS2_83 s2_82 nd s2_83 vss sg13_lv_nmos w=2u l=0.25u
+XS2_84 s2_83 nd s2_84 vss sg13_lv_nmos w=2u l=0.25u
+XS2_85 s2_84 nd s2_85 vss sg13_lv_nmos w=2u l=0.25u
+XS2_86 s2_85 nd s2_86 vss sg13_lv_nmos w=2u l=0.25u
+XS2_87 s2_86 nd s2_87 vss sg13_lv_nmos w=2u l=0.25u
+XS2_88 s2_87 nd s2_88 vss sg13_lv_nmos w=2u l=0.25u
+XS2_89 s2_88 nd s2_89 vss sg13_lv_nmos w=2u l=0.25u
+XS2_90 s2_89 nd s2_90 vss sg13_lv_nmos w=2u l=0.25u
+XS2_91 s2_90 nd s2_91 vss sg13_lv_nmos w=2u l=0.25u
+XS2_92 s2_91 nd s2_92 vss sg13_lv_nmos w=2u l=0.25u
+XS2_93 s2_92 nd s2_93 vss sg13_lv_nmos w=2u l=0.25u
+XS2_94 s2_93 nd s2_94 vss sg13_lv_nmos w=2u l=0.25u
+XS2_95 s2_94 nd s2_95 vss sg13_lv_nmos w=2u l=0.25u
+XS2_96 s2_95 nd s2_96 vss sg13_lv_nmos w=2u l=0.25u
+XS2_97 s2_96 nd s2_97 vss sg13_lv_nmos w=2u l=0.25u
+XS2_98 s2_97 nd s2_98 vss sg13_lv_nmos w=2u l=0.25u
+XS2_99 s2_98 nd s2_99 vss sg13_lv_nmos w=2u l=0.25u
+XS2_100 s2_99 nd s2_100 vss sg13_lv_nmos w=2u l=0.25u
+XS2_101 s2_100 nd s2_101 vss sg13_lv_nmos w=2u l=0.25u
+XS2_102 s2_101 nd s2_102 vss sg13_lv_nmos w=2u l=0.25u
+XS2_103 s2_102 nd s2_103 vss sg13_lv_nmos w=2u l=0.25u
+XS2_104 s2_103 nd s2_104 vss sg13_lv_nmos w=2u l=0.25u
+XS2_105 s2_104 nd s2_105 vss sg13_lv_nmos w=2u l=0.25u
+XS2_106 s2_105 nd s2_106 vss sg13_lv_nmos w=2u l=0.25u
+XS2_107 s2_106 nd s2_107 vss sg13_lv_nmos w=2u l=0.25u
+XS2_108 s2_107 nd s2_108 vss sg13_lv_nmos w=2u l=0.25u
+XS2_109 s2_108 nd s2_109 vss sg13_lv_nmos w=2u l=0.25u
+XS2_110 s2_109 nd s2_110 vss sg13_lv_nmos w=2u l=0.25u
+XS2_111 s2_110 nd s2_111 vss sg13_lv_nmos w=2u l=0.25u
+XS2_112 s2_111 nd s2_112 vss sg13_lv_nmos w=2u l=0.25u
+XS2_113 s2_112 nd s2_113 vss sg13_lv_nmos w=2u l=0.25u
+XS2_114 s2_113 nd s2_114 vss sg13_lv_nmos w=2u l=0.25u
+XS2_115 s2_114 nd s2_115 vss sg13_lv_nmos w=2u l=0.25u
+XS2_116 s2_115 nd s2_116 vss sg13_lv_nmos w=2u l=0.25u
+XS2_117 s2_116 nd s2_117 vss sg13_lv_nmos w=2u l=0.25u
+XS2_118 s2_117 nd s2_118 vss sg13_lv_nmos w=2u l=0.25u
+XS2_119 s2_118 nd s2_119 vss sg13_lv_nmos w=2u l=0.25u
+XS2_120 s2_119 nd s2_120 vss sg13_lv_nmos w=2u l=0.25u
+XS2_121 s2_120 nd s2_121 vss sg13_lv_nmos w=2u l=0.25u
+XS2_122 s2_121 nd s2_122 vss sg13_lv_nmos w=2u l=0.25u
+XS2_123 s2_122 nd s2_123 vss sg13_lv_nmos w=2u l=0.25u
+XS2_124 s2_123 nd s2_124 vss sg13_lv_nmos w=2u l=0.25u
+XS2_125 s2_124 nd s2_125 vss sg13_lv_nmos w=2u l=0.25u
+XS2_126 s2_125 nd s2_126 vss sg13_lv_nmos w=2u l=0.25u
+XS2_127 s2_126 nd s2_127 vss sg13_lv_nmos w=2u l=0.25u
+XS2_128 s2_127 nd s2_128 vss sg13_lv_nmos w=2u l=0.25u
+XS2_129 s2_128 nd s2_129 vss sg13_lv_nmos w=2u l=0.25u
+XS2_130 s2_129 nd s2_130 vss sg13_lv_nmos w=2u l=0.25u
+XS2_131 s2_130 nd s2_131 vss sg13_lv_nmos w=2u l=0.25u
+XS2_132 s2_131 nd s2_132 vss sg13_lv_nmos w=2u l=0.25u
+XS2_133 s2_132 nd s2_133 vss sg13_lv_nmos w=2u l=0.25u
+XS2_134 s2_133 nd s2_134 vss sg13_lv_nmos w=2u l=0.25u
+XS2_135 s2_134 nd s2_135 vss sg13_lv_nmos w=2u l=0.25u
+XS2_136 s2_135 nd s2_136 vss sg13_lv_nmos w=2u l=0.25u
+XS2_137 s2_136 nd s2_137 vss sg13_lv_nmos w=2u l=0.25u
+XS2_138 s2_137 nd s2_138 vss sg13_lv_nmos w=2u l=0.25u
+XS2_139 s2_138 nd s2_139 vss sg13_lv_nmos w=2u l=0.25u
+XS2_140 s2_139 nd s2_140 vss sg13_lv_nmos w=2u l=0.25u
+XS2_141 s2_140 nd s2_141 vss sg13_lv_nmos w=2u l=0.25u
+XS2_142 s2_141 nd s2_142 vss sg13_lv_nmos w=2u l=0.25u
+XS2_143 s2_142 nd s2_143 vss sg13_lv_nmos w=2u l=0.25u
+XS2_144 s2_143 nd s2_144 vss sg13_lv_nmos w=2u l=0.25u
+XS2_145 s2_144 nd s2_145 vss sg13_lv_nmos w=2u l=0.25u
+XS2_146 s2_145 nd s2_146 vss sg13_lv_nmos w=2u l=0.25u
+XS2_147 s2_146 nd vss vss sg13_lv_nmos w=2u l=0.25u
 
 * COPY DRAIN REGULATION
 * A PMOS pair compares c with the pin and drives the gate g2 of the

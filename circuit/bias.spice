@@ -2,13 +2,13 @@
 .subckt bias iref range ib1 ib2 ib3 is isx i0 i0x vcm vbl lo vdd vss
 
 * RANGE INVERTER
-* The only inverter of the range pin, sized for least leakage: its NMOS is
-* off through the whole low range, where three 0.15/0.13 in series pass
-* about 1 pA at typical and 50 pA at fast_hot.
-XIP lo range vdd vdd sg13_lv_pmos w=0.15u l=1u
-XINA lo range ina vss sg13_lv_nmos w=0.15u l=0.13u
-XINB ina range inb vss sg13_lv_nmos w=0.15u l=0.13u
-XINC inb range vss vss sg13_lv_nmos w=0.15u l=0.13u
+* The only inverter of the range pin. Its NMOS is off through the whole low
+* range, so it is three 0.3/0.13 units in series for least leakage. A 0.15
+* um finger breaks the layout rows' Metal1 spacing.
+XIP lo range vdd vdd sg13_lv_pmos w=0.3u l=1u
+XINA lo range ina vss sg13_lv_nmos w=0.3u l=0.13u
+XINB ina range inb vss sg13_lv_nmos w=0.3u l=0.13u
+XINC inb range vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * MASTER
 * Ten 2/8 units on iref in the low range, one in the high range. The
@@ -235,7 +235,7 @@ XK3_59 k3_58 ng3 k3_59 vss sg13_lv_nmos w=0.3u l=0.25u
 XK3_60 k3_59 ng3 x2 vss sg13_lv_nmos w=0.3u l=0.25u
 * The low range shorts all but nine units of the last stage, because the
 * load stacks at a tenth of the current need about 45 mV less.
-XLV k3_9 lo x2 vss sg13_lv_nmos w=0.15u l=0.13u
+XLV k3_9 lo x2 vss sg13_lv_nmos w=0.3u l=0.13u
 
 * Feeds from the master gate: one or two units in the low range, ten times
 * the length in the high range, where the switch opens across the 0.5/9

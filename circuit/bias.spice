@@ -233,9 +233,11 @@ XK3_57 k3_56 ng3 k3_57 vss sg13_lv_nmos w=0.3u l=0.25u
 XK3_58 k3_57 ng3 k3_58 vss sg13_lv_nmos w=0.3u l=0.25u
 XK3_59 k3_58 ng3 k3_59 vss sg13_lv_nmos w=0.3u l=0.25u
 XK3_60 k3_59 ng3 x2 vss sg13_lv_nmos w=0.3u l=0.25u
-* The low range shorts all but nine units of the last stage, because the
-* load stacks at a tenth of the current need about 45 mV less.
-XLV k3_9 lo x2 vss sg13_lv_nmos w=0.3u l=0.13u
+* The low range shorts all but the nine lowest units of the last stage,
+* because the load stacks at a tenth of the current need about 45 mV less.
+* With the switch at the foot of the stack instead, gmin and source stepping
+* failed in the high range at typical.
+XLV vcm lo k3_51 vss sg13_lv_nmos w=0.3u l=0.13u
 
 * Feeds from the master gate: one or two units in the low range, ten times
 * the length in the high range, where the switch opens across the 0.5/9

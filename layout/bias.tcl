@@ -34,7 +34,7 @@ set cascode_top [concat vbl [inner t3 1 136]]
 set cascode_bottom [concat [inner t3 136 271] vss]
 
 set rows [list \
-    {nmos 0.3 0.13 {range lo} vss {vss {lo ina inb vss} {k3_9 x2} vss}} \
+    {nmos 0.3 0.13 {range lo} vss {vss {lo ina inb vss} {vcm k3_51} vss}} \
     [list nmos 0.3 0.25 {ng1 ng2} vss [list vss $stage1 $stage2 vss]] \
     [list nmos 0.3 0.25 ng3 vss [list vss $stage3 vss]] \
     [list nmos 0.5 0.25 vbl vss [list vss $cascode_top vss]] \

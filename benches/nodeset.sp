@@ -20,3 +20,7 @@
 * The input's copy drain sits at the pin, and its cascode gate one V_GS above.
 .nodeset v(xdut.xinput.c)={0.07 + 0.02 * range} v(xdut.xinput.g2)={0.25 + 0.1 * range}
 .nodeset v(xdut.xinput.cs)={0.4 + 0.07 * range} v(xdut.xinput.ca)={0.17 + 0.08 * range}
+* The vcm generator's switched stack lost the operating point at slow_cold
+* without guesses at its inner nodes.
+.nodeset v(xdut.xbias.x1)=0.12 v(xdut.xbias.x2)=0.24 v(xdut.xbias.ng1)=0.45
+.nodeset v(xdut.xbias.ng2)=0.55 v(xdut.xbias.ng3)=0.6

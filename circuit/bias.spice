@@ -17,7 +17,11 @@ XMA iref iref vdd vdd sg13_lv_pmos w=2u l=8u
 XMB nsw iref vdd vdd sg13_lv_pmos w=18u l=8u ng=9
 * Off switch leaks about 15 pA at fast_hot with 0.3/2; range high turns it off.
 XSW iref range nsw vdd sg13_lv_pmos w=0.3u l=2u
-XHD nsw lo vdd vdd sg13_lv_pmos w=0.3u l=2u
+* Holds the nine units' drain at vdd while they are off, so that it does not
+* float on leakage. It is long because it conducts together with the switch
+* for part of each range edge. At 0.3/2 the transient stopped ('timestep too
+* small') just after the high-to-low edge at typical.
+XHD nsw lo vdd vdd sg13_lv_pmos w=0.3u l=10u
 
 * Accumulation-mode PMOS, gate on vdd and well on the master gate: 1600 um2,
 * about 24 pF, so the 100 fF of the reference does not move the bias under

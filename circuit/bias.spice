@@ -17,11 +17,13 @@ XMA iref iref vdd vdd sg13_lv_pmos w=2u l=8u
 XMB nsw iref vdd vdd sg13_lv_pmos w=18u l=8u ng=9
 * Off switch leaks about 15 pA at fast_hot with 0.3/2; range high turns it off.
 XSW iref range nsw vdd sg13_lv_pmos w=0.3u l=2u
-* Holds the nine units' drain at vdd while they are off, so that it does not
-* float on leakage. It is long because it conducts together with the switch
-* for part of each range edge. At 0.3/2 the transient stopped ('timestep too
-* small') just after the high-to-low edge at typical.
-XHD nsw lo vdd vdd sg13_lv_pmos w=0.3u l=10u
+* Holds the nine units' drain near vdd while they are off, so that it does
+* not float on leakage. The hold passes at most a small copy of the master
+* current, because it conducts together with the switch for part of each
+* range edge, and a plain switch to vdd then pulled the master gate to the
+* rail (iref at 0.79 V with range at 0.44 to 0.48 V, typical).
+XHS hs iref vdd vdd sg13_lv_pmos w=0.3u l=8u
+XHD nsw lo hs vdd sg13_lv_pmos w=0.3u l=2u
 
 * Accumulation-mode PMOS, gate on vdd and well on the master gate: 1600 um2,
 * about 24 pF, so the 100 fF of the reference does not move the bias under

@@ -43,8 +43,8 @@ set rows [list \
     {pmos 10 10 vcm vss {{vss vss vss vss}}} \
     {pmos 0.3 1 range vdd {vdd {lo vdd} vdd}} \
     {pmos 0.3 1 range vdd {vdd {f1b ng1} {f2b ng2} {f3 ng3} vdd}} \
-    {pmos 0.3 2 range vdd {vdd {iref nsw} vdd}} \
-    {pmos 0.3 10 lo vdd {vdd {nsw vdd} vdd}} \
+    {pmos 0.3 2 {range lo} vdd {vdd {iref nsw} {nsw hs} vdd}} \
+    {pmos 0.3 8 iref vdd {vdd {vdd hs} vdd}} \
     {pmos 0.5 9 iref vdd {vdd {f1b e1a e1b e1c ng1} {f2b e2a e2b e2c ng2} {f3 e3a ng3} vdd}} \
     {pmos 2 8 iref vdd {vdd {ib2 vdd ib3 vdd ib2 vdd ib3 vdd ib2 vdd ib3} vdd}} \
     {pmos 2 8 iref vdd {vdd {ib3 vdd ib2 vdd ib3 vdd ib2 vdd ib3 vdd ib2} vdd}} \

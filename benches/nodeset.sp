@@ -14,9 +14,9 @@
 .nodeset v(xdut.xtails.nd2)={0.2 + 0.07 * range} v(xdut.xtails.nd3)={0.2 + 0.07 * range}
 .nodeset v(xdut.xtails.pd1)={0.45 + range * (vdd - 0.7)} v(xdut.xtails.pd2)={0.45 + range * (vdd - 0.7)} v(xdut.xtails.pd3)={0.45 + range * (vdd - 0.7)}
 .nodeset v(xdut.xota1.n1)={0.2 - 0.05 * range} v(xdut.xota2.n1)={0.2 - 0.05 * range} v(xdut.xota3.n1)={0.2 - 0.05 * range}
-* In the high range the range switch is off, and the drain of the nine
-* master units reaches the rail through nothing but leakage.
-.nodeset v(xdut.xbias.nsw)={0.5 + range * (vdd - 0.5)}
+* The master switch node's hold sits at the rail in both ranges and carries
+* no current, so the operating point needs its level.
+.nodeset v(xdut.xbias.hs)={vdd}
 * The input's copy drain sits at the pin, and its cascode gate one V_GS above.
 .nodeset v(xdut.xinput.c)={0.07 + 0.02 * range} v(xdut.xinput.g2)={0.25 + 0.1 * range}
 .nodeset v(xdut.xinput.cs)={0.4 + 0.07 * range} v(xdut.xinput.ca)={0.17 + 0.08 * range}

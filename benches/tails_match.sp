@@ -19,9 +19,11 @@ vi0 i0 0 0.3
 vi0x i0x 0 0.3
 
 * OPERATING POINT GUESS
-.nodeset v(vbl)=0.24 v(iref)=0.5 v(in1)=0.06 v(in2)=0.06 v(in3)=0.06
-.nodeset v(xdut.nd1)=0.3 v(xdut.nd2)=0.3 v(xdut.nd3)=0.3
-.nodeset v(xdut.pd1)=0.45 v(xdut.pd2)=0.45 v(xdut.pd3)=0.45
+.nodeset v(vbl)=0.29 v(iref)=0.5 v(in1)=0.055 v(in2)=0.055 v(in3)=0.055
+.nodeset v(xdut.nd1)=0.25 v(xdut.nd2)=0.25 v(xdut.nd3)=0.25
+.nodeset v(xdut.c1)=0.055 v(xdut.c2)=0.055 v(xdut.c3)=0.055
+.nodeset v(xdut.g1)=0.22 v(xdut.g2)=0.22 v(xdut.g3)=0.22
+.nodeset v(xdut.pd1)=0.56 v(xdut.pd2)=0.56 v(xdut.pd3)=0.56
 
 * INPUTS
 iin1 0 in1 5n

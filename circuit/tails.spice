@@ -59,8 +59,7 @@ XPB3B g3 c3 mb3 vdd sg13_lv_pmos w=0.5u l=8u
 * current, so the input sits about UT*ln 8 under vbl. Sink and copy are
 * 100 units of 3/0.5 (1/17, 150 um2): the short units keep their threshold
 * at fast_hot, and the area sets the copy ratio's spread. The comparator
-* mirrors are 1/320 in 0.5/10 units, which copy 0.25 nA within a few
-* percent at fast_hot.
+* mirrors are 1/320 in 0.5/10 units, as in the input block.
 
 * chain 1
 XNC1_1 nd1 vbl nc1_1 vss sg13_lv_nmos w=1u l=0.25u ng=2

@@ -4,7 +4,7 @@
 * bias unsettled. They are starting values only. The low-range values came
 * first; the high range moves vcm, x, the pins and the sink gates up, and
 * the PMOS gates and tails with the rail (each deck sets range).
-.nodeset v(xdut.vcm)={0.2 + 0.1 * range} v(xdut.vbl)={0.17 - 0.03 * range}
+.nodeset v(xdut.vcm)={0.2 + 0.1 * range} v(xdut.vbl)={0.29 + 0.11 * range}
 .nodeset v(xdut.x)={0.2 + 0.07 * range} v(xdut.sum)=0.2
 .nodeset v(iin1)={0.07 + 0.02 * range} v(iin2)={0.07 + 0.02 * range}
 .nodeset v(ib1)={0.07 + 0.02 * range} v(xdut.ib3)={0.07 + 0.02 * range}
@@ -17,6 +17,12 @@
 * In the high range the range switch is off, and the drain of the nine
 * master units reaches the rail through nothing but leakage.
 .nodeset v(xdut.xbias.nsw)={0.5 + range * (vdd - 0.5)}
-* The input's copy drain sits at the pin, and its cascode gate one V_GS above.
+* Every copy drain sits at its pin, and its cascode gate one V_GS above.
 .nodeset v(xdut.xinput.c)={0.07 + 0.02 * range} v(xdut.xinput.g2)={0.25 + 0.1 * range}
 .nodeset v(xdut.xinput.cs)={0.4 + 0.07 * range} v(xdut.xinput.ca)={0.17 + 0.08 * range}
+.nodeset v(xdut.xtails.c1)={0.07 + 0.02 * range} v(xdut.xtails.g1)={0.25 + 0.1 * range}
+.nodeset v(xdut.xtails.cs1)={0.4 + 0.07 * range} v(xdut.xtails.ca1)={0.17 + 0.08 * range}
+.nodeset v(xdut.xtails.c2)={0.07 + 0.02 * range} v(xdut.xtails.g2)={0.25 + 0.1 * range}
+.nodeset v(xdut.xtails.cs2)={0.4 + 0.07 * range} v(xdut.xtails.ca2)={0.17 + 0.08 * range}
+.nodeset v(xdut.xtails.c3)={0.07 + 0.02 * range} v(xdut.xtails.g3)={0.25 + 0.1 * range}
+.nodeset v(xdut.xtails.cs3)={0.4 + 0.07 * range} v(xdut.xtails.ca3)={0.17 + 0.08 * range}

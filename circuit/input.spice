@@ -4,15 +4,19 @@
 * REGULATION
 * The cascode runs at twice the vbl generator's current, so the pin sits
 * about UT*ln 8 under vbl.
-XPR nd pb vdd vdd sg13_lv_pmos w=4u l=8u ng=2 $ 1 nA
-XCD vss nd vss vss sg13_lv_pmos w=10u l=10u $ sink gate damping, keeps ripple_10k at slow_cold
+* 1 nA
+XPR nd pb vdd vdd sg13_lv_pmos w=4u l=8u ng=2
+* sink gate damping, keeps ripple_10k at slow_cold
+XCD vss nd vss vss sg13_lv_pmos w=10u l=10u
 
 * COPY DRAIN REGULATION
 * A PMOS pair compares c with the pin and drives the gate g2 of the
 * cascode that carries the copy from x, so the copy equals the sink at any
 * inversion level.
-XNX x g2 c vss sg13_lv_nmos w=0.5u l=8u $ 1/16, clear of the mirror floor at 2 nA at fast_hot, passes 100 nA at slow_cold
-XPT cs pb vdd vdd sg13_lv_pmos w=2u l=8u $ 0.5 nA
+* 1/16, clear of the mirror floor at 2 nA at fast_hot, passes 100 nA at slow_cold
+XNX x g2 c vss sg13_lv_nmos w=0.5u l=8u
+* 0.5 nA
+XPT cs pb vdd vdd sg13_lv_pmos w=2u l=8u
 * Each side is two 0.5/8 units in series (1/32), which raises the pair's
 * source so that its g2 side keeps 4 UT at 100 nA and slow_cold. Single
 * 0.25/8 and 0.3/10 devices lost the loop bench's operating point at

@@ -9,45 +9,63 @@
 * The chains are identical, so the chain gain cancels in (T2 - T3)/T1.
 
 * CHAIN 1
-XPR1 nd1 pb vdd vdd sg13_lv_pmos w=4u l=8u ng=2 $ 1 nA, twice the vbl generator current
-XPC1 pd1 pb vdd vdd sg13_lv_pmos w=4u l=8u ng=2 $ returns the cascode current
-XPD1 pd1 pd1 vdd vdd sg13_lv_pmos w=12u l=10u ng=4 $ 120 um2 for the tail ratio
+* 1 nA, twice the vbl generator current
+XPR1 nd1 pb vdd vdd sg13_lv_pmos w=4u l=8u ng=2
+* returns the cascode current
+XPC1 pd1 pb vdd vdd sg13_lv_pmos w=4u l=8u ng=2
+* 120 um2 for the tail ratio
+XPD1 pd1 pd1 vdd vdd sg13_lv_pmos w=12u l=10u ng=4
 XPT1 tail1 pd1 vdd vdd sg13_lv_pmos w=12u l=10u ng=4
-XCD1 vss nd1 vss vss sg13_lv_pmos w=10u l=10u $ sink gate damping
+* sink gate damping
+XCD1 vss nd1 vss vss sg13_lv_pmos w=10u l=10u
 
 * copy drain regulation, as in the input block
-XNX1 pd1 g1 c1 vss sg13_lv_nmos w=0.5u l=8u $ 1/16, passes 100 nA at slow_cold under the pair's source
-XPQ1 cs1 pb vdd vdd sg13_lv_pmos w=2u l=8u $ 0.5 nA
+* 1/16, passes 100 nA at slow_cold under the pair's source
+XNX1 pd1 g1 c1 vss sg13_lv_nmos w=0.5u l=8u
+* 0.5 nA
+XPQ1 cs1 pb vdd vdd sg13_lv_pmos w=2u l=8u
 XPA1A ma1 in1 cs1 vdd sg13_lv_pmos w=0.5u l=8u
 XPA1B ca1 in1 ma1 vdd sg13_lv_pmos w=0.5u l=8u
 XPB1A mb1 c1 cs1 vdd sg13_lv_pmos w=0.5u l=8u
 XPB1B g1 c1 mb1 vdd sg13_lv_pmos w=0.5u l=8u
 
 * CHAIN 2
-XPR2 nd2 pb vdd vdd sg13_lv_pmos w=4u l=8u ng=2 $ 1 nA, twice the vbl generator current
-XPC2 pd2 pb vdd vdd sg13_lv_pmos w=4u l=8u ng=2 $ returns the cascode current
-XPD2 pd2 pd2 vdd vdd sg13_lv_pmos w=12u l=10u ng=4 $ 120 um2 for the tail ratio
+* 1 nA, twice the vbl generator current
+XPR2 nd2 pb vdd vdd sg13_lv_pmos w=4u l=8u ng=2
+* returns the cascode current
+XPC2 pd2 pb vdd vdd sg13_lv_pmos w=4u l=8u ng=2
+* 120 um2 for the tail ratio
+XPD2 pd2 pd2 vdd vdd sg13_lv_pmos w=12u l=10u ng=4
 XPT2 tail2 pd2 vdd vdd sg13_lv_pmos w=12u l=10u ng=4
-XCD2 vss nd2 vss vss sg13_lv_pmos w=10u l=10u $ sink gate damping
+* sink gate damping
+XCD2 vss nd2 vss vss sg13_lv_pmos w=10u l=10u
 
 * copy drain regulation, as in the input block
-XNX2 pd2 g2 c2 vss sg13_lv_nmos w=0.5u l=8u $ 1/16, passes 100 nA at slow_cold under the pair's source
-XPQ2 cs2 pb vdd vdd sg13_lv_pmos w=2u l=8u $ 0.5 nA
+* 1/16, passes 100 nA at slow_cold under the pair's source
+XNX2 pd2 g2 c2 vss sg13_lv_nmos w=0.5u l=8u
+* 0.5 nA
+XPQ2 cs2 pb vdd vdd sg13_lv_pmos w=2u l=8u
 XPA2A ma2 in2 cs2 vdd sg13_lv_pmos w=0.5u l=8u
 XPA2B ca2 in2 ma2 vdd sg13_lv_pmos w=0.5u l=8u
 XPB2A mb2 c2 cs2 vdd sg13_lv_pmos w=0.5u l=8u
 XPB2B g2 c2 mb2 vdd sg13_lv_pmos w=0.5u l=8u
 
 * CHAIN 3
-XPR3 nd3 pb vdd vdd sg13_lv_pmos w=4u l=8u ng=2 $ 1 nA, twice the vbl generator current
-XPC3 pd3 pb vdd vdd sg13_lv_pmos w=4u l=8u ng=2 $ returns the cascode current
-XPD3 pd3 pd3 vdd vdd sg13_lv_pmos w=12u l=10u ng=4 $ 120 um2 for the tail ratio
+* 1 nA, twice the vbl generator current
+XPR3 nd3 pb vdd vdd sg13_lv_pmos w=4u l=8u ng=2
+* returns the cascode current
+XPC3 pd3 pb vdd vdd sg13_lv_pmos w=4u l=8u ng=2
+* 120 um2 for the tail ratio
+XPD3 pd3 pd3 vdd vdd sg13_lv_pmos w=12u l=10u ng=4
 XPT3 tail3 pd3 vdd vdd sg13_lv_pmos w=12u l=10u ng=4
-XCD3 vss nd3 vss vss sg13_lv_pmos w=10u l=10u $ sink gate damping
+* sink gate damping
+XCD3 vss nd3 vss vss sg13_lv_pmos w=10u l=10u
 
 * copy drain regulation, as in the input block
-XNX3 pd3 g3 c3 vss sg13_lv_nmos w=0.5u l=8u $ 1/16, passes 100 nA at slow_cold under the pair's source
-XPQ3 cs3 pb vdd vdd sg13_lv_pmos w=2u l=8u $ 0.5 nA
+* 1/16, passes 100 nA at slow_cold under the pair's source
+XNX3 pd3 g3 c3 vss sg13_lv_nmos w=0.5u l=8u
+* 0.5 nA
+XPQ3 cs3 pb vdd vdd sg13_lv_pmos w=2u l=8u
 XPA3A ma3 in3 cs3 vdd sg13_lv_pmos w=0.5u l=8u
 XPA3B ca3 in3 ma3 vdd sg13_lv_pmos w=0.5u l=8u
 XPB3A mb3 c3 cs3 vdd sg13_lv_pmos w=0.5u l=8u

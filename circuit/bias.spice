@@ -65,284 +65,140 @@ XB2J b2i ng2 x1 vss sg13_lv_nmos w=0.3u l=10u
 XCV vss vcm vss vss sg13_lv_nmos w=10u l=10u
 
 * INPUT CASCODE GATE
-* A 0.5 nA diode of 0.5/0.25 units, 1/136. Every input cascode is the same
+* A 0.5 nA diode of 0.5/0.5 units, 1/128. Every input cascode is the same
 * unit at sixteen times the width over length and twice the current, so the
 * pins sit about UT*ln 8 under vbl in weak inversion, independent of the
 * threshold. Short units keep the diode out of leakage at fast_hot.
 * Typed out by circuit/stack.tcl.
 * 0.5 nA
 XV3 vbl iref vdd vdd sg13_lv_pmos w=2u l=8u
-XT3_1 vbl vbl t3_1 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_2 t3_1 vbl t3_2 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_3 t3_2 vbl t3_3 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_4 t3_3 vbl t3_4 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_5 t3_4 vbl t3_5 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_6 t3_5 vbl t3_6 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_7 t3_6 vbl t3_7 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_8 t3_7 vbl t3_8 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_9 t3_8 vbl t3_9 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_10 t3_9 vbl t3_10 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_11 t3_10 vbl t3_11 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_12 t3_11 vbl t3_12 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_13 t3_12 vbl t3_13 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_14 t3_13 vbl t3_14 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_15 t3_14 vbl t3_15 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_16 t3_15 vbl t3_16 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_17 t3_16 vbl t3_17 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_18 t3_17 vbl t3_18 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_19 t3_18 vbl t3_19 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_20 t3_19 vbl t3_20 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_21 t3_20 vbl t3_21 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_22 t3_21 vbl t3_22 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_23 t3_22 vbl t3_23 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_24 t3_23 vbl t3_24 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_25 t3_24 vbl t3_25 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_26 t3_25 vbl t3_26 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_27 t3_26 vbl t3_27 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_28 t3_27 vbl t3_28 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_29 t3_28 vbl t3_29 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_30 t3_29 vbl t3_30 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_31 t3_30 vbl t3_31 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_32 t3_31 vbl t3_32 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_33 t3_32 vbl t3_33 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_34 t3_33 vbl t3_34 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_35 t3_34 vbl t3_35 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_36 t3_35 vbl t3_36 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_37 t3_36 vbl t3_37 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_38 t3_37 vbl t3_38 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_39 t3_38 vbl t3_39 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_40 t3_39 vbl t3_40 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_41 t3_40 vbl t3_41 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_42 t3_41 vbl t3_42 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_43 t3_42 vbl t3_43 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_44 t3_43 vbl t3_44 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_45 t3_44 vbl t3_45 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_46 t3_45 vbl t3_46 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_47 t3_46 vbl t3_47 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_48 t3_47 vbl t3_48 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_49 t3_48 vbl t3_49 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_50 t3_49 vbl t3_50 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_51 t3_50 vbl t3_51 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_52 t3_51 vbl t3_52 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_53 t3_52 vbl t3_53 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_54 t3_53 vbl t3_54 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_55 t3_54 vbl t3_55 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_56 t3_55 vbl t3_56 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_57 t3_56 vbl t3_57 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_58 t3_57 vbl t3_58 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_59 t3_58 vbl t3_59 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_60 t3_59 vbl t3_60 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_61 t3_60 vbl t3_61 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_62 t3_61 vbl t3_62 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_63 t3_62 vbl t3_63 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_64 t3_63 vbl t3_64 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_65 t3_64 vbl t3_65 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_66 t3_65 vbl t3_66 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_67 t3_66 vbl t3_67 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_68 t3_67 vbl t3_68 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_69 t3_68 vbl t3_69 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_70 t3_69 vbl t3_70 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_71 t3_70 vbl t3_71 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_72 t3_71 vbl t3_72 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_73 t3_72 vbl t3_73 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_74 t3_73 vbl t3_74 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_75 t3_74 vbl t3_75 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_76 t3_75 vbl t3_76 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_77 t3_76 vbl t3_77 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_78 t3_77 vbl t3_78 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_79 t3_78 vbl t3_79 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_80 t3_79 vbl t3_80 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_81 t3_80 vbl t3_81 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_82 t3_81 vbl t3_82 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_83 t3_82 vbl t3_83 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_84 t3_83 vbl t3_84 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_85 t3_84 vbl t3_85 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_86 t3_85 vbl t3_86 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_87 t3_86 vbl t3_87 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_88 t3_87 vbl t3_88 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_89 t3_88 vbl t3_89 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_90 t3_89 vbl t3_90 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_91 t3_90 vbl t3_91 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_92 t3_91 vbl t3_92 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_93 t3_92 vbl t3_93 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_94 t3_93 vbl t3_94 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_95 t3_94 vbl t3_95 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_96 t3_95 vbl t3_96 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_97 t3_96 vbl t3_97 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_98 t3_97 vbl t3_98 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_99 t3_98 vbl t3_99 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_100 t3_99 vbl t3_100 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_101 t3_100 vbl t3_101 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_102 t3_101 vbl t3_102 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_103 t3_102 vbl t3_103 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_104 t3_103 vbl t3_104 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_105 t3_104 vbl t3_105 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_106 t3_105 vbl t3_106 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_107 t3_106 vbl t3_107 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_108 t3_107 vbl t3_108 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_109 t3_108 vbl t3_109 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_110 t3_109 vbl t3_110 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_111 t3_110 vbl t3_111 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_112 t3_111 vbl t3_112 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_113 t3_112 vbl t3_113 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_114 t3_113 vbl t3_114 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_115 t3_114 vbl t3_115 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_116 t3_115 vbl t3_116 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_117 t3_116 vbl t3_117 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_118 t3_117 vbl t3_118 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_119 t3_118 vbl t3_119 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_120 t3_119 vbl t3_120 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_121 t3_120 vbl t3_121 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_122 t3_121 vbl t3_122 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_123 t3_122 vbl t3_123 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_124 t3_123 vbl t3_124 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_125 t3_124 vbl t3_125 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_126 t3_125 vbl t3_126 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_127 t3_126 vbl t3_127 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_128 t3_127 vbl t3_128 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_129 t3_128 vbl t3_129 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_130 t3_129 vbl t3_130 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_131 t3_130 vbl t3_131 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_132 t3_131 vbl t3_132 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_133 t3_132 vbl t3_133 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_134 t3_133 vbl t3_134 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_135 t3_134 vbl t3_135 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_136 t3_135 vbl t3_136 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_137 t3_136 vbl t3_137 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_138 t3_137 vbl t3_138 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_139 t3_138 vbl t3_139 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_140 t3_139 vbl t3_140 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_141 t3_140 vbl t3_141 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_142 t3_141 vbl t3_142 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_143 t3_142 vbl t3_143 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_144 t3_143 vbl t3_144 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_145 t3_144 vbl t3_145 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_146 t3_145 vbl t3_146 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_147 t3_146 vbl t3_147 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_148 t3_147 vbl t3_148 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_149 t3_148 vbl t3_149 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_150 t3_149 vbl t3_150 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_151 t3_150 vbl t3_151 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_152 t3_151 vbl t3_152 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_153 t3_152 vbl t3_153 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_154 t3_153 vbl t3_154 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_155 t3_154 vbl t3_155 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_156 t3_155 vbl t3_156 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_157 t3_156 vbl t3_157 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_158 t3_157 vbl t3_158 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_159 t3_158 vbl t3_159 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_160 t3_159 vbl t3_160 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_161 t3_160 vbl t3_161 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_162 t3_161 vbl t3_162 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_163 t3_162 vbl t3_163 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_164 t3_163 vbl t3_164 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_165 t3_164 vbl t3_165 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_166 t3_165 vbl t3_166 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_167 t3_166 vbl t3_167 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_168 t3_167 vbl t3_168 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_169 t3_168 vbl t3_169 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_170 t3_169 vbl t3_170 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_171 t3_170 vbl t3_171 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_172 t3_171 vbl t3_172 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_173 t3_172 vbl t3_173 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_174 t3_173 vbl t3_174 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_175 t3_174 vbl t3_175 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_176 t3_175 vbl t3_176 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_177 t3_176 vbl t3_177 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_178 t3_177 vbl t3_178 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_179 t3_178 vbl t3_179 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_180 t3_179 vbl t3_180 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_181 t3_180 vbl t3_181 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_182 t3_181 vbl t3_182 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_183 t3_182 vbl t3_183 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_184 t3_183 vbl t3_184 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_185 t3_184 vbl t3_185 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_186 t3_185 vbl t3_186 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_187 t3_186 vbl t3_187 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_188 t3_187 vbl t3_188 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_189 t3_188 vbl t3_189 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_190 t3_189 vbl t3_190 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_191 t3_190 vbl t3_191 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_192 t3_191 vbl t3_192 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_193 t3_192 vbl t3_193 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_194 t3_193 vbl t3_194 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_195 t3_194 vbl t3_195 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_196 t3_195 vbl t3_196 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_197 t3_196 vbl t3_197 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_198 t3_197 vbl t3_198 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_199 t3_198 vbl t3_199 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_200 t3_199 vbl t3_200 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_201 t3_200 vbl t3_201 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_202 t3_201 vbl t3_202 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_203 t3_202 vbl t3_203 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_204 t3_203 vbl t3_204 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_205 t3_204 vbl t3_205 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_206 t3_205 vbl t3_206 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_207 t3_206 vbl t3_207 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_208 t3_207 vbl t3_208 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_209 t3_208 vbl t3_209 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_210 t3_209 vbl t3_210 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_211 t3_210 vbl t3_211 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_212 t3_211 vbl t3_212 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_213 t3_212 vbl t3_213 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_214 t3_213 vbl t3_214 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_215 t3_214 vbl t3_215 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_216 t3_215 vbl t3_216 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_217 t3_216 vbl t3_217 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_218 t3_217 vbl t3_218 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_219 t3_218 vbl t3_219 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_220 t3_219 vbl t3_220 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_221 t3_220 vbl t3_221 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_222 t3_221 vbl t3_222 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_223 t3_222 vbl t3_223 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_224 t3_223 vbl t3_224 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_225 t3_224 vbl t3_225 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_226 t3_225 vbl t3_226 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_227 t3_226 vbl t3_227 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_228 t3_227 vbl t3_228 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_229 t3_228 vbl t3_229 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_230 t3_229 vbl t3_230 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_231 t3_230 vbl t3_231 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_232 t3_231 vbl t3_232 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_233 t3_232 vbl t3_233 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_234 t3_233 vbl t3_234 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_235 t3_234 vbl t3_235 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_236 t3_235 vbl t3_236 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_237 t3_236 vbl t3_237 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_238 t3_237 vbl t3_238 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_239 t3_238 vbl t3_239 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_240 t3_239 vbl t3_240 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_241 t3_240 vbl t3_241 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_242 t3_241 vbl t3_242 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_243 t3_242 vbl t3_243 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_244 t3_243 vbl t3_244 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_245 t3_244 vbl t3_245 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_246 t3_245 vbl t3_246 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_247 t3_246 vbl t3_247 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_248 t3_247 vbl t3_248 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_249 t3_248 vbl t3_249 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_250 t3_249 vbl t3_250 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_251 t3_250 vbl t3_251 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_252 t3_251 vbl t3_252 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_253 t3_252 vbl t3_253 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_254 t3_253 vbl t3_254 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_255 t3_254 vbl t3_255 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_256 t3_255 vbl t3_256 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_257 t3_256 vbl t3_257 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_258 t3_257 vbl t3_258 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_259 t3_258 vbl t3_259 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_260 t3_259 vbl t3_260 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_261 t3_260 vbl t3_261 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_262 t3_261 vbl t3_262 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_263 t3_262 vbl t3_263 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_264 t3_263 vbl t3_264 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_265 t3_264 vbl t3_265 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_266 t3_265 vbl t3_266 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_267 t3_266 vbl t3_267 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_268 t3_267 vbl t3_268 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_269 t3_268 vbl t3_269 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_270 t3_269 vbl t3_270 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_271 t3_270 vbl t3_271 vss sg13_lv_nmos w=0.5u l=0.25u
-XT3_272 t3_271 vbl vss vss sg13_lv_nmos w=0.5u l=0.25u
+XT3_1 vbl vbl t3_1 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_2 t3_1 vbl t3_2 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_3 t3_2 vbl t3_3 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_4 t3_3 vbl t3_4 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_5 t3_4 vbl t3_5 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_6 t3_5 vbl t3_6 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_7 t3_6 vbl t3_7 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_8 t3_7 vbl t3_8 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_9 t3_8 vbl t3_9 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_10 t3_9 vbl t3_10 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_11 t3_10 vbl t3_11 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_12 t3_11 vbl t3_12 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_13 t3_12 vbl t3_13 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_14 t3_13 vbl t3_14 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_15 t3_14 vbl t3_15 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_16 t3_15 vbl t3_16 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_17 t3_16 vbl t3_17 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_18 t3_17 vbl t3_18 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_19 t3_18 vbl t3_19 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_20 t3_19 vbl t3_20 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_21 t3_20 vbl t3_21 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_22 t3_21 vbl t3_22 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_23 t3_22 vbl t3_23 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_24 t3_23 vbl t3_24 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_25 t3_24 vbl t3_25 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_26 t3_25 vbl t3_26 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_27 t3_26 vbl t3_27 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_28 t3_27 vbl t3_28 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_29 t3_28 vbl t3_29 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_30 t3_29 vbl t3_30 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_31 t3_30 vbl t3_31 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_32 t3_31 vbl t3_32 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_33 t3_32 vbl t3_33 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_34 t3_33 vbl t3_34 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_35 t3_34 vbl t3_35 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_36 t3_35 vbl t3_36 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_37 t3_36 vbl t3_37 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_38 t3_37 vbl t3_38 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_39 t3_38 vbl t3_39 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_40 t3_39 vbl t3_40 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_41 t3_40 vbl t3_41 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_42 t3_41 vbl t3_42 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_43 t3_42 vbl t3_43 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_44 t3_43 vbl t3_44 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_45 t3_44 vbl t3_45 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_46 t3_45 vbl t3_46 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_47 t3_46 vbl t3_47 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_48 t3_47 vbl t3_48 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_49 t3_48 vbl t3_49 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_50 t3_49 vbl t3_50 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_51 t3_50 vbl t3_51 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_52 t3_51 vbl t3_52 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_53 t3_52 vbl t3_53 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_54 t3_53 vbl t3_54 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_55 t3_54 vbl t3_55 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_56 t3_55 vbl t3_56 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_57 t3_56 vbl t3_57 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_58 t3_57 vbl t3_58 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_59 t3_58 vbl t3_59 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_60 t3_59 vbl t3_60 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_61 t3_60 vbl t3_61 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_62 t3_61 vbl t3_62 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_63 t3_62 vbl t3_63 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_64 t3_63 vbl t3_64 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_65 t3_64 vbl t3_65 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_66 t3_65 vbl t3_66 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_67 t3_66 vbl t3_67 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_68 t3_67 vbl t3_68 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_69 t3_68 vbl t3_69 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_70 t3_69 vbl t3_70 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_71 t3_70 vbl t3_71 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_72 t3_71 vbl t3_72 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_73 t3_72 vbl t3_73 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_74 t3_73 vbl t3_74 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_75 t3_74 vbl t3_75 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_76 t3_75 vbl t3_76 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_77 t3_76 vbl t3_77 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_78 t3_77 vbl t3_78 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_79 t3_78 vbl t3_79 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_80 t3_79 vbl t3_80 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_81 t3_80 vbl t3_81 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_82 t3_81 vbl t3_82 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_83 t3_82 vbl t3_83 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_84 t3_83 vbl t3_84 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_85 t3_84 vbl t3_85 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_86 t3_85 vbl t3_86 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_87 t3_86 vbl t3_87 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_88 t3_87 vbl t3_88 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_89 t3_88 vbl t3_89 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_90 t3_89 vbl t3_90 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_91 t3_90 vbl t3_91 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_92 t3_91 vbl t3_92 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_93 t3_92 vbl t3_93 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_94 t3_93 vbl t3_94 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_95 t3_94 vbl t3_95 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_96 t3_95 vbl t3_96 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_97 t3_96 vbl t3_97 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_98 t3_97 vbl t3_98 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_99 t3_98 vbl t3_99 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_100 t3_99 vbl t3_100 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_101 t3_100 vbl t3_101 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_102 t3_101 vbl t3_102 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_103 t3_102 vbl t3_103 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_104 t3_103 vbl t3_104 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_105 t3_104 vbl t3_105 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_106 t3_105 vbl t3_106 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_107 t3_106 vbl t3_107 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_108 t3_107 vbl t3_108 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_109 t3_108 vbl t3_109 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_110 t3_109 vbl t3_110 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_111 t3_110 vbl t3_111 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_112 t3_111 vbl t3_112 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_113 t3_112 vbl t3_113 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_114 t3_113 vbl t3_114 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_115 t3_114 vbl t3_115 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_116 t3_115 vbl t3_116 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_117 t3_116 vbl t3_117 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_118 t3_117 vbl t3_118 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_119 t3_118 vbl t3_119 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_120 t3_119 vbl t3_120 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_121 t3_120 vbl t3_121 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_122 t3_121 vbl t3_122 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_123 t3_122 vbl t3_123 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_124 t3_123 vbl t3_124 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_125 t3_124 vbl t3_125 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_126 t3_125 vbl t3_126 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_127 t3_126 vbl t3_127 vss sg13_lv_nmos w=0.5u l=0.5u
+XT3_128 t3_127 vbl vss vss sg13_lv_nmos w=0.5u l=0.5u
 XCL vss vbl vss vss sg13_lv_nmos w=5u l=10u
 .ends bias

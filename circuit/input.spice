@@ -37,45 +37,19 @@ XC4 g2 vss cparasitic c=2f
 
 * STACKS
 * Typed out by circuit/stack.tcl. The cascode matches the vbl generator's
-* 0.5/0.25 units. Sink and copy are 100 units of 3/0.5 (1/17, 150 um2), as
+* 0.5/0.5 units. Sink and copy are 100 units of 3/0.5 (1/17, 150 um2), as
 * in the chains: the short units keep their threshold at fast_hot, and the
 * area sets the copy ratio's spread. The comparator mirror stays 1/320 in
 * 0.5/10 units. Short units in it held c several mV over the pin through
 * DIBL at slow_cold, and the long units hold it 3 mV under at fast_hot.
-XNC_1 nd vbl nc_1 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_2 nc_1 vbl nc_2 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_3 nc_2 vbl nc_3 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_4 nc_3 vbl nc_4 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_5 nc_4 vbl nc_5 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_6 nc_5 vbl nc_6 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_7 nc_6 vbl nc_7 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_8 nc_7 vbl nc_8 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_9 nc_8 vbl nc_9 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_10 nc_9 vbl nc_10 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_11 nc_10 vbl nc_11 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_12 nc_11 vbl nc_12 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_13 nc_12 vbl nc_13 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_14 nc_13 vbl nc_14 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_15 nc_14 vbl nc_15 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_16 nc_15 vbl nc_16 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_17 nc_16 vbl nc_17 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_18 nc_17 vbl nc_18 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_19 nc_18 vbl nc_19 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_20 nc_19 vbl nc_20 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_21 nc_20 vbl nc_21 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_22 nc_21 vbl nc_22 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_23 nc_22 vbl nc_23 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_24 nc_23 vbl nc_24 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_25 nc_24 vbl nc_25 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_26 nc_25 vbl nc_26 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_27 nc_26 vbl nc_27 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_28 nc_27 vbl nc_28 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_29 nc_28 vbl nc_29 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_30 nc_29 vbl nc_30 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_31 nc_30 vbl nc_31 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_32 nc_31 vbl nc_32 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_33 nc_32 vbl nc_33 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC_34 nc_33 vbl pin vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC_1 nd vbl nc_1 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC_2 nc_1 vbl nc_2 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC_3 nc_2 vbl nc_3 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC_4 nc_3 vbl nc_4 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC_5 nc_4 vbl nc_5 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC_6 nc_5 vbl nc_6 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC_7 nc_6 vbl nc_7 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC_8 nc_7 vbl pin vss sg13_lv_nmos w=0.5u l=0.5u
 XS1_1 pin nd s1_1 vss sg13_lv_nmos w=3u l=0.5u
 XS1_2 s1_1 nd s1_2 vss sg13_lv_nmos w=3u l=0.5u
 XS1_3 s1_2 nd s1_3 vss sg13_lv_nmos w=3u l=0.5u

@@ -73,47 +73,21 @@ XPB3B g3 c3 mb3 vdd sg13_lv_pmos w=0.5u l=8u
 
 * STACKS
 * Typed out by circuit/stack.tcl. The cascodes match the vbl generator's
-* 0.5/0.25 units at sixteen times its width over length and twice its
+* 0.5/0.5 units at sixteen times its width over length and twice its
 * current, so the input sits about UT*ln 8 under vbl. Sink and copy are
 * 100 units of 3/0.5 (1/17, 150 um2): the short units keep their threshold
 * at fast_hot, and the area sets the copy ratio's spread. The comparator
 * mirrors are 1/320 in 0.5/10 units, as in the input block.
 
 * chain 1
-XNC1_1 nd1 vbl nc1_1 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_2 nc1_1 vbl nc1_2 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_3 nc1_2 vbl nc1_3 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_4 nc1_3 vbl nc1_4 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_5 nc1_4 vbl nc1_5 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_6 nc1_5 vbl nc1_6 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_7 nc1_6 vbl nc1_7 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_8 nc1_7 vbl nc1_8 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_9 nc1_8 vbl nc1_9 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_10 nc1_9 vbl nc1_10 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_11 nc1_10 vbl nc1_11 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_12 nc1_11 vbl nc1_12 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_13 nc1_12 vbl nc1_13 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_14 nc1_13 vbl nc1_14 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_15 nc1_14 vbl nc1_15 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_16 nc1_15 vbl nc1_16 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_17 nc1_16 vbl nc1_17 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_18 nc1_17 vbl nc1_18 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_19 nc1_18 vbl nc1_19 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_20 nc1_19 vbl nc1_20 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_21 nc1_20 vbl nc1_21 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_22 nc1_21 vbl nc1_22 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_23 nc1_22 vbl nc1_23 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_24 nc1_23 vbl nc1_24 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_25 nc1_24 vbl nc1_25 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_26 nc1_25 vbl nc1_26 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_27 nc1_26 vbl nc1_27 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_28 nc1_27 vbl nc1_28 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_29 nc1_28 vbl nc1_29 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_30 nc1_29 vbl nc1_30 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_31 nc1_30 vbl nc1_31 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_32 nc1_31 vbl nc1_32 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_33 nc1_32 vbl nc1_33 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC1_34 nc1_33 vbl in1 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC1_1 nd1 vbl nc1_1 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC1_2 nc1_1 vbl nc1_2 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC1_3 nc1_2 vbl nc1_3 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC1_4 nc1_3 vbl nc1_4 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC1_5 nc1_4 vbl nc1_5 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC1_6 nc1_5 vbl nc1_6 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC1_7 nc1_6 vbl nc1_7 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC1_8 nc1_7 vbl in1 vss sg13_lv_nmos w=0.5u l=0.5u
 XS1_1 in1 nd1 s1_1 vss sg13_lv_nmos w=3u l=0.5u
 XS1_2 s1_1 nd1 s1_2 vss sg13_lv_nmos w=3u l=0.5u
 XS1_3 s1_2 nd1 s1_3 vss sg13_lv_nmos w=3u l=0.5u
@@ -348,40 +322,14 @@ XNB1_15 nb1_14 ca1 nb1_15 vss sg13_lv_nmos w=0.5u l=10u
 XNB1_16 nb1_15 ca1 vss vss sg13_lv_nmos w=0.5u l=10u
 
 * chain 2
-XNC2_1 nd2 vbl nc2_1 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_2 nc2_1 vbl nc2_2 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_3 nc2_2 vbl nc2_3 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_4 nc2_3 vbl nc2_4 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_5 nc2_4 vbl nc2_5 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_6 nc2_5 vbl nc2_6 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_7 nc2_6 vbl nc2_7 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_8 nc2_7 vbl nc2_8 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_9 nc2_8 vbl nc2_9 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_10 nc2_9 vbl nc2_10 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_11 nc2_10 vbl nc2_11 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_12 nc2_11 vbl nc2_12 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_13 nc2_12 vbl nc2_13 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_14 nc2_13 vbl nc2_14 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_15 nc2_14 vbl nc2_15 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_16 nc2_15 vbl nc2_16 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_17 nc2_16 vbl nc2_17 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_18 nc2_17 vbl nc2_18 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_19 nc2_18 vbl nc2_19 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_20 nc2_19 vbl nc2_20 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_21 nc2_20 vbl nc2_21 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_22 nc2_21 vbl nc2_22 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_23 nc2_22 vbl nc2_23 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_24 nc2_23 vbl nc2_24 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_25 nc2_24 vbl nc2_25 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_26 nc2_25 vbl nc2_26 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_27 nc2_26 vbl nc2_27 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_28 nc2_27 vbl nc2_28 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_29 nc2_28 vbl nc2_29 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_30 nc2_29 vbl nc2_30 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_31 nc2_30 vbl nc2_31 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_32 nc2_31 vbl nc2_32 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_33 nc2_32 vbl nc2_33 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC2_34 nc2_33 vbl in2 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC2_1 nd2 vbl nc2_1 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC2_2 nc2_1 vbl nc2_2 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC2_3 nc2_2 vbl nc2_3 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC2_4 nc2_3 vbl nc2_4 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC2_5 nc2_4 vbl nc2_5 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC2_6 nc2_5 vbl nc2_6 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC2_7 nc2_6 vbl nc2_7 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC2_8 nc2_7 vbl in2 vss sg13_lv_nmos w=0.5u l=0.5u
 XS2_1 in2 nd2 s2_1 vss sg13_lv_nmos w=3u l=0.5u
 XS2_2 s2_1 nd2 s2_2 vss sg13_lv_nmos w=3u l=0.5u
 XS2_3 s2_2 nd2 s2_3 vss sg13_lv_nmos w=3u l=0.5u
@@ -616,40 +564,14 @@ XNB2_15 nb2_14 ca2 nb2_15 vss sg13_lv_nmos w=0.5u l=10u
 XNB2_16 nb2_15 ca2 vss vss sg13_lv_nmos w=0.5u l=10u
 
 * chain 3
-XNC3_1 nd3 vbl nc3_1 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_2 nc3_1 vbl nc3_2 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_3 nc3_2 vbl nc3_3 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_4 nc3_3 vbl nc3_4 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_5 nc3_4 vbl nc3_5 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_6 nc3_5 vbl nc3_6 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_7 nc3_6 vbl nc3_7 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_8 nc3_7 vbl nc3_8 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_9 nc3_8 vbl nc3_9 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_10 nc3_9 vbl nc3_10 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_11 nc3_10 vbl nc3_11 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_12 nc3_11 vbl nc3_12 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_13 nc3_12 vbl nc3_13 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_14 nc3_13 vbl nc3_14 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_15 nc3_14 vbl nc3_15 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_16 nc3_15 vbl nc3_16 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_17 nc3_16 vbl nc3_17 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_18 nc3_17 vbl nc3_18 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_19 nc3_18 vbl nc3_19 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_20 nc3_19 vbl nc3_20 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_21 nc3_20 vbl nc3_21 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_22 nc3_21 vbl nc3_22 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_23 nc3_22 vbl nc3_23 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_24 nc3_23 vbl nc3_24 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_25 nc3_24 vbl nc3_25 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_26 nc3_25 vbl nc3_26 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_27 nc3_26 vbl nc3_27 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_28 nc3_27 vbl nc3_28 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_29 nc3_28 vbl nc3_29 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_30 nc3_29 vbl nc3_30 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_31 nc3_30 vbl nc3_31 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_32 nc3_31 vbl nc3_32 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_33 nc3_32 vbl nc3_33 vss sg13_lv_nmos w=1u l=0.25u ng=2
-XNC3_34 nc3_33 vbl in3 vss sg13_lv_nmos w=1u l=0.25u ng=2
+XNC3_1 nd3 vbl nc3_1 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC3_2 nc3_1 vbl nc3_2 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC3_3 nc3_2 vbl nc3_3 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC3_4 nc3_3 vbl nc3_4 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC3_5 nc3_4 vbl nc3_5 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC3_6 nc3_5 vbl nc3_6 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC3_7 nc3_6 vbl nc3_7 vss sg13_lv_nmos w=0.5u l=0.5u
+XNC3_8 nc3_7 vbl in3 vss sg13_lv_nmos w=0.5u l=0.5u
 XS3_1 in3 nd3 s3_1 vss sg13_lv_nmos w=3u l=0.5u
 XS3_2 s3_1 nd3 s3_2 vss sg13_lv_nmos w=3u l=0.5u
 XS3_3 s3_2 nd3 s3_3 vss sg13_lv_nmos w=3u l=0.5u

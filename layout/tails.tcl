@@ -8,14 +8,41 @@ set cell tails
 # right. A segment of one net is a dummy finger on that net. A net listed
 # once and used nowhere else is the inner node of a series stack.
 
-# Every chain's sink and copy as two segments: four copy units, then the
-# sink joined through vss to the other four. Sink and copy then share a
-# centroid, so a gradient leaves the copy ratio alone.
-proc chain {k} {
+# Strips of a series stack from its top down, inner nodes named as
+# circuit/stack.tcl names them
+proc strips {name top bottom units {first 1} {last ""}} {
+    if {$last eq ""} {
+        set last $units
+    }
+    set nets {}
+    for {set unit $first} {$unit <= $last} {incr unit} {
+        lappend nets [expr {$unit == 1 ? $top : "${name}_[expr {$unit - 1}]"}]
+    }
+    lappend nets [expr {$last == $units ? $bottom : "${name}_$last"}]
+}
+
+# Sink and copy of chain k share one diffusion. The copy's upper half
+# comes first, then the whole sink down to vss, then the copy's lower half
+# climbing back from vss, so both stacks share a centroid along the row.
+proc sinkcopy {k} {
     list vss \
-        [list pd$k k${k}a k${k}b k${k}c k${k}d] \
-        [list in$k s${k}a s${k}b s${k}c s${k}d s${k}e s${k}f vss k${k}g k${k}f k${k}e k${k}d] \
+        [strips k$k c$k vss 100 1 50] \
+        [concat [strips s$k in$k vss 100] [lrange [lreverse [strips k$k c$k vss 100 51 100]] 1 end]] \
         vss
+}
+
+# Comparator mirror of chain k, diode and copy mirrored about vss
+proc mirror {k} {
+    list vss [concat [strips na$k ca$k vss 16] [lrange [lreverse [strips nb$k g$k vss 16]] 1 end]] vss
+}
+
+# Input cascodes on vbl
+proc cascodes {} {
+    set segments vss
+    foreach k {1 2 3} {
+        lappend segments [strips nc$k nd$k in$k 8]
+    }
+    lappend segments vss
 }
 
 # Diode and tail fingers alternate as D T T D in every segment.
@@ -24,12 +51,17 @@ proc pair {k} {
 }
 
 set rows [list \
-    {nmos 0.3 10 vbl vss {vss {in1 nd1 in1 nd1} {in2 nd2 in2 nd2} {in3 nd3 in3 nd3} {nd2 in2 nd2 in2} vss}} \
-    [list nmos 2 10 nd1 vss [chain 1]] \
-    [list nmos 2 10 nd2 vss [chain 2]] \
-    [list nmos 2 10 nd3 vss [chain 3]] \
-    {pmos 10 10 {nd1 nd2 nd3} vss {{vss vss vss} {vss vss} {vss vss vss}}} \
-    {pmos 2 8 pb vdd {vdd {nd1 vdd pd1} {nd2 vdd pd2} {nd3 vdd pd3} {pd2 vdd nd2} vdd}} \
+    [list nmos 0.5 10 ca1 vss [mirror 1]] \
+    [list nmos 0.5 10 ca2 vss [mirror 2]] \
+    [list nmos 0.5 10 ca3 vss [mirror 3]] \
+    [list nmos 3 0.5 nd1 vss [sinkcopy 1]] \
+    [list nmos 3 0.5 nd2 vss [sinkcopy 2]] \
+    [list nmos 3 0.5 nd3 vss [sinkcopy 3]] \
+    [list nmos 0.5 0.5 vbl vss [cascodes]] \
+    {nmos 0.5 8 {g1 g2 g3} vss {vss {c1 pd1} {c2 pd2} {c3 pd3} vss}} \
+    {pmos 10 10 {nd1 nd2 nd3} vss {{vss vss} {vss vss} {vss vss}}} \
+    {pmos 0.5 8 {in1 c1 in2 c2 in3 c3} vdd {vdd {ca1 ma1 cs1} {cs1 mb1 g1} {ca2 ma2 cs2} {cs2 mb2 g2} {ca3 ma3 cs3} {cs3 mb3 g3} vdd}} \
+    {pmos 2 8 pb vdd {vdd {pd1 vdd nd1 vdd pd1} {cs1 vdd cs2} {pd2 vdd nd2 vdd pd2} {cs3 vdd} {pd3 vdd nd3 vdd pd3} vdd}} \
     [list pmos 3 10 {pd2 pd3 pd3 pd2} vdd [list vdd [pair 2] [pair 3] [pair 3] [pair 2] vdd]] \
     [list pmos 3 10 pd1 vdd [list vdd [pair 1] [pair 1] vdd]] \
 ]

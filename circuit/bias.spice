@@ -69,9 +69,9 @@ XCV vss vcm vss vss sg13_lv_nmos w=10u l=10u
 * unit at sixteen times the width over length and twice the current, so the
 * pins sit about UT*ln 8 under vbl in weak inversion, independent of the
 * threshold. Short units keep the diode out of leakage at fast_hot.
-* Typed out by circuit/stack.tcl.
 * 0.5 nA
 XV3 vbl iref vdd vdd sg13_lv_pmos w=2u l=8u
+* Typed out by circuit/stack.tcl.
 XT3_1 vbl vbl t3_1 vss sg13_lv_nmos w=0.5u l=0.5u
 XT3_2 t3_1 vbl t3_2 vss sg13_lv_nmos w=0.5u l=0.5u
 XT3_3 t3_2 vbl t3_3 vss sg13_lv_nmos w=0.5u l=0.5u

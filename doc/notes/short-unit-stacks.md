@@ -31,3 +31,9 @@ The tail ratio's σ of 3.0% is above the 2.4% that the long-unit chains gave (th
 | fast_hot, high | 83.9 | 0.35 | 196 | 280 |
 
 Tail 3 over tail 2 is within 2·10⁻⁴ % at every corner on the schematic, as identical chains should give.
+
+## Feedthrough and supply current
+
+The feedthrough row, with the OTA, bias and outsum of the second landing, reads −12.7% as mean − 3σ and +9.9% as mean + 3σ (σ 3.76% of full scale, 30 samples at typical, schematic, no transient fallback), against ±15%. Run: `signoff sim signoff/muldiv.toml feedthrough --corner typical --schematic --samples 30`. The second landing gave 10.7%.
+
+The input block draws 2.51 nA from the rail in the low range and 24.8 nA in the high range at typical with no input (the cascode and copy-return sources and the comparator, I_S and I_S' aside), from a standalone operating point of the input and bias schematics. Each chain draws the same 2.5 nA of bias plus its diode current.

@@ -19,13 +19,16 @@ xoutsum sum iout 0 outsum
 
 * OPERATING POINT GUESS
 * As in the nodeset include, for this bench's own net names.
-.nodeset v(vcm)=0.2 v(vbl)=0.17 v(x)=0.2 v(xb)=0.2 v(sum)=0.2
+.nodeset v(vcm)=0.2 v(vbl)=0.29 v(x)=0.2 v(xb)=0.2 v(sum)=0.2
 .nodeset v(iin1)=0.07 v(iin2)=0.07 v(ib1)=0.07 v(ib3)=0.07 v(iref)=0.5
 .nodeset v(tail1)=0.45 v(tail2)=0.45 v(tail3)=0.45
 .nodeset v(xinput.nd)=0.2 v(xtails.nd1)=0.2 v(xtails.nd2)=0.2 v(xtails.nd3)=0.2
 .nodeset v(xtails.pd1)=0.45 v(xtails.pd2)=0.45 v(xtails.pd3)=0.45
 .nodeset v(xota1.n1)=0.2 v(xota2.n1)=0.2 v(xota3.n1)=0.2
 .nodeset v(xinput.c)=0.07 v(xinput.g2)=0.25 v(xinput.cs)=0.4 v(xinput.ca)=0.17
+.nodeset v(xtails.c1)=0.07 v(xtails.g1)=0.25 v(xtails.cs1)=0.4 v(xtails.ca1)=0.17
+.nodeset v(xtails.c2)=0.07 v(xtails.g2)=0.25 v(xtails.cs2)=0.4 v(xtails.ca2)=0.17
+.nodeset v(xtails.c3)=0.07 v(xtails.g3)=0.25 v(xtails.cs3)=0.4 v(xtails.ca3)=0.17
 
 * INPUT STEPS
 * Both inputs ramp to the grid corner over 0.5 ms from zero, where the

@@ -31,9 +31,17 @@ proc sinkcopy {k} {
         vss
 }
 
-# Comparator mirror of chain k, diode and copy mirrored about vss
-proc mirror {k} {
-    list vss [concat [strips na$k ca$k vss 16] [lrange [lreverse [strips nb$k g$k vss 16]] 1 end]] vss
+# Comparator mirror of chain k in two rows, each device's upper half in
+# the first and its lower half in the second, crossed so that diode and
+# copy share a centroid
+proc mirror {k half} {
+    set diode [strips na$k ca$k vss 16 [expr {$half * 8 + 1}] [expr {$half * 8 + 8}]]
+    set copy [strips nb$k g$k vss 16 [expr {$half * 8 + 1}] [expr {$half * 8 + 8}]]
+    if {$half} {
+        list vss $copy $diode vss
+    } else {
+        list vss $diode $copy vss
+    }
 }
 
 # Input cascodes on vbl
@@ -51,9 +59,12 @@ proc pair {k} {
 }
 
 set rows [list \
-    [list nmos 0.5 10 ca1 vss [mirror 1]] \
-    [list nmos 0.5 10 ca2 vss [mirror 2]] \
-    [list nmos 0.5 10 ca3 vss [mirror 3]] \
+    [list nmos 0.5 10 ca1 vss [mirror 1 0]] \
+    [list nmos 0.5 10 ca1 vss [mirror 1 1]] \
+    [list nmos 0.5 10 ca2 vss [mirror 2 0]] \
+    [list nmos 0.5 10 ca2 vss [mirror 2 1]] \
+    [list nmos 0.5 10 ca3 vss [mirror 3 0]] \
+    [list nmos 0.5 10 ca3 vss [mirror 3 1]] \
     [list nmos 3 0.5 nd1 vss [sinkcopy 1]] \
     [list nmos 3 0.5 nd2 vss [sinkcopy 2]] \
     [list nmos 3 0.5 nd3 vss [sinkcopy 3]] \

@@ -37,3 +37,9 @@ Tail 3 over tail 2 is within 2·10⁻⁴ % at every corner on the schematic, as 
 The feedthrough row, with the OTA, bias and outsum of the second landing, reads −12.7% as mean − 3σ and +9.9% as mean + 3σ (σ 3.76% of full scale, 30 samples at typical, schematic, no transient fallback), against ±15%. Run: `signoff sim signoff/muldiv.toml feedthrough --corner typical --schematic --samples 30`. The second landing gave 10.7%.
 
 The input block draws 2.51 nA from the rail in the low range and 24.8 nA in the high range at typical with no input (the cascode and copy-return sources and the comparator, I_S and I_S' aside), from a standalone operating point of the input and bias schematics. Each chain draws the same 2.5 nA of bias plus its diode current.
+
+## Layout
+
+The tails cell is drawn by its script with every stack as segments of one diffusion. Each chain's sink and copy share one row (the copy's upper half, then the sink, then the copy's lower half from vss), each comparator mirror takes two rows with the diode's and copy's halves crossed, the chain-2 and chain-3 PMOS diodes and tails alternate 2-3-3-2 as before, and every row ends in dummies. `signoff run signoff/tails.toml` passes DRC, LVS (763 devices on both sides), extraction and tails_chain_match, whose extracted worst is 9·10⁻⁴ % over the three corners. The cell is 33 900 um².
+
+The extracted tails_chains operating points agree with the schematic table above within 0.2 mV.

@@ -40,6 +40,6 @@ The input block draws 2.51 nA from the rail in the low range and 24.8 nA in the 
 
 ## Layout
 
-The tails cell is drawn by its script with every stack as segments of one diffusion. Each chain's sink and copy share one row (the copy's upper half, then the sink, then the copy's lower half from vss), each comparator mirror takes two rows with the diode's and copy's halves crossed, the chain-2 and chain-3 PMOS diodes and tails alternate 2-3-3-2 as before, and every row ends in dummies. `signoff run signoff/tails.toml` passes DRC, LVS (763 devices on both sides), extraction and tails_chain_match, whose extracted worst is 9·10⁻⁴ % over the three corners. The cell is 33 900 um².
+The tails cell is drawn by its script with every stack as segments of one diffusion. Each chain's sink and copy share one row (the copy's upper half, then the sink, then the copy's lower half from vss), each comparator mirror takes two rows with the diode's and copy's halves crossed, the chain-2 and chain-3 PMOS diodes and tails alternate 2-3-3-2 as before, and every row ends in dummies. `signoff run signoff/tails.toml` passes DRC, LVS (763 devices on both sides), extraction and tails_chain_match, whose extracted worst is 5·10⁻⁴ % over the three corners. The cell is 33 900 um².
 
 The extracted tails_chains operating points agree with the schematic table above within 0.2 mV.

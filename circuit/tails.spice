@@ -2,7 +2,7 @@
 .subckt tails in1 in2 in3 tail1 tail2 tail3 vbl pb vdd vss
 
 * Every chain is the input block's regulated sink. A cascode on vbl holds the
-* input near 60 to 90 mV, the sink and the copy are the same stack on one
+* input at 50 to 90 mV, the sink and the copy are the same stack on one
 * gate, and a PMOS pair holds the copy's drain at the input, so the copy
 * equals the sink at any inversion level. The copy feeds a PMOS diode and
 * its tail mirror, and a source on the diode returns the cascode current.

@@ -30,15 +30,15 @@ set stage2 [concat ng2 [inner g2 1 2] x2 [inner k2 1 59] x1]
 set stage3 [concat ng3 g3_1 vcm [inner k3 1 59] x2]
 
 # input cascode gate stack, folded at its middle node
-set cascode_top [concat vbl [inner t3 1 136]]
-set cascode_bottom [concat [inner t3 136 271] vss]
+set cascode_top [concat vbl [inner t3 1 64]]
+set cascode_bottom [concat [inner t3 64 127] vss]
 
 set rows [list \
     {nmos 0.3 0.13 {range lo} vss {vss {lo ina inb vss} {vcm k3_51} vss}} \
     [list nmos 0.3 0.25 {ng1 ng2} vss [list vss $stage1 $stage2 vss]] \
     [list nmos 0.3 0.25 ng3 vss [list vss $stage3 vss]] \
-    [list nmos 0.5 0.25 vbl vss [list vss $cascode_top vss]] \
-    [list nmos 0.5 0.25 vbl vss [list vss $cascode_bottom vss]] \
+    [list nmos 0.5 0.5 vbl vss [list vss $cascode_top vss]] \
+    [list nmos 0.5 0.5 vbl vss [list vss $cascode_bottom vss]] \
     {nmos 5 10 vbl vss {{vss vss}}} \
     {pmos 10 10 vcm vss {{vss vss vss vss}}} \
     {pmos 0.3 1 range vdd {vdd {lo vdd} vdd}} \

@@ -19,10 +19,10 @@ vcm_level testbench, bias alone, schematic, current outputs held at their pin le
 
 | Corner | Low range | High range |
 |---|---|---|
-| slow_cold (ss, 0.75 V, 0 C) | 271 mV | 316 mV |
+| slow_cold (ss, 0.75 V, 0 C) | 270 mV | 316 mV |
 | typical | 296 mV | 349 mV |
-| fast_hot | 310 mV | 374 mV |
-| ss, 0.75 V, 70 C | 327 mV | 383 mV |
+| fast_hot | 309 mV | 374 mV |
+| ss, 0.75 V, 70 C | 326 mV | 383 mV |
 
 Every level is inside its window. The tightest margin is the high range at ss, 70 C, 7 mV under the tail's bound. The generator rises about 0.95 mV/K in the high range where the window's centre rises about 0.64 mV/K, so a lower level would only move the shortfall to 0 C (16 mV over the low edge there now).
 

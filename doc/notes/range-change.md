@@ -12,9 +12,20 @@ Three causes turned up, one after another, all schematic runs of the whole top.
 
 ## Results
 
-| Corner | Low (nA) | High (nA) | Back (nA) | range_change_low | range_change_high | Run |
-|---|---|---|---|---|---|---|
-| typical | 1.759 | 0.867 | 1.759 | 0.77% | 0.18% | 0.3/10 hold, schematic |
-| fast_hot | 2.339 | 1.116 | 2.339 | 0.55% | 0.13% | current hold, schematic |
+Schematic runs of the whole top after the input's regulated chains and its 0.5/0.5 cascode gate stack were merged:
 
-The low-range level sits 18 to 25 pA from the operating point in both visits, so the difference is between the operating point and the settled transient rather than a memory of the high range.
+| Corner | Low (nA) | High (nA) | Back (nA) | range_change_low | range_change_high |
+|---|---|---|---|---|---|
+| typical | 1.786 | 0.873 | 1.786 | 0.95% | 0.19% |
+| fast_hot | 2.393 | 1.120 | 2.393 | 0.19% | 0.14% |
+| slow_cold | stopped at 0.84 ms | | | not measured | not measured |
+
+Both low-range visits agree within 0.1 pA, so what the low row measures is the distance between the operating point and the settled transient (31 pA at typical), not a memory of the high range. At typical that leaves little margin under 1%.
+
+At slow_cold the transient still stops at about 0.84 ms, before the first edge, from an operating point that fell back to a transient. The separate operating points of both ranges converge there; the transient's own does not. Attempts:
+
+1. Guesses at the vcm generator's inner nodes and at the switch node: every slow_cold operating point converged with the 0.3/2 hold, and none with the 0.3/10 hold.
+2. The hold node (hs) guessed at vdd in place of the switch node: the low-range operating point converged at slow_cold, the high-range one and the transient's own fell back.
+3. The low range solved again just before the transient: all three separate operating points converged at slow_cold, and the transient's own still fell back and stopped at 0.84 ms. The bench keeps its two operating points.
+
+The next step is the transient's starting point itself, for example a converged operating point written out and loaded as its initial state, or a circuit change that makes the whole top converge without guesses. Neither was tried.

@@ -11,7 +11,7 @@ The OTA's vcm window at 0.75 V and slow transistors, from its own note (ota_wind
 | Low | 0.20 to 0.36 V | 0.24 to 0.39 V |
 | High | 0.30 to 0.36 V | 0.36 to 0.39 V |
 
-We ran the same testbench at typical and fast_hot as well. The high range needs at least 0.31 V at typical and 0.34 V at fast_hot, and the low range 0.20 and 0.21 V; the high edges lie at 0.46 V at both.
+We ran the same testbench at typical and fast_hot on the OTA's first switched version (4/0.5 switches). The high range needs at least 0.31 V at typical and 0.34 V at fast_hot, and the low range 0.20 and 0.21 V; the high edges lie at 0.46 V at both.
 
 ## Levels
 

@@ -10,19 +10,19 @@
 .nodeset v(ib1)={0.07 + 0.02 * range} v(xdut.ib3)={0.07 + 0.02 * range}
 .nodeset v(iref)={0.5 + range * (vdd - 0.75)}
 .nodeset v(xdut.tail1)={0.45 + range * (vdd - 0.8)} v(xdut.tail2)={0.45 + range * (vdd - 0.8)} v(xdut.tail3)={0.45 + range * (vdd - 0.8)}
-.nodeset v(xdut.xinput.nd)={0.2 + 0.07 * range} v(xdut.xtails.nd1)={0.2 + 0.07 * range}
-.nodeset v(xdut.xtails.nd2)={0.2 + 0.07 * range} v(xdut.xtails.nd3)={0.2 + 0.07 * range}
+.nodeset v(xdut.xinput.nd)={0.25 + 0.1 * range} v(xdut.xtails.nd1)={0.25 + 0.1 * range}
+.nodeset v(xdut.xtails.nd2)={0.25 + 0.1 * range} v(xdut.xtails.nd3)={0.25 + 0.1 * range}
 .nodeset v(xdut.xtails.pd1)={0.45 + range * (vdd - 0.7)} v(xdut.xtails.pd2)={0.45 + range * (vdd - 0.7)} v(xdut.xtails.pd3)={0.45 + range * (vdd - 0.7)}
 .nodeset v(xdut.xota1.n1)={0.2 - 0.05 * range} v(xdut.xota2.n1)={0.2 - 0.05 * range} v(xdut.xota3.n1)={0.2 - 0.05 * range}
 * In the high range the range switch is off, and the drain of the nine
 * master units reaches the rail through nothing but leakage.
 .nodeset v(xdut.xbias.nsw)={0.5 + range * (vdd - 0.5)}
 * Every copy drain sits at its pin, and its cascode gate one V_GS above.
-.nodeset v(xdut.xinput.c)={0.07 + 0.02 * range} v(xdut.xinput.g2)={0.25 + 0.1 * range}
+.nodeset v(xdut.xinput.c)={0.07 + 0.02 * range} v(xdut.xinput.g2)={0.22 + 0.15 * range}
 .nodeset v(xdut.xinput.cs)={0.4 + 0.07 * range} v(xdut.xinput.ca)={0.17 + 0.08 * range}
-.nodeset v(xdut.xtails.c1)={0.07 + 0.02 * range} v(xdut.xtails.g1)={0.25 + 0.1 * range}
+.nodeset v(xdut.xtails.c1)={0.07 + 0.02 * range} v(xdut.xtails.g1)={0.22 + 0.15 * range}
 .nodeset v(xdut.xtails.cs1)={0.4 + 0.07 * range} v(xdut.xtails.ca1)={0.17 + 0.08 * range}
-.nodeset v(xdut.xtails.c2)={0.07 + 0.02 * range} v(xdut.xtails.g2)={0.25 + 0.1 * range}
+.nodeset v(xdut.xtails.c2)={0.07 + 0.02 * range} v(xdut.xtails.g2)={0.22 + 0.15 * range}
 .nodeset v(xdut.xtails.cs2)={0.4 + 0.07 * range} v(xdut.xtails.ca2)={0.17 + 0.08 * range}
-.nodeset v(xdut.xtails.c3)={0.07 + 0.02 * range} v(xdut.xtails.g3)={0.25 + 0.1 * range}
+.nodeset v(xdut.xtails.c3)={0.07 + 0.02 * range} v(xdut.xtails.g3)={0.22 + 0.15 * range}
 .nodeset v(xdut.xtails.cs3)={0.4 + 0.07 * range} v(xdut.xtails.ca3)={0.17 + 0.08 * range}

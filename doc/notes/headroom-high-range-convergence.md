@@ -1,0 +1,22 @@
+# High-range operating points of the headroom bench
+
+With the regulated chains, the headroom bench's operating points in the high range no longer converge by gmin or source stepping at every grid corner, and ngspice falls back to its transient operating point, which the bench's post refuses. On the schematic top (`signoff sim signoff/muldiv.toml headroom --corner CORNER --schematic`):
+
+| Corner | Low range | High range |
+|---|---|---|
+| fast_hot | 4 of 4 converge | 4 of 4 converge |
+| typical | 4 of 4 converge | 1 of 4 converge, (+40, −40) and (−40, +40) among the failures |
+| slow_cold | 4 of 4 converge | 0 of 4 converge |
+
+The same bench on the second landing's sources converges at all eight points at typical and slow_cold, so the chains' three added comparator loops are the cause. The loop, feedthrough, bandwidth, quiescent and tails_chains benches converge at the corners that were run (loop at fast_hot, feedthrough and quiescent at typical, bandwidth at all three, tails_chains at all three, schematic and extracted).
+
+Starting values tried in the shared nodeset include, at typical:
+
+| Attempt | High-range points that fell back |
+|---|---|
+| Chain comparator nodes at the input block's values, sink gates at 0.2 + 0.07·range V | 3 |
+| Sink gates at 0.25 + 0.1·range V, copy cascode gates at 0.22 + 0.15·range V | 2 |
+| The same without the chains' comparator source and copy drain values | 2 |
+| The same without their comparator source and cascode gate values | 3 |
+
+The second row is what is committed. The corner table above comes from the first row's values. The fix is still open: either a starting point that the high range reaches from the low range's solution, or a comparator that converges more easily. Until then headroom_saturation and the other headroom rows at typical and slow_cold have no value from the committed sources.

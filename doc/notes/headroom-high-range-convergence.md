@@ -20,3 +20,7 @@ Starting values tried in the shared nodeset include, at typical:
 | The same without their comparator source and cascode gate values | 3 |
 
 The second row is what is committed. The corner table above comes from the first row's values. The fix is still open: either a starting point that the high range reaches from the low range's solution, or a comparator that converges more easily. Until then headroom_saturation and the other headroom rows at typical and slow_cold have no value from the committed sources.
+
+## Zero inputs at slow_cold
+
+The quiescent bench (zero inputs, low range) at slow_cold also loses its operating point: ngspice takes the transient fallback, which leaves the bias off (iref at 0.71 V, ib1 at 0.65 V), and the transient then stops at about 0.33 ms with 'timestep too small' at iin1. The second landing's sources run the same bench through at slow_cold (57.4 nW). Moving the vbl and sink-gate starting values to their slow_cold levels (0.34 V and 0.29 V in the low range) did not change it. quiescent_power is a typical-only row and is met there (63.6 nW). The ripple bench at slow_cold, with both inputs at 3 nA, converges (ripple_10k 27.4 pA, ripple_100k 80.8 pA, schematic). grid_low at slow_cold, whose zero row has the same inputs, was not run.

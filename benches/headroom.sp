@@ -19,13 +19,16 @@ foreach range 0 1
 
   * GRID CORNERS
   * Point 2 puts the negative corner on iin1 and the positive one on iin2.
+  * Each point is the end of a sweep from zero input, where the operating
+  * point converges; an operating point taken at a corner from scratch fell
+  * back to a transient in the high range at typical.
   foreach point 0 1 2 3
     let corner = 4n + 36n * $range
     let level1 = (2 * ($point - 2 * floor($point / 2)) - 1) * corner
     let level2 = (2 * floor($point / 2) - 1) * corner
-    alter iin1 dc = $&level1
-    alter iin2 dc = $&level2
-    op
+    let step1 = level1 / 2
+    let step2 = level2 / 2
+    dc iin1 0 $&level1 $&step1 iin2 0 $&level2 $&step2
 
     * PINS AND SHARED NODES
     let supply = v(vdd)
@@ -68,12 +71,15 @@ foreach range 0 1
     let diode1 = v(xdut.xtails.pd1)
     let diode2 = v(xdut.xtails.pd2)
     let diode3 = v(xdut.xtails.pd3)
+    let copy1 = v(xdut.xtails.c1)
+    let copy2 = v(xdut.xtails.c2)
+    let copy3 = v(xdut.xtails.c3)
     let gate0 = v(xdut.xinput.nd)
     let gate1 = v(xdut.xtails.nd1)
     let gate2 = v(xdut.xtails.nd2)
     let gate3 = v(xdut.xtails.nd3)
 
-    wrdata headroom_{$range}_{$point}.dat supply pin1 pin2 pinb pin3 x vcm sum tail1 tail2 tail3 load1 load2 load3 sl1 sl2 sl3 sh1 sh2 sh3 dla1 dla2 dla3 dlb1 dlb2 dlb3 dha1 dha2 dha3 dhb1 dhb2 dhb3 diode1 diode2 diode3 gate0 gate1 gate2 gate3
+    wrdata headroom_{$range}_{$point}.dat supply pin1 pin2 pinb pin3 x vcm sum tail1 tail2 tail3 load1 load2 load3 sl1 sl2 sl3 sh1 sh2 sh3 dla1 dla2 dla3 dlb1 dlb2 dlb3 dha1 dha2 dha3 dhb1 dhb2 dhb3 diode1 diode2 diode3 copy1 copy2 copy3 gate0 gate1 gate2 gate3
   end
 end
 .endc

@@ -179,7 +179,7 @@ proc headroom {name log {changes {}}} {
         foreach point {0 1 2 3} {
             set v [dict create supply 0.8 pin1 0.071 pin2 0.072 pinb 0.073 pin3 0.07 \
                 x 0.25 vcm [expr {$range ? 0.33 : 0.3}] sum 0.25 \
-                diode1 0.45 diode2 0.45 diode3 0.45 \
+                diode1 0.45 diode2 0.45 diode3 0.45 copy1 0.07 copy2 0.07 copy3 0.07 \
                 gate0 0.371 gate1 0.373 gate2 0.372 gate3 0.37]
             foreach ota {1 2 3} {
                 set selected [expr {$range ? {sh 0.52 dha 0.32 dhb 0.32} : {sl 0.55 dla 0.35 dlb 0.35}}]
@@ -261,6 +261,24 @@ test headroom-8 {the lowest NMOS diode, a load or sum} -body {
     set second [pick [headroom_post [headroom headroom8b op_clean.log {1 3 sum 0.22}]] nmos_diode_ut]
     concat $first $second
 } -match near -result {{4.6394 8.5056} 1e-3}
+
+test headroom-13 {the end of each sweep is read, not its start} -body {
+    set path [headroom headroom13 op_clean.log]
+    set file [file join $path headroom_1_1.dat]
+    set handle [open $file]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set handle [open $file w]
+    puts $handle [lindex $lines 0]
+    puts $handle [string map {" 0.52 " " 0.7 "} [lindex $lines 1]]
+    puts $handle [lindex $lines 1]
+    close $handle
+    pick [headroom_post $path] {vsg_high_mv sat_margin_ut}
+} -match near -result {{270 7.7324} 1e-3}
+
+test headroom-14 {a chain copy cascode counts from its source, not from ground} -body {
+    pick [headroom_post [headroom headroom14 op_clean.log {0 1 copy2 0.4}]] sat_margin_ut
+} -match near -result {1.9331 1e-3}
 
 test headroom-9 {transient fallback fails} -body {
     headroom_post [headroom headroom9 op_fallback.log]

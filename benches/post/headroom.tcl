@@ -4,7 +4,7 @@ measure::require_dc_operating_points [file join $env(SIGNOFF_DIR) run.log]
 set thermal [expr {1.380649e-23 * ($env(SIGNOFF_TEMP) + 273.15) / 1.602176634e-19}]
 set names {supply pin1 pin2 pinb pin3 x vcm sum tail1 tail2 tail3 load1 load2 load3
     sl1 sl2 sl3 sh1 sh2 sh3 dla1 dla2 dla3 dlb1 dlb2 dlb3 dha1 dha2 dha3 dhb1 dhb2 dhb3
-    diode1 diode2 diode3 gate0 gate1 gate2 gate3}
+    diode1 diode2 diode3 copy1 copy2 copy3 gate0 gate1 gate2 gate3}
 set margin {}
 set pins {iin1 {} iin2 {} ib1_in {}}
 set source_gate {0 {} 1 {}}
@@ -17,8 +17,8 @@ foreach range {0 1} {
     set pair [expr {$range ? "h" : "l"}]
     foreach point {0 1 2 3} {
         set table [measure::read_table [file join $env(SIGNOFF_DIR) headroom_${range}_$point.dat]]
-        foreach name $names value [measure::first_values $table $names] {
-            set v($name) $value
+        foreach name $names {
+            set v($name) [lindex [measure::column $table $name] end]
         }
 
         # SELECTED PAIR AND ITS SWITCHES
@@ -36,8 +36,10 @@ foreach range {0 1} {
             lappend diode $v(load$ota)
         }
 
-        # LOAD COPIES, SINKS AND INPUT CASCODES
-        lappend margin $v(x) $v(sum) $v(diode1) $v(diode2) $v(diode3) \
+        # LOAD COPIES, CHAIN COPY CASCODES AND INPUT CASCODES
+        lappend margin $v(x) $v(sum) \
+            [expr {$v(diode1) - $v(copy1)}] [expr {$v(diode2) - $v(copy2)}] \
+            [expr {$v(diode3) - $v(copy3)}] \
             [expr {$v(gate0) - $v(pin1)}] [expr {$v(gate1) - $v(pinb)}] \
             [expr {$v(gate2) - $v(pin2)}] [expr {$v(gate3) - $v(pin3)}]
         lappend diode $v(sum)

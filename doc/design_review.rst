@@ -187,30 +187,35 @@ did not, and their findings wait for the range-selected units.
        an offset of -4.9% of full scale and -6.6% at the grid corners against
        the plan's 0.6%.
      - serious
-     - Open. The copy drain must follow the diode (a cascode on the copy),
-       with the short-unit low-range set.
+     - outsum is now two short-unit stacks of one geometry with no drain
+       loop (R31). Its copy still reads +1.21% at 4.5 nA at fast_hot in the
+       outsum_point bench (schematic), so error_low at fast_hot stays
+       pending.
      - grid_low at fast_hot.
    * - R16
      - Divide mode: the outsum diode carries 35 to 37 nA, where the 9.9/10 um
        DIBL trim chosen for the low range leaves the copy 229 to 292 pA low,
        so the quotient comes out 4.6 to 8.8% high from outsum alone.
      - serious
-     - Open. Range-selected outsum sets with matched drains.
+     - Short-unit outsum stacks. The outsum_point bench (schematic) gives
+       at most -0.18% at 90 nA at slow_cold in the high range, about 0.41%
+       of full scale.
      - divide_transistors at every corner.
    * - R17
      - Headroom at slow_cold, (+40, -40) nA: sum follows the diode up to
        375 mV, which leaves OTA2's output device 71 mV (3.0 UT); sum at
        83 mV sets the least NMOS diode level (3.53 UT) at (40, 40) nA.
      - minor
-     - Open, with the range-selected outsum set; the pending list names sum
-       as the cause.
+     - Short-unit outsum stacks; the headroom bench now counts the selected
+       pair's own drains, so sum is judged as the load copy's drain.
      - headroom_saturation and headroom_nmos_diode at slow_cold.
    * - R18
      - The outsum transfer alone has its -3 dB point at 46 to 64 kHz in the
        high range, against 150 kHz for each pole, which caps the product near
        38 kHz with the other poles on budget.
      - minor
-     - Open. The smaller high-range outsum set raises the pole.
+     - Short-unit outsum stacks. The outsum_point bench (schematic) puts
+       the pole at 32 nA at 69 kHz at slow_cold and 57 kHz at fast_hot.
      - bandwidth_in1 and bandwidth_in2 at every corner.
    * - R19
      - vcm scales with the range: 267 mV at slow_cold and 328 mV at ss,
@@ -218,21 +223,185 @@ did not, and their findings wait for the range-selected units.
        (3.6 UT) and 62 mV (2.1 UT) at (-40, +40) nA, and T2/T3 drops 2.5 and
        11.4%.
      - serious
-     - Open. A vcm generator current that does not scale with the range,
-       and the range-switched DTMOS pair of R14.
+     - vcm comes from three stacked short-unit self-cascodes on feeds that
+       do not scale with the range, and the pair switches with the range.
+       The vcm_level bench (schematic) gives 316 and 383 mV in the high
+       range at slow transistors, 0.75 V, 0 and 70 C.
      - headroom_tail; headroom_tail_slow_hot from the crossing runs.
    * - R20
      - vcm at fast_hot is 168 mV (5.7 UT), because the 0.6/10 top devices pass
        about 0.68 nA at V_GS = 0 at ff and 70 C, so x falls to 114 mV
        (3.9 UT) at I_in1 = +4 nA, under the 4 UT rule for the OTA1 load copy.
      - minor
-     - Open. Narrower or shorter top devices, checked at fast_hot.
+     - Short-unit self-cascodes with three-unit tops. The vcm_level bench
+       (schematic) gives 309 mV (low range) and 374 mV (high range) at
+       fast_hot.
      - headroom_saturation at fast_hot.
    * - R21
      - The range switch is off only with the pin at vdd: at range = vdd -
        0.1 V (ff, 70 C, 0.85 V) the high-range I_B1 falls by 6.3%, at
        vdd - 50 mV by 1.3%.
      - minor
-     - The datasheet will state that range high must be within 20 mV of the
-       local vdd; an inverter in the macro is the alternative.
+     - An inverter in bias makes lo for the switches, and a hold device
+       keeps the nine units' drain at vdd while they are off. The pin
+       itself still gates the master switch and the hi side of every pair
+       switch (R34).
      - None yet; no bench drives range below vdd.
+
+Short-unit core
+---------------
+
+R22 to R26 came from the review of the landed circuit, and R27 to R31 from
+a reviewer of the revised plan who had no part in it. Each fix was taken
+into the core before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The loop bench's AC run at I_in1 = +4 nA, low range, fast_hot started
+       from ngspice's transient fallback, and its post accepted it.
+     - serious
+     - The loop post refuses a fallback operating point, as the DC benches
+       do.
+     - The loop bench at three corners; tests loop-1 to loop-3.
+   * - R23
+     - A range change with a 1 us edge through 1 kOhm stopped the transient
+       about 86 us later at slow_cold ('timestep too small', node iref).
+     - serious
+     - A range-change bench with rows on the settled output in each range.
+       The hold on the master switch node conducted together with the
+       switch during each edge, so it now draws through a copy of the
+       master.
+     - range_change_low and range_change_high at every corner; tests
+       range_change-1 to range_change-9.
+   * - R24
+     - The divide case came out 9.3 to 14.7% high at I_B1 = 60 nA, because
+       OTA1's 2/10 pair left weak inversion as its tail rose.
+     - serious
+     - A 10/2 high-range pair.
+     - divide_transistors at every corner.
+   * - R25
+     - Low range, I_in1 = 0, I_in2 = 3 nA: +0.54 nA out at fast_hot, from
+       the 1/20 load diodes and long-unit sinks in triode.
+     - serious
+     - Short-unit NMOS stacks in the loads, outsum, input and chains.
+     - grid_low at fast_hot; the offset bench for the datasheet.
+   * - R26
+     - The README's table came from a variant's run, and the ota cell row
+       allowed 12% of offset because the old loads copied 10% high.
+     - minor
+     - The table is rebuilt from the sign-off run of the committed sources;
+       the ota_offset bound is tightened to 3%.
+     - CI's sign-off run; the ota cell's own sign-off.
+   * - R27
+     - A deselected pair with a floating source passes current from x into
+       n1 at fast_hot (up to 0.5 nA at the output in the low range).
+     - serious
+     - Tail and drain switches for each pair, with the deselected drains
+       held at the pair's own source.
+     - pair_off_leakage at fast_hot (at most 10 pA); grid_low and loop at
+       fast_hot.
+   * - R28
+     - A 2/10 low-range pair takes 312 mV of V_SG at 8 nA at slow_cold.
+     - serious
+     - A 4/10 low-range pair.
+     - headroom_dtmos_vsg, with the largest V_SG printed per range
+       (vsg_low_mv, vsg_high_mv); tests headroom-2 to headroom-4.
+   * - R29
+     - The high range's vcm window is 0.28 to 0.36 V at 0 C and 0.34 to
+       0.39 V at 70 C, so a flat vcm fails the slow, hot crossing.
+     - serious
+     - A PTAT vcm from feeds that do not scale with the range, centred on
+       the window that the ota_window bench measures with the switches in
+       place.
+     - headroom at slow_cold and at slow transistors, 0.75 V, 70 C, both
+       (+-40, +40) cases, printing vcm per range.
+   * - R30
+     - outsum's node sets the high-range bandwidth, and one NMOS geometry
+       cannot put it at 150 kHz.
+     - serious
+     - outsum's pole budgeted first; its pole at 32 nA is printed by the
+       outsum_point bench.
+     - bandwidth_in1 and bandwidth_in2 at every corner.
+   * - R31
+     - outsum's copy drain cannot be held at its diode's level, because sum
+       sits above 0.2 V in the high range.
+     - serious
+     - No drain loop on outsum; its DIBL error is carried in the budget.
+     - outsum_point at slow_cold in the high range; grid_high.
+
+Departures of the short-unit core
+---------------------------------
+
+The core as built departs from the plan in six places: single 1/0.65 pair
+switches, one load geometry that cannot meet the NMOS diode headroom at the
+low-current edge, a vcm generator with range-switched feeds and an NMOS
+switch on vcm, the range inverter and master hold, regulated chains with
+their own comparators, and outsum without a drain loop. A reviewer who had
+no part in them worked cases through each with schematic runs of the
+project's benches and standalone decks on the kit's models.
+
+The NMOS switch on vcm moves vcm by 0.05 mV at fast_hot when off, the switch
+drops stay under 17 mV in the high range at slow transistors, 0.75 V, 70 C,
+the off pair draws 7.1 pA (low range) and 4.6 pA (high range) from x at
+fast_hot, the load-headroom claim holds for three stack geometries, and
+outsum's DIBL error is 0.41% of full scale in the high range at slow_cold.
+The faults are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - The range-change transient stopped at 4.0003 ms ('timestep too
+       small', node iin1) at typical and fast_hot, and at slow_cold its
+       operating point fell back to a dead state (vcm 16 mV) and the run
+       stopped at 0.82 ms.
+     - serious
+     - The hold now draws through a copy of the master, which cleared
+       typical and fast_hot. slow_cold is open, listed with its rows.
+     - range_change_low and range_change_high at every corner.
+   * - R33
+     - vcm mismatch, 30 seeds at ss, 0.75 V: sigma 12.7 mV at 70 C (6 of 30
+       outside the high range's 0.36 to 0.39 V) and 13.3 mV at 0 C, from
+       0.075 um2 units.
+     - serious
+     - Open. Each self-cascode from an array of the same W/L, for example
+       4 in parallel by 4 in series, for about 3 mV sigma.
+     - None yet; no bench runs vcm with mismatch.
+   * - R34
+     - With the range pin at vdd - 0.1 V at fast_hot, the master switch
+       passes about 0.3 nA and I_B1 falls by 6.4%; with the pin at 0.1 V the
+       low-range drain switches leave the pair 84 mV against 94 mV at ss,
+       0.75 V, 0 C.
+     - serious
+     - Open. A second inverter in bias to restore hi, and every switch
+       driven from hi and lo, never from the pin.
+     - None yet; no bench drives the range pin away from the rails.
+   * - R35
+     - Chain 2 at fast_hot, low range: the 12/10 PMOS diode sits at 81 mV
+       (2.7 UT) at 1 nA, so the chain gain is +7.5% at 1 nA against -2.9%
+       at 5 nA, about 2.5% of full scale at (+-4, -4) nA.
+     - serious
+     - Open. A lower-W/L PMOS diode and tail that keep 4 UT at 1 nA, or the
+       cascode current returned on the NMOS side.
+     - error_low and thd at fast_hot.
+   * - R36
+     - The pair_off bench holds vcm at 0.2 and 0.35 V, where the generator
+       gives 0.374 V in the high range at fast_hot; a rerun at 0.309 and
+       0.374 V fell back to a transient.
+     - minor
+     - Open. The bench at the generator's own levels.
+     - pair_off_leakage at fast_hot.

@@ -90,10 +90,10 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | Cell | Contents |
 |---|---|
 | ota | Two DTMOS PMOS pairs, 4/10 for the low range and 10/2 for the high range, each device in its own n-well tied to its gate, selected by 1/0.65 PMOS tail and drain switches with a deselected pair's drains held at its source; NMOS mirror load of 102 units of 2.93/0.5 in series on each side (W/L = 1/17), shared by both ranges |
-| input | Regulated low-voltage input on iin1: a 1 nA NMOS cascode on vbl holds the pin, a sink of seven 2/10 units in series takes I_S + I_in1, and a copy of the same seven units draws the same current out of x through a cascode, whose gate a PMOS pair on 0.5 nA drives so that the copy's drain sits at the pin; a 1 nA source returns the cascode current to x |
-| tails | Three chains built like the input block, each copy feeding a 12/10 PMOS diode whose mirror is the OTA tail source; chain 2 carries iin2 and I_B2 |
-| bias | PMOS master of ten 2/8 units on iref, nine of them switched off by range for the x10 high range, with about 24 pF of accumulation PMOS (1600 um²) from its gate to vdd; ten-unit outputs for I_B1, I_B2, I_B3, I_S and I_S', eight-unit outputs for I_0 and I_0'; two stacked NMOS self-cascodes for vcm (about 6.8 U_T) and one for the cascode gate vbl |
-| outsum | NMOS diode of eight 2/10 devices in series on sum, carrying I_0 + I_sum, and its copy on iout against I_0' |
+| input | Regulated low-voltage input on iin1: an NMOS cascode of eight 0.5/0.5 units on vbl holds the pin, a sink of 100 units of 3/0.5 in series (W/L = 1/17) takes I_S + I_in1, and an equal copy on the same gate draws the same current out of x through a cascode, whose gate a PMOS pair on 0.5 nA drives so that the copy's drain sits at the pin; a source returns the cascode current to x |
+| tails | Three chains built like the input block, each with its own regulated copy drain, each copy feeding a 12/10 PMOS diode whose mirror is the OTA tail source; chain 2 carries iin2 and I_B2 |
+| bias | PMOS master of ten 2/8 units on iref, nine of them switched off by range for the x10 high range and held at vdd while off, with about 24 pF of accumulation PMOS (1600 um²) from its gate to vdd; ten-unit outputs for I_B1, I_B2, I_B3, I_S and I_S', eight-unit outputs for I_0 and I_0'; the range inverter that makes lo; three stacked self-cascodes of 0.3/0.25 units for vcm, fed from the master gate at a current that does not scale with the range; a stack of 128 units of 0.5/0.5 for the cascode gate vbl |
+| outsum | NMOS diode of 102 units of 2.93/0.5 in series on sum, carrying I_0 + I_sum, and an equal copy on iout against I_0', with no drain loop |
 
 The bias, ota and tails cells are drawn from the kit's device generators by short Magic Tcl scripts in layout/, one per cell with its own rows, sharing layout/rows.tcl, which places the rows and draws every wire on a fixed pattern of tracks and trunks. I_B2 and I_B3 are a common-centroid pair in bias, the two OTA load stacks share one centroid, and chains 2 and 3 of tails sit in identical rows with their PMOS mirrors interleaved 2 3 3 2. Each drawn cell has its own configuration (signoff/bias.toml, ota.toml, tails.toml), which checks DRC, LVS, extraction and one row on that cell alone, and the ota configuration plants a floating DTMOS well, which LVS catches. Every bench on the top simulates these three cells extracted.
 
@@ -103,7 +103,7 @@ The bias, ota and tails cells are drawn from the kit's device generators by shor
 | ota | 12743 um² | 259 fF | doc/layout/ota.png |
 | tails | 17578 um² | 724 fF | doc/layout/tails.png |
 
-Every NMOS mirror is a series stack of long units, because a 10 um NMOS passes 11 nA per square at V_GS = 0 at fast_hot. The kit's device subcircuits fill in the junction areas and perimeters (checked on one OTA device in an operating-point listing), and the schematics carry the kit's cparasitic on internal nodes as estimated wire load. Every run uses `method=gear reltol=1e-4 abstol=1e-15 rshunt=1e12`. The 1 TOhm shunts and the node guesses in the benches are there so that ngspice reaches the operating point at slow_cold; a DC bench refuses a run that fell back to a transient operating point.
+Every NMOS mirror is a series stack of short units (0.25 to 0.5 um), one geometry for both ranges, typed out by circuit/stack.tcl. At fast_hot a 10 um NMOS passes 11.3 nA per square at V_GS = 0 and a 0.5 um unit 1.7 nA, so the short stacks stay out of triode down to a nanoamp. The kit's device subcircuits fill in the junction areas and perimeters (checked on one OTA device in an operating-point listing), and the schematics carry the kit's cparasitic on internal nodes as estimated wire load. Every run uses `method=gear reltol=1e-4 abstol=1e-15 rshunt=1e12`. The 1 TOhm shunts and the node guesses in the benches are there so that ngspice reaches the operating point at slow_cold. The shunts on the internal nodes of a 102-unit stack draw 30 to 70 pA, about 6.6% of a 0.5 nA copy at typical (OTA load stack note), so the low-current figures carry that simulation error; a DC bench refuses a run that fell back to a transient operating point.
 
 ## Repository
 

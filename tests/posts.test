@@ -306,6 +306,47 @@ test headroom-12 {missing node fails} -body {
     headroom_post $path
 } -returnCodes error -match glob -result {*no vector "pin1"*}
 
+# BANDWIDTH
+
+# Writes in1.dat and in2.dat as single-pole responses with the given
+# corners in hertz, 20 points a decade from 100 Hz to 10 MHz.
+proc poles {name log first second} {
+    set path [folder $name $log {}]
+    foreach input {in1 in2} corner [list $first $second] {
+        set handle [open [file join $path $input.dat] w]
+        puts $handle " frequency magnitude"
+        for {set index 0} {$index <= 100} {incr index} {
+            set f [expr {100 * 10 ** ($index / 20.0)}]
+            puts $handle " $f [expr {1e-9 / sqrt(1 + ($f / $corner) ** 2)}]"
+        }
+        close $handle
+    }
+    return $path
+}
+
+test bandwidth-1 {each input's own corner, in kilohertz} -body {
+    set figures [post bandwidth [poles bandwidth1 op_clean.log 45e3 21e3]]
+    list [dict get $figures in1_khz] [dict get $figures in2_khz]
+} -match near -result {{45 21} 0.5}
+
+test bandwidth-2 {transient operating point fails} -body {
+    post bandwidth [poles bandwidth2 op_fallback.log 45e3 21e3]
+} -returnCodes error -match glob -result {*fell back to a transient*}
+
+test bandwidth-3 {missing response fails} -body {
+    set path [poles bandwidth3 op_clean.log 45e3 21e3]
+    file delete [file join $path in2.dat]
+    post bandwidth $path
+} -returnCodes error -match glob -result {*no such file*in2.dat*}
+
+test bandwidth-4 {garbled response fails} -body {
+    set path [poles bandwidth4 op_clean.log 45e3 21e3]
+    set handle [open [file join $path in1.dat] a]
+    puts $handle " 2e7 -"
+    close $handle
+    post bandwidth $path
+} -returnCodes error -match glob -result {*non-numeric*}
+
 # LOOP
 
 test loop-1 {transient fallback under the AC runs fails} -body {

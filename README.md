@@ -34,44 +34,35 @@ OTA1, tailed by I_B1 and fed back on itself, is a current-controlled grounded re
 
 ## Results
 
-Figures from `signoff run signoff/muldiv.toml` on the committed sources. The bias, ota and tails cells are simulated extracted from their layouts (C-only extraction); input and outsum are not drawn yet and are simulated from their schematics. Each row gives the worst figure, the corner where it falls and the range over typical (tt, 0.8 V, 27 C), slow_cold (ss, 0.75 V, 0 C) and fast_hot (ff, 0.85 V, 70 C). Rows marked open are listed in signoff/pending.
+Figures from the sign-off run inside `.ci/run` on a clean clone of the committed circuit (bias, ota and tails extracted from their layouts, input and outsum from their schematics). That run ended SIGNOFF FAIL: 3 of 27 rows passed, and most of the rest have no value at one or more corners, because their operating point fell back to a transient or their bench ran past the sign-off's 30-minute limit (operating points in the high range note). After it the bandwidth post was made to refuse a transient-fallback operating point and signoff/pending was rewritten from its report, so a run of the committed sources has not yet been seen to end OPEN. Typical is tt, 0.8 V, 27 C, slow_cold ss, 0.75 V, 0 C, and fast_hot ff, 0.85 V, 70 C.
 
-| Row | Limit | Worst | At | typical | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|---|---|
-| product_typical | ≤ 8 % | 6.42 | typical | 6.42 | | | met |
-| product_corners | ≤ 8 % | 9.28 | fast_hot | 6.42 | 5.85 | 9.28 | open |
-| error_low | ≤ 8 % | 40.3 | fast_hot | 5.61 | 4.60 | 40.3 | open |
-| error_high | ≤ 8 % | 10.5 | slow_cold | 7.36 | 10.5 | not measured | open |
-| feedthrough | -15 to 15 % | -13.1 / 13.2 | typical, 30 samples | -13.1 / 13.2 | | | met |
-| thd | ≤ 2 % | 4.11 | fast_hot | 0.76 | 0.68 | 4.11 | open |
-| bandwidth_in1 | ≥ 40 kHz | 46.1 | fast_hot | 54.2 | 57.9 | 46.1 | met |
-| bandwidth_in2 | ≥ 40 kHz | 20.3 | fast_hot | 23.1 | 25.5 | 20.3 | open |
-| loop_stability | ≥ 60 deg | 72.6 | slow_cold | 73.7 | 72.6 | 77.6 | met |
-| ripple_10k | ≤ 64 pA | 21.4 | slow_cold | 17.6 | 21.4 | 8.9 | met |
-| ripple_100k | ≤ 64 pA | 156 | typical | 156 | 155 | 147 | stretch |
-| quiescent_power | ≤ 65 nW | 62.0 | typical | 62.0 | | | met |
-| model_agreement | ≤ 3 % | 18.0 | fast_hot | 3.23 | 3.70 | 18.0 | open |
-| divide_model | ≤ 5 % | 8.98 | fast_hot | 3.39 | 3.58 | 8.98 | stretch |
-| headroom_saturation | ≥ 4 UT | 0.73 | fast_hot | 3.29 | 3.56 | 0.73 | open |
-| headroom_pin_iin1, iin2, ib1_in | ≤ 100 mV | 91.3 | fast_hot | 79.5 | 73.8 | 91.3 | met |
-| headroom_dtmos_vsg | ≤ 300 mV | 400 | slow_cold | 348 | 400 | 282 | open |
-| headroom_nmos_diode | ≥ 4 UT | 0.35 | fast_hot | 1.33 | 3.69 | 0.35 | open |
-| headroom_tail | ≥ 4 UT | 3.56 | slow_cold | 6.50 | 3.56 | 8.89 | open |
-| headroom_tail_slow_hot | ≥ 4 UT | 2.08 | ss, 0.75 V, 70 C | | | | open |
-| divide_transistors | ≤ 5 % | 15.5 | fast_hot | 9.65 | 10.3 | 15.5 | open |
-| loop_sign | ≥ 1 | 1 | | 1 | 1 | 1 | met |
-| loop_settling | ≤ 1 mV | 0.41 | slow_cold | 0.029 | 0.41 | 0.027 | met |
-| input_loop_damping | ≤ 10 % | 0.074 | fast_hot | 0.034 | 0.021 | 0.074 | met |
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| product_typical | ≤ 8 % | 6.23 | | | met |
+| product_corners | ≤ 8 % | 6.23 | no value (transient stops) | 7.28 | open |
+| error_low | ≤ 8 % | 10.5 | no value (time-out) | 25.9 | open |
+| error_high | ≤ 8 % | no value (time-out) | no value (time-out) | 11.6 | open |
+| feedthrough | -15 to 15 % | 8 of 30 samples without a DC point; the rest -14.2 to +1.3 | | | open |
+| thd | ≤ 2 % | 0.72 | no value (transient stops) | 1.20 | open |
+| bandwidth_in1 | ≥ 40 kHz | 58.4 | 3.3 (fallback) | 53.1 | open |
+| bandwidth_in2 | ≥ 40 kHz | 1.5 (fallback) | 2.2 (fallback) | 45.6 | open |
+| loop_stability, loop_sign, loop_settling, input_loop_damping | | no value (time-out) | no value (time-out) | no value (time-out) | open |
+| ripple_10k | ≤ 64 pA | 87.2 | 13.2 | 70.8 | open |
+| quiescent_power | ≤ 65 nW | 64.3 | | | met |
+| model_agreement | ≤ 3 % | no value | no value | no value | open |
+| headroom_saturation | ≥ 4 UT | no value (time-out) | no value (time-out) | 2.07 | open |
+| headroom_pin_iin1, iin2, ib1_in | ≤ 100 mV | no value (time-out) | no value (time-out) | 85.8 | open |
+| headroom_dtmos_vsg | ≤ 300 mV | no value (time-out) | no value (time-out) | 161 | open |
+| headroom_nmos_diode | ≥ 4 UT | no value (time-out) | no value (time-out) | 1.03 | open |
+| headroom_tail | ≥ 4 UT | no value (time-out) | no value (time-out) | 10.5 | open |
+| headroom_tail_slow_hot | ≥ 4 UT | | 3.72 (ss, 0.75 V, 70 C) | | open |
+| range_change_low, range_change_high | ≤ 1 % | no value (transient stops) | no value (transient stops) | 0.02, 0.0002 | open |
+| divide_transistors | ≤ 5 % | 9.67 | no value (fallback) | 14.2 | open |
+| pair_off_leakage | ≤ 10 pA | | | 5.12 | met |
 
-The drain of the input's copy of iin1 is now held at the pin's voltage by a loop of its own, which took error_high from 46.6, 50.0 and 34.6 %, divide_transistors from 113 % and model_agreement from 29.4 and 34.4 % at typical and slow_cold, and met bandwidth_in1 (copy-drain regulation note). The table comes from the sign-off run with the comparator pair drawn as 0.5/16 devices. The netlist rules keep lengths within 10 um, and the committed pair is two 0.5/8 units in series a side, the same W/L. One bench at a time on the committed circuit gave the same figures for grid_high, grid_low, headroom, loop, bandwidth, ripple, model and feedthrough, except grid_high at fast_hot, whose sweep fell back to a transient operating point and gives no figure (copy-drain regulation note). The final CI run's sign-off gives the figures of the committed circuit.
+At slow transistors, 0.75 V, 70 C the headroom bench gives pins at 84.6 mV, the largest V_SG 242 mV, the least NMOS diode 3.19 UT and vcm at 334 mV (low range) and 401 mV (high range). Both planted faults of the top miss their catch: the OTA3 fault's run stops before it gives a figure, and model_agreement has no value without its fault.
 
-Before that change, extraction moved the figures of that time against the schematic run of the same circuit before the tails layout and the larger bias capacitor (the earlier results): product_typical from 5.87 to 6.47 %, the feedthrough bounds from -10.4 / 12.5 % to -12.0 / 12.5 % (other mismatch draws), loop_stability from 78.7 to 73.4 deg, and ripple_10k from 52.2 to 58.4 pA at slow_cold, after the layout and bias changes in the layout flow note; the schematic alone now gives 41.6 pA there.
-
-The drawn cells' own rows, extracted, from `signoff run` of their configurations: bias_ib1 5.05, 5.04 and 5.18 nA (limit 4.75 to 5.25), the ota offset -0.67, -0.02 and -9.96 % (limit ±12 %), and tails_chain_match -0.67, -0.53 and -0.49 % (limit ±2 %), at typical, slow_cold and fast_hot. The feedthrough row gives the lower and upper 3-sigma bounds of 30 fixed-seed samples at typical. A run of 300 samples at slow_cold and the output offset of both ranges are in the slow_cold mismatch note (schematic), and the crossings in the crossings note (schematic). The range-selected units of the plan were built and tried but are not in the product; their note gives the figures they reached.
-
-The model rows compare the real-number model (model/muldiv.sv), built from block runs at each corner, with the top at the four full-scale points of each range; the model note gives its figures, its three attempts and its long records. The planted fault that routes iin2 into the wrong tail chain moves model_agreement to 188 to 200 % at every corner, but the sign-off counts no catch while the row misses without it, so the fault stands on the pending list. The datasheet (doc/datasheet.md) gives the divide case, the output offset, noise, the run with no reference and the curves; its runs were made on the circuit before the regulated input copy and have not been repeated, as it says.
-
-Supply current by branch at typical with zero inputs, from `tclsh sweep/branches.tcl RUN typical` on a run of `signoff sim signoff/muldiv.toml quiescent --corner typical --schematic` (one operating point of the schematic, 76.3 nA from the rail and the reference, 61.0 nW): bias master 5.00 nA, I_B1 to I_B3 15.06 nA, I_S and I_S' 10.04 nA, I_0 and I_0' 8.03 nA, vcm and vbl generators 1.00 nA, input regulation 2.01 nA, tails regulation 4.01 nA, tails PMOS diodes 15.29 nA and tail sources T1 to T3 15.31 nA. That run predates the regulated input copy, whose PMOS pair adds 0.5 nA to the input regulation; the extracted top now gives 62.0 nW (quiescent_power above).
+The bias configuration ended SIGNOFF PASS in the same run (DRC zero, LVS match, extraction, bias_ib1 within 4.75 to 5.25 nA, 30671 um²). `make signoff` stops at the first failing configuration, so ota and tails were not run there, and neither were the tests. `signoff run signoff/ota.toml` and `signoff run signoff/tails.toml` on the same cells, run while they were drawn, ended SIGNOFF PASS (the ota offset within the tightened ±3 %, 12743 um², the floating-well fault caught; tails_chain_match within ±2 %, about 33900 um²). One-OTA figures, stack mismatch and power by branch are in the OTA load stack, short-unit stacks and range change notes.
 
 ## Use
 
@@ -99,9 +90,9 @@ The bias, ota and tails cells are drawn from the kit's device generators by shor
 
 | Cell | Area | Wiring capacitance | Picture |
 |---|---|---|---|
-| bias | 20560 um² | 772 fF | doc/layout/bias.png |
+| bias | 30671 um² | not read since the redraw | doc/layout/bias.png |
 | ota | 12743 um² | 259 fF | doc/layout/ota.png |
-| tails | 17578 um² | 724 fF | doc/layout/tails.png |
+| tails | about 33900 um² | not read since the redraw | doc/layout/tails.png |
 
 Every NMOS mirror is a series stack of short units (0.25 to 0.5 um), one geometry for both ranges, typed out by circuit/stack.tcl. At fast_hot a 10 um NMOS passes 11.3 nA per square at V_GS = 0 and a 0.5 um unit 1.7 nA, so the short stacks stay out of triode down to a nanoamp. The kit's device subcircuits fill in the junction areas and perimeters (checked on one OTA device in an operating-point listing), and the schematics carry the kit's cparasitic on internal nodes as estimated wire load. Every run uses `method=gear reltol=1e-4 abstol=1e-15 rshunt=1e12`. The 1 TOhm shunts and the node guesses in the benches are there so that ngspice reaches the operating point at slow_cold. The shunts on the internal nodes of a 102-unit stack draw 30 to 70 pA, about 6.6% of a 0.5 nA copy at typical (OTA load stack note), so the low-current figures carry that simulation error; a DC bench refuses a run that fell back to a transient operating point.
 

@@ -441,6 +441,30 @@ proc measure::bilinear {points} {
 
 # Two equal, non-empty lists of numbers and a positive full scale, as
 # every comparison in percent of full scale takes them.
+# Every term of the bilinear surface through four corners of a rectangle,
+# about its centre: {constant a b product}, per unit of each axis.
+proc measure::bilinear_terms {points} {
+    set product [bilinear $points]
+    set a_values [lsort -real -unique [lmap point $points {lindex $point 0}]]
+    set b_values [lsort -real -unique [lmap point $points {lindex $point 1}]]
+    set a_half [expr {([lindex $a_values 1] - [lindex $a_values 0]) / 2.0}]
+    set b_half [expr {([lindex $b_values 1] - [lindex $b_values 0]) / 2.0}]
+    set a_mid [expr {([lindex $a_values 1] + [lindex $a_values 0]) / 2.0}]
+    set b_mid [expr {([lindex $b_values 1] + [lindex $b_values 0]) / 2.0}]
+    set constant 0.0
+    set a_term 0.0
+    set b_term 0.0
+    foreach point $points {
+        lassign [numbers bilinear_terms point $point] a b value
+        set a_sign [expr {$a > $a_mid ? 1 : -1}]
+        set b_sign [expr {$b > $b_mid ? 1 : -1}]
+        set constant [expr {$constant + $value / 4.0}]
+        set a_term [expr {$a_term + $a_sign * $value / (4.0 * $a_half)}]
+        set b_term [expr {$b_term + $b_sign * $value / (4.0 * $b_half)}]
+    }
+    return [list $constant $a_term $b_term $product]
+}
+
 proc measure::against_full_scale {caller first_name first second_name second full_scale} {
     set first [numbers $caller $first_name $first]
     set second [numbers $caller $second_name $second]
@@ -532,6 +556,74 @@ proc measure::crossing {x first second} {
         set d0 $d1
     }
     error "crossing: the curves do not cross between [lindex $x 0] and $x0"
+}
+
+# Node voltages that ngspice's wrnodev wrote, as .nodeset lines for a
+# larger circuit. The mapping pairs a block's node with the top's; a name
+# ending in a dot renames every node under that prefix. Nodes that it does
+# not name are left out.
+proc measure::node_guesses {path mapping} {
+    if {![file isfile $path]} {
+        error "node_guesses: no file $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set lines {}
+    foreach line [split $text \n] {
+        if {![regexp {^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$} $line - node value]} {
+            continue
+        }
+        foreach {from to} $mapping {
+            if {[string index $from end] eq "."} {
+                if {[string first $from $node] != 0} {
+                    continue
+                }
+                set name $to[string range $node [string length $from] end]
+            } elseif {$node eq $from} {
+                set name $to
+            } else {
+                continue
+            }
+            if {![number $value]} {
+                error "node_guesses: $path gives $node the value \"$value\""
+            }
+            lappend lines ".nodeset v($name)=$value"
+            break
+        }
+    }
+    if {![llength $lines]} {
+        error "node_guesses: $path holds no node of the mapping"
+    }
+    return $lines
+}
+
+# Where y = g(y) on the line through two trials, each a level held and the
+# level that it led to. Equal held levels give the second outcome.
+proc measure::fixed_point {held1 found1 held2 found2} {
+    foreach name {held1 found1 held2 found2} {
+        set $name [scalar fixed_point $name [set $name]]
+    }
+    if {$held2 == $held1} {
+        return $found2
+    }
+    set slope [expr {($found2 - $found1) / ($held2 - $held1)}]
+    if {abs($slope - 1) < 1e-9} {
+        error "fixed_point: the trials lie on a line of slope 1, which has no fixed point"
+    }
+    return [expr {$held2 + ($found2 - $held2) / (1 - $slope)}]
+}
+
+# One sweep from two that leave the same point in opposite directions:
+# the first reversed, then the second without its copy of that point.
+proc measure::join_outward {first second} {
+    set first [numbers join_outward first $first]
+    set second [numbers join_outward second $second]
+    if {![llength $first] || ![llength $second]} {
+        error "join_outward: both sweeps need at least their common point"
+    }
+    return [concat [lreverse $first] [lrange $second 1 end]]
 }
 
 # Pointwise product of magnitude lists over one frequency axis, the

@@ -15,22 +15,27 @@ set wr_singlescale
 set wr_vecnames
 
 * STATIC RUNS
+* Each range through the range parameter, so that the starting values of
+* the operating point follow it.
 op
 let current = i(vload)
 set low_static = $&current
 let current = v(vdd)
 set rail = $&current
-alter vrange dc = $rail
+alterparam range = 1
+reset
 op
 let current = i(vload)
 set high_static = $&current
 
 * RANGE STEPS
-* High from 2 to 4 ms, with the fixture's 1 us edges through 1 kOhm.
-alter vrange dc = 0
+* High from 2 to 4 ms, with the fixture's 1 us edges through 1 kOhm. A 20 us
+* step stopped the transient at the falling edge at slow_cold.
+alterparam range = 0
+reset
 alter @vrange[pwl] = [ 0 0 2m 0 2.001m $rail 4m $rail 4.001m 0 ]
 save i(vload) v(range)
-tran 10u 6m 0 20u
+tran 2u 6m 0 2u
 let iout = i(vload)
 let low_static = $low_static
 let high_static = $high_static

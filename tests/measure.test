@@ -466,6 +466,34 @@ test bilinear-3 {inverted product gives a negative coefficient} -body {
     measure::bilinear {{-1 -1 -2} {1 1 -2} {1 -1 2} {-1 1 2}}
 } -match near -result {-2.0 1e-12}
 
+test bilinear_terms-1 {every term of a known surface, off-centre rectangle} -body {
+    # value = 2 + 3 (a - 3) - 0.5 (b - 2) + 0.25 (a - 3)(b - 2)
+    set points {}
+    foreach a {1 5} {
+        foreach b {-2 6} {
+            lappend points [list $a $b [expr {2 + 3 * ($a - 3) - 0.5 * ($b - 2) + 0.25 * ($a - 3) * ($b - 2)}]]
+        }
+    }
+    measure::bilinear_terms $points
+} -match near -result {{2 3 -0.5 0.25} 1e-12}
+
+test bilinear_terms-2 {the same surface with its corners in another order} -body {
+    measure::bilinear_terms {{5 6 8} {1 -2 0} {5 -2 8} {1 6 -8}}
+} -match near -result {{2 3 -0.5 0.25} 1e-12}
+
+test bilinear_terms-3 {a term in b alone of either sign} -body {
+    list [measure::bilinear_terms {{-1 -1 -4} {1 -1 -4} {-1 1 4} {1 1 4}}] \
+        [measure::bilinear_terms {{-1 -1 4} {1 -1 4} {-1 1 -4} {1 1 -4}}]
+} -result {{0.0 0.0 4.0 0.0} {0.0 0.0 -4.0 0.0}}
+
+test bilinear_terms-4 {garbled value} -body {
+    measure::bilinear_terms {{-1 -1 1} {1 -1 1} {-1 1 1} {1 1 one}}
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test bilinear_terms-5 {three points fail} -body {
+    measure::bilinear_terms {{1 1 1} {1 -1 -1} {-1 1 -1}}
+} -returnCodes error -match glob -result {*need 4 points*}
+
 test bilinear-4 {three points fail} -body {
     measure::bilinear {{1 1 1} {1 -1 -1} {-1 1 -1}}
 } -returnCodes error -match glob -result {*need 4 points*}
@@ -544,6 +572,72 @@ test crossing-5 {unequal lengths} -body {
 
 test crossing-6 {garbled value} -body {
     measure::crossing {0 1} {1 -1} {0 zero}
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test node_guesses-1 {inner nodes take the top's prefix, one port is renamed} -body {
+    measure::node_guesses [file join $cases nodes.ic] {xdut. xdut.xtails. in2 iin2}
+} -result {{.nodeset v(xdut.xtails.s1_2)=0.00235123} {.nodeset v(xdut.xtails.nd1)=0.250265} {.nodeset v(iin2)=0.0599925}}
+
+test node_guesses-2 {a port is matched whole, not as a prefix} -body {
+    measure::node_guesses [file join $cases nodes.ic] {tail tail9 tail1 xdut.tail1 xota2. xdut.xota2.}
+} -result {{.nodeset v(xdut.tail1)=0.501829} {.nodeset v(xdut.xota2.n1)=2.14e-01}}
+
+test node_guesses-3 {a node that failed to solve} -body {
+    measure::node_guesses [file join $cases nodes_nan.ic] {xdut. xdut.xtails.}
+} -returnCodes error -match glob -result {*xdut.s2_88 the value "nan"*}
+
+test node_guesses-4 {nothing of the mapping in the file} -body {
+    measure::node_guesses [file join $cases nodes.ic] {xbias. xdut.xbias.}
+} -returnCodes error -match glob -result {*no node of the mapping*}
+
+test node_guesses-5 {missing file} -body {
+    measure::node_guesses [file join $cases absent.ic] {xdut. xdut.xtails.}
+} -returnCodes error -match glob -result {*no file*}
+
+test fixed_point-1 {a map of slope -0.5, as an overshooting pass} -body {
+    # g(y) = 0.2 - 0.5 y, fixed at 0.2 / 1.5
+    measure::fixed_point 0 0.2 0.2 0.1
+} -match near -result {0.13333333 1e-8}
+
+test fixed_point-2 {the trials in the other order} -body {
+    measure::fixed_point 0.2 0.1 0 0.2
+} -match near -result {0.13333333 1e-8}
+
+test fixed_point-3 {a map of slope 2 still has its fixed point} -body {
+    # g(y) = -0.1 + 2 y, fixed at 0.1
+    measure::fixed_point 0 -0.1 0.2 0.3
+} -match near -result {0.1 1e-12}
+
+test fixed_point-4 {equal held levels give the second outcome} -body {
+    measure::fixed_point 0.3 0.31 0.3 0.32
+} -match near -result {0.32 1e-12}
+
+test fixed_point-5 {slope 1 has no fixed point} -body {
+    measure::fixed_point 0 0.1 0.2 0.3
+} -returnCodes error -match glob -result {*slope 1*}
+
+test fixed_point-6 {garbled value} -body {
+    measure::fixed_point 0 0.1 x 0.3
+} -returnCodes error -match glob -result {*held2*not a number*}
+
+test join_outward-1 {sweeps up and down from 0.3 V become one falling sweep} -body {
+    measure::join_outward {0.3 0.302 0.304} {0.3 0.298 0.296 0.294}
+} -match near -result {{0.304 0.302 0.3 0.298 0.296 0.294} 1e-12}
+
+test join_outward-2 {order of the two sweeps sets the direction} -body {
+    measure::join_outward {5 4} {5 6 7}
+} -match near -result {{4 5 6 7} 1e-12}
+
+test join_outward-3 {lone common point} -body {
+    measure::join_outward {2e-9} {2e-9}
+} -match near -result {2e-9 1e-21}
+
+test join_outward-4 {missing sweep} -body {
+    measure::join_outward {} {0.3 0.298}
+} -returnCodes error -match glob -result {*common point*}
+
+test join_outward-5 {garbled value} -body {
+    measure::join_outward {0.3 0.302} {0.3 nan}
 } -returnCodes error -match glob -result {*non-numeric*}
 
 test cascade-1 {product of three magnitudes} -body {

@@ -1,6 +1,6 @@
 * loop: OTA1 return ratio broken at x, both ranges, and settling from x = 0 and x = vdd
 .include $ROOT/benches/fixture.sp
-.param range=0 kick=0 step=0 level=0
+.param range=0 kick=0
 
 vdd vdd 0 {vdd}
 iin1 0 iin1 dc 0
@@ -18,39 +18,19 @@ xota3 vcm x tail3 sum range lo 0 ota
 xoutsum sum iout 0 outsum
 
 * OPERATING POINT GUESS
-* As in the nodeset include, for this bench's own net names.
-.nodeset v(vcm)=0.2 v(vbl)=0.29 v(x)=0.2 v(xb)=0.2 v(sum)=0.2
-.nodeset v(iin1)=0.07 v(iin2)=0.07 v(ib1)=0.07 v(ib3)=0.07 v(iref)=0.5
-.nodeset v(tail1)=0.45 v(tail2)=0.45 v(tail3)=0.45
-.nodeset v(xinput.nd)=0.2 v(xtails.nd1)=0.2 v(xtails.nd2)=0.2 v(xtails.nd3)=0.2
-.nodeset v(xtails.pd1)=0.45 v(xtails.pd2)=0.45 v(xtails.pd3)=0.45
-.nodeset v(xota1.n1)=0.2 v(xota2.n1)=0.2 v(xota3.n1)=0.2
-.nodeset v(xinput.c)=0.07 v(xinput.g2)=0.25 v(xinput.cs)=0.4 v(xinput.ca)=0.17
-.nodeset v(xtails.c1)=0.07 v(xtails.g1)=0.25 v(xtails.cs1)=0.4 v(xtails.ca1)=0.17
-.nodeset v(xtails.c2)=0.07 v(xtails.g2)=0.25 v(xtails.cs2)=0.4 v(xtails.ca2)=0.17
-.nodeset v(xtails.c3)=0.07 v(xtails.g3)=0.25 v(xtails.cs3)=0.4 v(xtails.ca3)=0.17
-
-* INPUT STEPS
-* Both inputs ramp to the grid corner over 0.5 ms from zero, where the
-* operating point converges, and small steps into the four low-voltage
-* inputs at 3 ms show the damping of their local loops on the sink gates.
-* The cascode gate of the input's copy is recorded beside them; no row
-* judges it yet.
-iramp1 0 iin1 pwl(0 0 0.5m {level})
-iramp2 0 iin2 pwl(0 0 0.5m {level})
-istep1 0 iin1 pwl(0 0 3m 0 3.001m {step})
-istep2 0 iin2 pwl(0 0 3m 0 3.001m {step})
-istepb 0 ib1 pwl(0 0 3m 0 3.001m {step})
-istep3 0 ib3 pwl(0 0 3m 0 3.001m {step})
+* Replaced by the seed of this run, whose names lose the top's instance.
+.include $ROOT/benches/nodeset.sp
 
 lbreak x xb 1e12
 cbreak xb inject 1
 vinject inject 0 dc 0 ac 1
 
 * START-UP CLAMP
-* A 10 uS pull holds x at ground (kick = -1) or at the rail (kick = 1) in the
-* operating point, then dies away within about 100 us.
-bkick x 0 i = {abs(kick) * 1e-5} * (v(x) - {(kick + 1) * vdd / 2}) * exp(-time / 20u)
+* A 10 uS pull takes x to ground (kick = -1) or to the rail (kick = 1) over
+* the first 200 us and then dies away within about 100 us. Held from the
+* operating point instead, the clamp sent that operating point to the
+* transient fallback at slow_cold.
+bkick x 0 i = {abs(kick) * 1e-5} * (v(x) - {(kick + 1) * vdd / 2}) * (time < 200u ? min(time / 10u, 1) : exp(-(time - 200u) / 20u))
 
 .control
 set num_threads=1
@@ -95,27 +75,5 @@ foreach range 0 1
   end
 end
 
-* INPUT LOOPS
-foreach range 0 1
-  alterparam range = $range
-  alterparam kick = 0
-  if $range = 0
-    alterparam step = 0.4n
-    alterparam level = 4n
-  else
-    alterparam step = 4n
-    alterparam level = 40n
-  end
-  reset
-  alter lbreak = 1e-9
-  alter cbreak = 1e-18
-  tran 0.2u 4m 0 0.2u
-  let gate_in = v(xinput.nd)
-  let gate_1 = v(xtails.nd1)
-  let gate_2 = v(xtails.nd2)
-  let gate_3 = v(xtails.nd3)
-  let gate_copy = v(xinput.g2)
-  wrdata step_{$range}.dat gate_in gate_1 gate_2 gate_3 gate_copy
-end
 .endc
 .end

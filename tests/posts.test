@@ -361,6 +361,117 @@ test loop-3 {missing log fails} -body {
     post loop [folder loop3 {} {}]
 } -returnCodes error -match glob -result {*no log*}
 
+# One-pole return ratios of 1000 with the pole at 10 Hz at all six points,
+# and x runs of 2 ms that end at 0.3 V plus the given offsets (volts, range
+# 0 then 1, kick -1 then 1). A kick holds x at HELD volts from the rail.
+proc loop_runs {name log offsets {held 0.01}} {
+    set path [folder $name $log {}]
+    foreach range {0 1} {
+        foreach point {0 1 2} {
+            set handle [open [file join $path ac_${range}_$point.dat] w]
+            puts $handle " frequency re_rr im_rr"
+            for {set index 0} {$index <= 160} {incr index} {
+                set f [expr {10 ** ($index / 20.0)}]
+                set denominator [expr {1 + ($f / 10.0) ** 2}]
+                puts $handle " $f [expr {1000 / $denominator}] [expr {-1000 * $f / 10.0 / $denominator}]"
+            }
+            close $handle
+        }
+        foreach kick {0 -1 1} {
+            set offset 0.0
+            if {$kick != 0} {
+                set offset [lindex $offsets $range [expr {$kick < 0 ? 0 : 1}]]
+            }
+            set rail [expr {$kick < 0 ? $held : 0.8 - $held}]
+            set handle [open [file join $path tran_${range}_$kick.dat] w]
+            puts $handle " time vx"
+            for {set index 0} {$index <= 2000} {incr index} {
+                set t [expr {$index * 1e-6}]
+                if {$kick != 0 && $t <= 200e-6} {
+                    set value $rail
+                } else {
+                    set value [expr {0.3 + $offset}]
+                }
+                puts $handle " $t $value"
+            }
+            close $handle
+        }
+    }
+    return $path
+}
+
+test loop-4 {largest residual of any kick, in millivolts, with the margin} -setup {
+    set ::env(SIGNOFF_VDD) 0.8
+} -cleanup {
+    unset ::env(SIGNOFF_VDD)
+} -body {
+    set figures [post loop [loop_runs loop4 op_clean.log {{0.2e-3 -0.5e-3} {0.1e-3 0.3e-3}}]]
+    list [dict get $figures settle_mv] [dict get $figures return_sign] [dict get $figures phase_margin_deg]
+} -match near -result {{0.5 1 90} 0.5}
+
+test loop-5 {the worst residual in the high range is found too} -setup {
+    set ::env(SIGNOFF_VDD) 0.8
+} -cleanup {
+    unset ::env(SIGNOFF_VDD)
+} -body {
+    dict get [post loop [loop_runs loop5 op_clean.log {{0.2e-3 0.1e-3} {-0.9e-3 0.3e-3}}]] settle_mv
+} -match near -result {0.9 0.01}
+
+test loop-6 {a kick that leaves x away from the rail fails} -setup {
+    set ::env(SIGNOFF_VDD) 0.8
+} -cleanup {
+    unset ::env(SIGNOFF_VDD)
+} -body {
+    post loop [loop_runs loop6 op_clean.log {{0 0} {0 0}} 0.2]
+} -returnCodes error -match glob -result {*held x only at*}
+
+# LOOP STEPS
+
+# Sink gates that step by 10 mV at 0.5 ms and overshoot by the given
+# percentages, in range 0 then range 1, gate by gate.
+proc steps {name log percents} {
+    set path [folder $name $log {}]
+    foreach range {0 1} {
+        set handle [open [file join $path step_$range.dat] w]
+        puts $handle " time gate_in gate_1 gate_2 gate_3 gate_copy"
+        for {set index 0} {$index <= 1500} {incr index} {
+            set t [expr {$index * 1e-6}]
+            set row [list $t]
+            foreach percent [lrange [lindex $percents $range] 0 3] {
+                if {$t <= 0.5e-3} {
+                    lappend row 0.3
+                } else {
+                    lappend row [expr {0.31 + 1e-4 * $percent * exp(-($t - 0.501e-3) / 50e-6)}]
+                }
+            }
+            lappend row 0.25
+            puts $handle " [join $row { }]"
+        }
+        close $handle
+    }
+    return $path
+}
+
+test loop_steps-1 {largest overshoot of any gate in either range} -body {
+    dict get [post loop_steps [steps steps1 op_clean.log {{5 20 5 5} {5 5 35 5}}]] input_overshoot_pct
+} -match near -result {35 0.5}
+
+test loop_steps-2 {the worst in the low range is found too} -body {
+    dict get [post loop_steps [steps steps2 op_clean.log {{5 5 5 35} {20 5 5 5}}]] input_overshoot_pct
+} -match near -result {35 0.5}
+
+test loop_steps-3 {transient fallback fails} -body {
+    post loop_steps [steps steps3 op_fallback.log {{5 5 5 5} {5 5 5 5}}]
+} -returnCodes error -match glob -result {*fell back to a transient*}
+
+test loop_steps-4 {missing step data fails} -body {
+    post loop_steps [folder steps4 op_clean.log {}]
+} -returnCodes error -match glob -result {*step_0.dat*}
+
+test loop_steps-5 {missing log fails} -body {
+    post loop_steps [folder steps5 {} {}]
+} -returnCodes error -match glob -result {*no log*}
+
 # PAIR_OFF
 
 # A one-OTA netlist in the schematic's names, and one with the extracted

@@ -41,29 +41,13 @@ foreach range {0 1} {
     set settled [measure::mean $time [measure::column $reference vx] 1.9e-3 2e-3]
     foreach kick {-1 1} {
         set table [data tran_${range}_$kick]
-        set start [lindex [measure::column $table vx] 0]
+        lassign [measure::window kick [measure::column $table time] [measure::column $table vx] 150e-6 200e-6] - held
+        set start [expr {$kick < 0 ? [tcl::mathfunc::max {*}$held] : [tcl::mathfunc::min {*}$held]}]
         if {($kick < 0 && $start > 0.05) || ($kick > 0 && $start < $env(SIGNOFF_VDD) - 0.1)} {
-            error "kick $kick in range $range started x at $start V"
+            error "kick $kick in range $range held x only at $start V"
         }
         set final [measure::mean [measure::column $table time] [measure::column $table vx] 1.9e-3 2e-3]
         set residual [expr {max($residual, abs($final - $settled))}]
     }
 }
 measure::report settle_mv [expr {$residual * 1e3}]
-
-# INPUT LOOPS
-set worst 0.0
-foreach range {0 1} {
-    set table [data step_$range]
-    set time [measure::column $table time]
-    foreach gate {gate_in gate_1 gate_2 gate_3} {
-        set values [measure::column $table $gate]
-        set change [expr {[measure::mean $time $values 3.9e-3 4e-3] - [measure::mean $time $values 2.9e-3 3e-3]}]
-        set drift [expr {[measure::mean $time $values 2.9e-3 3e-3] - [measure::mean $time $values 2.5e-3 2.6e-3]}]
-        if {abs($drift) > 0.1 * abs($change)} {
-            error "$gate in range $range still moves [expr {$drift * 1e3}] mV before its step"
-        }
-        set worst [expr {max($worst, [measure::overshoot $time $values 3e-3 4e-3])}]
-    }
-}
-measure::report input_overshoot_pct $worst

@@ -25,11 +25,12 @@ set range_name {0 low 1 high}
 
 # Writes the deck from its body under benches/model, with the corner's
 # header, the cells and the parameters after its title line, runs it and
-# checks its log.
-proc simulate {name body parameters} {
+# checks its log. Files maps further path names in the body, such as
+# {$GUESS}.
+proc simulate {name body parameters {files {}}} {
     global decks root env
     set handle [open [file join $decks $body]]
-    set text [string map [list {$ROOT} $root] [read $handle]]
+    set text [string map [list {$ROOT} $root {*}$files] [read $handle]]
     close $handle
     set lines [split $text \n]
 
@@ -58,6 +59,36 @@ proc rows {path name count} {
     return $values
 }
 
+# sum where outsum puts it for each current that the core delivers into it.
+proc sum_levels {curve_current curve_sum delivered} {
+    global bias
+    lmap current $delivered {
+        set current [expr {$bias(i0) + $current}]
+        if {$current < [lindex $curve_current 0] || $current > [lindex $curve_current end]} {
+            error "model: $current A into sum lies past the outsum curve"
+        }
+        measure::interpolate $curve_current $curve_sum $current
+    }
+}
+
+# A sweep taken out from one point both ways, as one descending sweep.
+proc outward {stem name} {
+    measure::join_outward [measure::column [measure::read_table ${stem}_up.dat] $name] \
+        [measure::column [measure::read_table ${stem}_down.dat] $name]
+}
+
+# The end of each walk of the core from balance to a corner, in the order
+# (-, -), (+, -), (-, +), (+, +) of I_in1 and I_in2.
+proc corners {name} {
+    lmap corner {1 2 3 4} {
+        set table [measure::read_table core_walk_$corner.dat]
+        if {abs([lindex [measure::column $table v-sweep] end] - 1) > 1e-6} {
+            error "model: the walk to corner $corner stops short of it"
+        }
+        lindex [measure::column $table $name] end
+    }
+}
+
 proc value {path name} {
     lindex [rows $path $name 1] 0
 }
@@ -75,6 +106,7 @@ foreach range {0 1} {
     set suffix [dict get $range_name $range]
 
     simulate bias_$suffix bias.sp [dict create range $range]
+    file rename -force bias_nodes.ic bias_nodes_$suffix.ic
     foreach name {ib1 ib2 ib3 is isx i0 i0x vcm vbl pb} {
         set bias($name) [value bias.dat $name]
     }
@@ -82,14 +114,15 @@ foreach range {0 1} {
     set guess [expr {$bias(vcm) + 0.22 + 0.07 * $range}]
     simulate balance_$suffix core.sp [dict create range $range vcm $bias(vcm) \
         t1 $bias(ib1) t2_mid $bias(ib2) t2_half $fs_in t3 $bias(ib3) \
-        ix_mid 0 ix_half $fs_in vsum_mid $bias(vcm) vsum_half 0 \
+        ix_mid 0 ix_half $fs_in vsum_mid $bias(vcm) vsum_1 0 vsum_2 0 vsum_12 0 \
         tail1_guess $guess tail2_guess $guess tail3_guess $guess x_guess $bias(vcm)]
+    file rename -force core_nodes.ic core_nodes_$suffix.ic
     set core [dict create range $range vcm $bias(vcm)]
     foreach node {tail1 tail2 tail3 x} {
         dict set core ${node}_guess [value core_op.dat $node]
     }
     # Rows step I_in1 inside I_in2: (-, -), (+, -), (-, +), (+, +).
-    lassign [rows core_dc.dat tail2 4] level1 level2 level3 level4
+    lassign [corners tail2] level1 level2 level3 level4
     set tail_minus [expr {($level1 + $level2) / 2}]
     set tail_plus [expr {($level3 + $level4) / 2}]
 
@@ -97,6 +130,7 @@ foreach range {0 1} {
         ib1 $bias(ib1) ib2 $bias(ib2) ib3 $bias(ib3) vbl $bias(vbl) pb $bias(pb) \
         vt1 [dict get $core tail1_guess] vt3 [dict get $core tail3_guess] \
         vt2_mid [expr {($tail_plus + $tail_minus) / 2}] vt2_half [expr {($tail_plus - $tail_minus) / 2}]]
+    file rename -force tails_nodes.ic tails_nodes_$suffix.ic
     lassign [rows tails_dc.dat tail1 3] - t1
     lassign [rows tails_dc.dat tail3 3] - t3
     set t2 [rows tails_dc.dat tail2 3]
@@ -106,6 +140,7 @@ foreach range {0 1} {
     # The most that OTA2 and OTA3 push into sum, with T2 at full scale.
     simulate outsum_$suffix outsum.sp [dict create range $range fs_out $fs_out \
         i0 $bias(i0) i0x $bias(i0x) sum_max [expr {[lindex $t2 2] + $t3}]]
+    file rename -force outsum_nodes.ic outsum_nodes_$suffix.ic
     set output [rows outsum_dc.dat iout 5]
     set output_gain [expr {-[measure::slope [list -$fs_out 0 $fs_out] [lrange $output 0 2]]}]
     set out_min [lindex $output 3]
@@ -117,38 +152,97 @@ foreach range {0 1} {
     # the high range OTA1 runs out of tail, so x sits where the copy's
     # curve meets the current that the core returns, not at a level that
     # either block sets alone.
-    set sweep [dict create x_start [expr {$bias(vcm) + 0.15}] x_stop 0.02 x_step -0.002]
-    simulate input_$suffix input.sp [dict merge $sweep [dict create range $range \
-        fs_in $fs_in is $bias(is) vcm $bias(vcm) vbl $bias(vbl) pb $bias(pb)]]
-    simulate xload_$suffix xload.sp [dict merge $sweep $core [dict create \
-        t1 $t1 t2 [lindex $t2 1] t3 $t3 vsum $sum_mid]]
-    set table [measure::read_table xload.dat]
-    set x [measure::column $table v-sweep]
-    set returned [measure::column $table returned]
-    set copy [rows input_dc.dat copy [expr {2 * [llength $x]}]]
-    foreach side {minus plus} half [list [lrange $copy 0 [llength $x]-1] [lrange $copy [llength $x] end]] {
+    set x_mid [expr {0.02 + 0.002 * round(($bias(vcm) - 0.02) / 0.002)}]
+    set x_high [expr {$x_mid + 0.15}]
+    set input [dict create range $range fs_in $fs_in is $bias(is) vbl $bias(vbl) pb $bias(pb)]
+    simulate input_$suffix input.sp [dict merge $input \
+        [dict create side 0 x_from $x_mid x_to $x_mid x_by 0.002]]
+    file rename -force input_ac.dat input_balance_ac.dat
+    file rename -force input_nodes.ic input_nodes_$suffix.ic
+    set load [dict merge $core [dict create t1 $t1 t2 [lindex $t2 1] t3 $t3 vsum $sum_mid]]
+    foreach direction {up down} end [list $x_high 0.02] by {0.002 -0.002} {
+        set sweep [dict create x_from $x_mid x_to $end x_by $by]
+        simulate xload_${suffix}_$direction xload.sp [dict merge $load $sweep]
+        file rename -force xload.dat xload_$direction.dat
+        foreach side {minus plus} sign {-1 1} {
+            simulate input_${suffix}_${side}_$direction input.sp \
+                [dict merge $input $sweep [dict create side $sign]]
+            file rename -force input_dc.dat input_${side}_$direction.dat
+        }
+    }
+    set x [outward xload v-sweep]
+    if {abs([lindex $x 0] - $x_high) > 1e-6 || abs([lindex $x end] - 0.02) > 1e-6} {
+        error "model: the x sweep runs from [lindex $x 0] to [lindex $x end] V"
+    }
+    set returned [outward xload returned]
+    foreach side {minus plus} {
+        set half [outward input_$side copy]
+        if {[llength $half] != [llength $x]} {
+            error "model: input_$side holds [llength $half] points of copy, expected [llength $x]"
+        }
         set demand [lmap value $half {expr {$value - $bias(isx)}}]
         set x_$side [measure::crossing $x $demand $returned]
         set drive_$side [measure::interpolate [lreverse $x] [lreverse $demand] [set x_$side]]
     }
     set input_gain [expr {($drive_plus - $drive_minus) / (2 * $fs_in)}]
 
-    simulate core_$suffix core.sp [dict merge $core [dict create t1 $t1 t3 $t3 \
+    # CORE
+    # sum starts where outsum puts it for the full-scale product of each
+    # sign. The core then delivers less than that, at fast_hot by a quarter
+    # in the low range, and the load copies lose current in triode at the
+    # lower sum level. The second pass holds sum where outsum puts it for
+    # the current of the first, which overshoots by about half, so the third
+    # takes the secant through the first two at each corner.
+    set table [measure::read_table outsum_curve.dat]
+    set curve_current [lmap index [measure::column $table v-sweep] {
+        measure::interpolate {-1.25 -1 0 1 2} [list [expr {$bias(i0) - 1.25 * $fs_out}] \
+            [expr {$bias(i0) - $fs_out}] $bias(i0) [expr {$bias(i0) + $fs_out}] \
+            [expr {$bias(i0) + [lindex $t2 2] + $t3}]] $index
+    }]
+    set curve_sum [measure::column $table sum]
+    set core_sweep [dict merge $core [dict create t1 $t1 t3 $t3 \
         t2_mid [expr {([lindex $t2 2] + [lindex $t2 0]) / 2}] \
         t2_half [expr {([lindex $t2 2] - [lindex $t2 0]) / 2}] \
         ix_mid [expr {($drive_plus + $drive_minus) / 2}] \
-        ix_half [expr {($drive_plus - $drive_minus) / 2}] \
-        vsum_mid [expr {($sum_minus + $sum_plus) / 2}] \
-        vsum_half [expr {($sum_minus - $sum_plus) / 2}]]]
+        ix_half [expr {($drive_plus - $drive_minus) / 2}]]]
+    set levels [sum_levels $curve_current $curve_sum \
+        [list [expr {-$fs_out}] $fs_out $fs_out [expr {-$fs_out}]]]
+    for {set pass 1} {$pass <= 3} {incr pass} {
+        lassign [measure::bilinear_terms [lmap u {-1 1 -1 1} v {-1 -1 1 1} level $levels {
+            list $u $v $level
+        }]] level_mid level_1 level_2 level_12
+        simulate core_${suffix}_$pass core.sp [dict merge $core_sweep [dict create \
+            vsum_mid $level_mid vsum_1 $level_1 vsum_2 $level_2 vsum_12 $level_12]]
+        set delivered [corners sum]
+        set held($pass) $levels
+        set found($pass) [sum_levels $curve_current $curve_sum $delivered]
+        if {$pass == 1} {
+            set levels $found(1)
+        } else {
+            set levels [lmap held1 $held(1) found1 $found(1) held2 $held(2) found2 $found(2) {
+                measure::fixed_point $held1 $found1 $held2 $found2
+            }]
+        }
+    }
+    set sum_moved [tcl::mathfunc::max {*}[lmap level $held(3) outcome $found(3) {
+        expr {abs($outcome - $level)}
+    }]]
     set points {}
     foreach x [list $drive_minus $drive_plus $drive_minus $drive_plus] \
             tail [list [lindex $t2 0] [lindex $t2 0] [lindex $t2 2] [lindex $t2 2]] \
-            value [rows core_dc.dat sum 4] {
+            value $delivered {
         lappend points [list $x $tail $value]
     }
-    set core_gain [expr {-$t1 * [measure::bilinear $points]}]
+    lassign [measure::bilinear_terms $points] core_centre core_drive core_tail core_product
+    set core_gain [expr {-$t1 * $core_product}]
 
+    # The OTA2 and OTA3 outputs cancel their tails only as far as their
+    # loads match at the sum level, so the core passes some of each input
+    # alone and an offset. Outsum adds its own offset at I_0.
     set gain($range) [expr {$output_gain * $core_gain * $input_gain * $chain2_gain / $chain1_gain}]
+    set feed1($range) [expr {-$output_gain * $core_drive * $input_gain * $bias(ib1)}]
+    set feed2($range) [expr {-$output_gain * $core_tail * $chain2_gain}]
+    set offset($range) [expr {[lindex $output 1] - $output_gain * $core_centre}]
     set minimum($range) $out_min
     set maximum($range) $out_max
     set divisor($range) $bias(ib1)
@@ -157,8 +251,9 @@ foreach range {0 1} {
     # The iin1 path (input block, OTA1 into OTA2 and OTA3, outsum) and the
     # iin2 path (chain 2, OTA2, outsum) in cascade; the slower sets the pole.
     set frequency [measure::column [measure::read_table outsum_ac.dat] frequency]
-    foreach name {input tails core_in1 core_in2 outsum} {
-        set magnitude($name) [measure::column [measure::read_table ${name}_ac.dat] transfer]
+    foreach name {input tails core_in1 core_in2 outsum} path {
+            input_balance_ac.dat tails_ac.dat core_in1_ac.dat core_in2_ac.dat outsum_ac.dat} {
+        set magnitude($name) [measure::column [measure::read_table $path] transfer]
     }
     set in1_hz [measure::corner_frequency $frequency \
         [measure::cascade $magnitude(input) $magnitude(core_in1) $magnitude(outsum)]]
@@ -170,21 +265,34 @@ foreach range {0 1} {
             chain2_gain $chain2_gain chain3_gain [expr {$t3 / $bias(ib3)}] \
             core_gain $core_gain output_gain $output_gain x_minus $x_minus x_plus $x_plus \
             x_drive_minus $drive_minus x_drive_plus $drive_plus \
-            in1_path_hz $in1_hz in2_path_hz $in2_hz] {
+            in1_path_hz $in1_hz in2_path_hz $in2_hz sum_moved_mv [expr {1000 * $sum_moved}]] {
         measure::report ${name}_$suffix $value
     }
 }
 
 # TRANSISTORS
 # The whole macro at (+-FS, +-FS) of each range, in the order of the points
-# file below.
+# file below. The top starts from every node that the block runs solved at
+# zero input: Newton from the top's usual guesses on a few dozen nodes
+# fails at slow_cold, because it needs the inner nodes of the long stacks.
 set quadrants {pp 1 1 pn 1 -1 np -1 1 nn -1 -1}
 set transistors {}
 set model_points {}
 foreach range {0 1} {
     set fs_in [dict get $full_scale_in $range]
     set suffix [dict get $range_name $range]
-    simulate top_$suffix top.sp [dict create range $range fs_in $fs_in]
+    set guesses [concat \
+        [measure::node_guesses bias_nodes_$suffix.ic {xdut. xdut.xbias. iref iref vcm xdut.vcm vbl xdut.vbl lo xdut.lo}] \
+        [measure::node_guesses tails_nodes_$suffix.ic {xdut. xdut.xtails. in1 ib1 in2 iin2 in3 xdut.ib3}] \
+        [measure::node_guesses input_nodes_$suffix.ic {xdut. xdut.xinput. pin iin1}] \
+        [measure::node_guesses core_nodes_$suffix.ic {xota1. xdut.xota1. xota2. xdut.xota2. xota3. xdut.xota3.
+            x xdut.x tail1 xdut.tail1 tail2 xdut.tail2 tail3 xdut.tail3}] \
+        [measure::node_guesses outsum_nodes_$suffix.ic {xdut. xdut.xoutsum. sum xdut.sum}]]
+    set handle [open top_guess_$suffix.sp w]
+    puts $handle [join $guesses \n]
+    close $handle
+    simulate top_$suffix top.sp [dict create range $range fs_in $fs_in] \
+        [list {$GUESS} [file join [pwd] top_guess_$suffix.sp]]
     foreach {name sign1 sign2} $quadrants {
         set path top_$name.dat
         set table [measure::read_table $path]
@@ -210,6 +318,9 @@ set overrides {}
 foreach range {0 1} {
     set suffix [dict get $range_name $range]
     dict set overrides gain_$suffix $gain($range)
+    dict set overrides feed1_$suffix $feed1($range)
+    dict set overrides feed2_$suffix $feed2($range)
+    dict set overrides offset_$suffix $offset($range)
     dict set overrides pole_${suffix}_hz $pole($range)
     dict set overrides out_min_$suffix $minimum($range)
     dict set overrides out_max_$suffix $maximum($range)

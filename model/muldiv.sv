@@ -4,6 +4,12 @@
 module muldiv #(
     parameter real gain_low,        // I_out per I_in1*I_in2/I_B1
     parameter real gain_high,
+    parameter real feed1_low,       // I_out per I_in1/I_B1 alone, A
+    parameter real feed1_high,
+    parameter real feed2_low,       // I_out per I_in2 alone
+    parameter real feed2_high,
+    parameter real offset_low,      // I_out with no input, A
+    parameter real offset_high,
     parameter real pole_low_hz,
     parameter real pole_high_hz,
     parameter real out_min_low,     // A
@@ -28,12 +34,15 @@ module muldiv #(
         clamp = value < low ? low : value > high ? high : value;
     endfunction
 
-    real gain, pole_hz, out_min, out_max;
+    real gain, feed1, feed2, offset, pole_hz, out_min, out_max;
     real ratio, target;
 
     // RANGE
     always @* begin
         gain    = range ? gain_high : gain_low;
+        feed1   = range ? feed1_high : feed1_low;
+        feed2   = range ? feed2_high : feed2_low;
+        offset  = range ? offset_high : offset_low;
         pole_hz = range ? pole_high_hz : pole_low_hz;
         out_min = range ? out_min_high : out_min_low;
         out_max = range ? out_max_high : out_max_low;
@@ -48,7 +57,8 @@ module muldiv #(
             ratio = clamp(iin1 / ib1_in, -1.0, 1.0);
         else
             ratio = iin1 > 0.0 ? 1.0 : iin1 < 0.0 ? -1.0 : 0.0;
-        target = clamp(gain * ratio * iin2, out_min, out_max);
+        target = clamp(gain * ratio * iin2 + feed1 * ratio + feed2 * iin2 + offset,
+                       out_min, out_max);
     end
 
     // OUTPUT POLE

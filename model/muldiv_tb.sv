@@ -4,6 +4,12 @@
 module muldiv_tb #(
     parameter real gain_low,
     parameter real gain_high,
+    parameter real feed1_low,
+    parameter real feed1_high,
+    parameter real feed2_low,
+    parameter real feed2_high,
+    parameter real offset_low,
+    parameter real offset_high,
     parameter real pole_low_hz,
     parameter real pole_high_hz,
     parameter real out_min_low,
@@ -23,6 +29,9 @@ module muldiv_tb #(
 
     muldiv #(
         .gain_low(gain_low), .gain_high(gain_high),
+        .feed1_low(feed1_low), .feed1_high(feed1_high),
+        .feed2_low(feed2_low), .feed2_high(feed2_high),
+        .offset_low(offset_low), .offset_high(offset_high),
         .pole_low_hz(pole_low_hz), .pole_high_hz(pole_high_hz),
         .out_min_low(out_min_low), .out_max_low(out_max_low),
         .out_min_high(out_min_high), .out_max_high(out_max_high),

@@ -17,8 +17,9 @@ if {![llength $runs]} {
 }
 file mkdir $out
 
-set names {gain_low gain_high pole_low_hz pole_high_hz out_min_low out_max_low
-    out_min_high out_max_high ib1_low ib1_high step_s}
+set names {gain_low gain_high feed1_low feed1_high feed2_low feed2_high offset_low
+    offset_high pole_low_hz pole_high_hz out_min_low out_max_low out_min_high
+    out_max_high ib1_low ib1_high step_s}
 
 # MODEL PARAMETERS
 proc parameters {log} {

@@ -14,7 +14,8 @@ set pi [expr {acos(-1.0)}]
 # HELPERS
 
 set figures {
-    gain_low 0.5 gain_high 2.0 pole_low_hz 1e6 pole_high_hz 1e6
+    gain_low 0.5 gain_high 2.0 feed1_low 0 feed1_high 0 feed2_low 0 feed2_high 0
+    offset_low 0 offset_high 0 pole_low_hz 1e6 pole_high_hz 1e6
     out_min_low -4e-9 out_max_low 4e-9 out_min_high -50e-9 out_max_high 50e-9
     ib1_low 5e-9 ib1_high 50e-9 step_s 1e-6
 }
@@ -79,6 +80,16 @@ test model-3 {output clips at each end of its range} -body {
 test model-4 {I_in1 beyond the divisor stops at the divisor} -body {
     points [build {}] {{0 10e-9 2e-9} {0 -10e-9 2e-9}}
 } -match near -result {{1e-9 -1e-9} 1e-14}
+
+test model-12 {each range adds its own single-input terms and offset} -body {
+    set image [build {feed1_low 0.1e-9 feed2_low -0.05 offset_low 0.02e-9
+        feed1_high 3e-9 feed2_high 0.02 offset_high -1e-9}]
+    points $image {{0 4e-9 4e-9} {0 -4e-9 4e-9} {0 4e-9 -4e-9} {0 0 0} {1 20e-9 -10e-9}}
+} -match near -result {{1.50e-9 -1.86e-9 -1.30e-9 0.02e-9 -8.0e-9} 1e-14}
+
+test model-13 {an input term sums before the output clips} -body {
+    points [build {offset_high 20e-9}] {{1 40e-9 40e-9} {1 -40e-9 40e-9}}
+} -match near -result {{50e-9 -44e-9} 1e-13}
 
 # POLE
 

@@ -30,6 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+wrnodev bias_nodes.ic
 let ib1 = i(vib1)
 let ib2 = i(vib2)
 let ib3 = i(vib3)

@@ -5,38 +5,49 @@ vbl vbl 0 {vbl}
 vpb pb 0 {pb}
 
 * PIN DRIVE
-* I_S from the bias cell plus the input, stepped by the index from minus
-* to plus full scale, through the bench sensor.
-vindex index 0 0
-bpin 0 pin i = {is} + v(index) * {fs_in}
+* I_S from the bias cell plus the input at side times full scale, through
+* the bench sensor.
+bpin 0 pin i = {is + side * fs_in}
 isignal 0 pin dc 0 ac 1
 rsense pin 0 1g
 csense pin 0 100f
 
 * X
-* Swept from near ground to above vcm, so that the copy's own curve can be
-* crossed with the current that the OTA core returns into x.
-vx x 0 {vcm}
-.csparam x_start={x_start}
-.csparam x_stop={x_stop}
-.csparam x_step={x_step}
+* Swept from balance to near ground or to above vcm, so that the copy's
+* own curve can be crossed with the current that the OTA core returns into
+* x. Every sweep is a run of its own: a second sweep in one run starts
+* from the end of the first, and at slow_cold that lost the operating
+* point at its first point.
+vx x 0 {x_from}
+.csparam x_from={x_from}
+.csparam x_to={x_to}
+.csparam x_by={x_by}
 
 * OPERATING POINT
-* As in the core: 1e-15 A ends the swept operating points in NaN.
-.options abstol=1e-14
-.nodeset v(xdut.nd)={0.2 + 0.07 * range} v(pin)={0.07 + 0.02 * range}
+* As in the core: 1e-15 A ends the swept operating points in NaN. The
+* guesses are the top's levels at typical with zero input, for every node
+* but the stack units. Up to 400 Newton iterations a point, because the
+* 100-unit stacks can take more than the default 50 in weak inversion, and
+* the gmin and source stepping that follow failed at the full-scale point
+* at slow_cold.
+.options abstol=1e-14 itl1=400 itl2=400
+.nodeset v(pin)={0.060 + 0.015 * range} v(xdut.nd)={0.250 + 0.105 * range} v(xdut.c)={0.060 + 0.015 * range}
+.nodeset v(xdut.g2)={0.225 + 0.113 * range} v(xdut.cs)={0.379 + 0.081 * range} v(xdut.ca)={0.149 + 0.092 * range}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vx)
-dc vx $&x_start $&x_stop $&x_step vindex -1 1 2
-let copy = -i(vx)
-wrdata input_dc.dat copy
+op
+wrnodev input_nodes.ic
 
 ac dec 10 1 10meg
 let transfer = mag(i(vx))
 wrdata input_ac.dat transfer
+
+dc vx $&x_from $&x_to $&x_by
+let copy = -i(vx)
+wrdata input_dc.dat copy
 .endc
 .end

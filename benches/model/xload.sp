@@ -15,24 +15,30 @@ it3 vdd tail3 {t3}
 vsum sum 0 {vsum}
 
 * X
-vx x 0 {vcm}
-.csparam x_start={x_start}
-.csparam x_stop={x_stop}
-.csparam x_step={x_step}
+* Swept from balance one way in each run. A sweep that started 0.15 V
+* above vcm left the starved load branches at points where Newton, gmin
+* and source stepping all failed.
+vx x 0 {x_from}
+.csparam x_from={x_from}
+.csparam x_to={x_to}
+.csparam x_by={x_by}
 
 * OPERATING POINT
-.options abstol=1e-14
+.options abstol=1e-14 itl1=400 itl2=400
 .nodeset v(tail1)={tail1_guess} v(tail2)={tail2_guess} v(tail3)={tail3_guess}
-* The load diodes as in the top's guesses: without them the first point,
-* 0.15 V above vcm, left a singular matrix in OTA3's load at typical.
-.nodeset v(xota1.n1)={0.2 - 0.05 * range} v(xota2.n1)={0.2 - 0.05 * range} v(xota3.n1)={0.2 - 0.05 * range}
+* The OTA nodes take the top's levels at typical with zero input. Without
+* a guess on the load diodes a sweep from 0.15 V above vcm left a singular
+* matrix in OTA3's load.
+.nodeset v(xota1.n1)={0.216 + 0.087 * range} v(xota2.n1)={0.214 + 0.089 * range} v(xota3.n1)={0.216 + 0.087 * range}
+.nodeset v(xota1.sl)={0.501 - 0.325 * range} v(xota2.sl)={0.501 - 0.326 * range} v(xota3.sl)={0.501 - 0.326 * range}
+.nodeset v(xota1.sh)={0.247 + 0.301 * range} v(xota2.sh)={0.247 + 0.301 * range} v(xota3.sh)={0.247 + 0.301 * range}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vx)
-dc vx $&x_start $&x_stop $&x_step
+dc vx $&x_from $&x_to $&x_by
 let returned = i(vx)
 wrdata xload.dat returned
 .endc

@@ -2,9 +2,12 @@
 
 The model in model/muldiv.sv forms
 
-    I_out = gain · clamp(I_in1/I_B1, −1, 1) · I_in2, clamped to [out_min, out_max], through one pole
+    r = clamp(I_in1/I_B1, −1, 1)
+    I_out = gain · r · I_in2 + feed1 · r + feed2 · I_in2 + offset, clamped to [out_min, out_max], through one pole
 
 with one set of figures for each range, chosen by the range pin. I_B1 is whatever enters ib1_in. ib1_out gives the bias cell's I_B1, so tying the two makes the multiplier and driving ib1_in makes the divider. The ratio stops at ±1 because OTA1 can sink no more than its tail, and the pole is applied as the exact step response of one pole at every update (step_s). Every figure is a parameter without a default, so a missing one stops the elaboration.
+
+The terms in I_in1 alone, in I_in2 alone and the offset are there because OTA2 and OTA3 cancel their tails only as far as their short-unit loads match at the sum level. On the short-unit core the transistors pass about 3% of I_in2 alone in the low range, and no single gain comes within 6.3% of full scale of them at typical (attempts below).
 
 ## Figures from the block runs
 
@@ -13,11 +16,65 @@ The command bench `model` (benches/model.tcl) runs at each corner. It never fits
 - bias: output currents with each output held near its level in the top, vcm, vbl and the master gate voltage;
 - OTA core at nominal tails: the tail node levels;
 - tails: T1/I_B1 for chain 1 and the slope of T2 over ±FS of I_in2 for chain 2, with the tails held at those levels;
-- outsum: the slope of I_out over ±FS of the product, the class-A limit (diode current zero, which gives out_max) and the output when OTA2 and OTA3 push all of T2 + T3 into sum (out_min);
+- outsum: the slope of I_out over ±FS of the product, the output at I_0 alone, the class-A limit (diode current zero, which gives out_max), the output when OTA2 and OTA3 push all of T2 + T3 into sum (out_min), and the sum level against the current into it;
 - input block and core, each against a swept x: x sits where the copy's current meets the current that OTA1 returns, which gives the net drive into x at ±FS of I_in1;
-- OTA core with those drives and tails, three ota instances with OTA1 fed back on x and sum held at the outsum level for each sign of the product: the coefficient of the product term over the four corners.
+- OTA core with those drives and tails, three ota instances with OTA1 fed back on x and sum held where outsum puts it for the current that the core delivers at each corner: all four terms of the bilinear surface through the four corners.
 
-The gain is the product of these gains, divided by chain 1's. The pole is the −3 dB point of the slower of the two block cascades in AC (input block, core and outsum for iin1, chain 2, core and outsum for iin2), with the other input at half scale as in the bandwidth bench.
+The gain is the product of the block gains, divided by chain 1's. With the core's terms per ampere of drive into x (c_x) and of T2 (c_T) and its current at the centre (c_0):
+
+| Figure | From the block runs |
+|---|---|
+| feed1 | −output_gain · c_x · input_gain · I_B1 |
+| feed2 | −output_gain · c_T · chain2_gain |
+| offset | outsum output at I_0 alone − output_gain · c_0 |
+
+The pole is the −3 dB point of the slower of the two block cascades in AC (input block, core and outsum for iin1, chain 2, core and outsum for iin2), with the other input at half scale as in the bandwidth bench.
+
+### Operating points
+
+Every block deck and the top must reach a true DC operating point, and the bench refuses any log that shows the transient fallback. On the short-unit core this needed three changes:
+
+- The tails, input and core decks take the short-unit core's node levels as guesses (the top's levels at typical with zero input), where they had the landed blocks' levels.
+- Each x sweep starts at balance and runs one way, in an ngspice run of its own. A sweep from 0.15 V above vcm found points in the starved load branches where Newton, gmin and source stepping all failed, and a second sweep in the same run starts from the end of the first, which lost the first point at slow_cold.
+- The top starts from every node that the block runs solved at zero input, mapped onto its instances (bias, tails, input, the three OTAs, outsum). From benches/nodeset.sp the top fell back to a transient in the high range even at typical.
+
+The core passes hold sum where outsum puts it. The first holds it at outsum's level for the full-scale product of each sign, the second at the level for the current that the first delivered, and the third at the secant of the first two at each corner, because the second overshoots by about half. sum_moved_mv is what a fourth pass would still move sum by.
+
+## Agreement on the short-unit core
+
+The bench runs the top (fixture, bias, ota and tails extracted, input and outsum schematic) at the four full-scale points of each range and the model in Icarus at the same points. The figure is the worst difference in percent of that range's full scale. The gain floor is the least worst difference that a gain-only model would reach at those four points.
+
+Runs of `signoff sim signoff/muldiv.toml model --corner CORNER`, one corner at a time, every operating point a DC one:
+
+| Corner | Low range (% of FS) | High range (% of FS) | fullscale_error_pct | Gain floor, low / high | divide_error_pct | sum_moved_mv, low / high |
+|---|---|---|---|---|---|---|
+| typical | 0.48 | −0.33 | 0.48 | 6.29 / 3.45 | 17.2 | 0.0004 / 0.00002 |
+
+| Figure | typical |
+|---|---|
+| gain_low, gain_high | 0.9886, 0.9650 |
+| feed1_low, feed1_high (nA) | −0.091, −0.667 |
+| feed2_low, feed2_high | −0.0327, −0.0143 |
+| offset_low, offset_high (nA) | −0.040, −0.059 |
+| pole_low_hz, pole_high_hz | 10679, 44088 |
+
+### Attempts
+
+Attempts 1 and 2 are runs of benches/model.tcl outside signoff, with the same extracted netlists and the corner's models, temperature and supply written out by hand. Attempt 3 is the present bench.
+
+1. Gain-only model, every deck at a DC operating point: 7.95% at typical (low range; 3.88% high) and 8.26% at slow_cold (3.79% high). The top's four low-range points at typical (2.864, −3.097, −3.213 and 3.267 nA at (+, +), (+, −), (−, +) and (−, −)) hold a product term of 3.110 nA, which the block gain matches within 0.3%, and besides it −0.130 nA in I_in2 alone, −0.072 nA in I_in1 alone and −0.045 nA of offset. No gain absorbs them, hence the floor of 6.3%.
+2. The single-input terms and the offset from the core's four points, sum held at outsum's level for the full-scale product of each sign: 0.51% at typical and 7.96% at fast_hot (low range; 1.14% high). At fast_hot in the low range the core delivered 2.13 nA at (+, +) with sum held at 0.0895 V, the level for 3.2 nA, and the top gave 2.37 nA. The load copies on sum lose current in triode at that level.
+3. sum held where outsum puts it for the current that the core delivers, in three passes: the figures of the table above.
+
+## Planted fault
+
+tests/faults/iin2_wrong_chain.patch wires iin2 to chain 3's input and I_B3 to chain 2's, which inverts the product in the top. The block runs do not include circuit/muldiv.spice, so the model keeps its figures and fullscale_error_pct measures the inversion. signoff sim has no option to apply a fault, so we ran `signoff sim signoff/muldiv.toml model` on a patched copy of the project:
+
+FAULT_TABLE
+
+## Earlier circuits
+
+### Landed blocks
 
 Figures from `make model` (signoff sim of the model bench at the three corners, extracted bias, ota and tails, schematic input and outsum):
 
@@ -33,7 +90,7 @@ Figures from `make model` (signoff sim of the model bench at the three corners, 
 
 The iin2 path sets the pole in every case. The high-range poles lie within 4% of bandwidth_in2 of the top (16.9, 18.5 and 15.1 kHz in the results table of the readme).
 
-## Agreement with the transistors
+### Agreement with the transistors
 
 The same bench runs the top (fixture and node guesses of the other benches, true DC operating points only) at the four full-scale points of each range and the model in Icarus at the same points. The figure is the worst difference in percent of that range's full scale. The gain floor is the least worst difference that any single gain would reach at those four points, and says what the model's form can do at all.
 
@@ -49,7 +106,7 @@ model_agreement (3%) is met in the low range at typical and slow_cold and missed
 - Low range at fast_hot. The OTA load mirrors copy in triode at the low-current edge, and their leakage adds about +0.3 nA to the output whatever the sign of the product (fast_hot note). The floor is 12%. The gain from the blocks (0.626) is also 14% under the gain that reaches the floor (0.727), and we have not traced that part.
 - Divide case. The model's quotient is high by its high-range gain (27.7% at typical). On the transistors the same offset into x roughly doubles the quotient at I_in1 = 10 nA (divide_transistors, 113% at typical), which the model does not show.
 
-## Attempts
+### Attempts
 
 1. x held at vcm in the input run and sum at the outsum balance level in the core run (a draft of the bench, typical only): gain_low 1.016, low range 5.8% at typical. At full scale x sits about 55 mV above or below vcm, which the copy into x feels, and sum moves by 20 to 50 mV under the OTA2 and OTA3 outputs.
 2. x held at the levels that the core reaches at nominal ±FS drive, sum at the outsum level for each sign of the product (first committed version of the bench): typical 2.77% low and 32.1% high, slow_cold 2.63% and 36.6%, fast_hot −26.8% and 26.7%. In the high range the core then ran OTA1 past its tail (x at −0.14 V) where the top holds x at 0.14 V.
@@ -57,11 +114,11 @@ model_agreement (3%) is met in the low range at typical and slow_cold and missed
 
 The remaining misses need a different form, with an offset term on I_in1 and one on the output per range. The specification's model has gain, saturation and one pole, so we did not add them.
 
-## Planted fault
+### Planted fault
 
 tests/faults/iin2_wrong_chain.patch wires iin2 to chain 3's input and I_B3 to chain 2's, which inverts the product. On a patched copy (`signoff sim signoff/muldiv.toml model` at the three corners) fullscale_error_pct goes to 283.9, 286.1 and 261.3% at typical, slow_cold and fast_hot, against 29.4, 34.4 and 22.8% without it. The sign-off does not count it as caught, because model_agreement already fails without the fault, so it stands in the pending list until the row holds.
 
-## After the regulated input copy
+### After the regulated input copy
 
 With the input's copy drain held at the pin (copy-drain regulation note), the model bench of `signoff run signoff/muldiv.toml` (bias, ota and tails extracted) gives:
 
@@ -74,6 +131,8 @@ With the input's copy drain held at the pin (copy-drain regulation note), the mo
 The high range no longer carries the offset into x, so its gain floor falls from 18 to 22% to 2.1 to 4.0%, and the gain from the blocks lands within 1.1% of full scale of the best single gain at typical and slow_cold. model_agreement still misses: by 0.23 and 0.70% of full scale at typical and slow_cold, and at fast_hot through the low range's load leakage. The tables above and the records below are from the circuit before this change, and were not repeated. The planted fault now moves the figure to 188 to 200%.
 
 ## Long records
+
+These records were taken on the landed blocks with the gain-only model, and have not been rerun on the short-unit core.
 
 `make linearity` maps both inputs from −2 to +2 times full scale in 81 steps each, in each range, on the model at each corner. Inside full scale the map is bilinear by construction, so its worst error is the gain error alone: 1.65, 0.33 and −35.8% of full scale in the low range and −27.3, −27.5 and 16.9% in the high range (typical, slow_cold, fast_hot). At I_in2 = FS/2 the output leaves the law once |I_in1| passes I_B1 (first map points 5.2 and 52 nA, and 5.4 and 50 nA at fast_hot). Over the map the output runs from −7.9 to 4.0 nA in the low range and from −102 to 40 nA in the high range at typical. The positive limit is the class-A limit of outsum. The map says nothing about the shape error of the transistors, which grid_low and grid_high measure.
 

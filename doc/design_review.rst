@@ -269,8 +269,13 @@ into the core before it was built.
        from ngspice's transient fallback, and its post accepted it.
      - serious
      - The loop post refuses a fallback operating point, as the DC benches
-       do.
-     - The loop bench at three corners; tests loop-1 to loop-3.
+       do. Every bench on the top now starts from a seed solved at its own
+       corner, and the settling runs pull x to the rail in the transient
+       instead of holding it there in the operating point, which fell back
+       at slow_cold.
+     - The loop and loop_steps benches at three corners; tests loop-1 to
+       loop-6 and loop_steps-1 to loop_steps-5. The sign test itself is
+       open at typical and fast_hot (loop sign note).
    * - R23
      - A range change with a 1 us edge through 1 kOhm stopped the transient
        about 86 us later at slow_cold ('timestep too small', node iref).
@@ -371,7 +376,10 @@ The faults are below.
        stopped at 0.82 ms.
      - serious
      - The hold now draws through a copy of the master, which cleared
-       typical and fast_hot. slow_cold is open, listed with its rows.
+       typical and fast_hot. At slow_cold the bench now starts from a
+       seeded DC operating point and steps at 2 us, and its transient runs
+       through both edges (0.0135% and 0.0005%, seeded schematic run of
+       input and outsum with the other cells extracted).
      - range_change_low and range_change_high at every corner.
    * - R33
      - vcm mismatch, 30 seeds at ss, 0.75 V: sigma 12.7 mV at 70 C (6 of 30

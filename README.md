@@ -34,35 +34,36 @@ OTA1, tailed by I_B1 and fed back on itself, is a current-controlled grounded re
 
 ## Results
 
-Figures from the sign-off run inside `.ci/run` on a clean clone of the committed circuit (bias, ota and tails extracted from their layouts, input and outsum from their schematics). That run ended SIGNOFF FAIL: 3 of 27 rows passed, and most of the rest have no value at one or more corners, because their operating point fell back to a transient or their bench ran past the sign-off's 30-minute limit (operating points in the high range note). After it the bandwidth post was made to refuse a transient-fallback operating point and signoff/pending was rewritten from its report, so a run of the committed sources has not yet been seen to end OPEN. Typical is tt, 0.8 V, 27 C, slow_cold ss, 0.75 V, 0 C, and fast_hot ff, 0.85 V, 70 C.
+Figures from the sign-off run inside `.ci/run` on a clean clone of commit ff7a001 (bias, ota and tails extracted from their layouts, input and outsum from their schematics). Every bench on the top started from a seed solved at its own corner (operating points on the short-unit core note), so every figure below comes from a DC operating point. Commits after ff7a001 change only documents and the reasons on signoff/pending, not its rows. Typical is tt, 0.8 V, 27 C, slow_cold ss, 0.75 V, 0 C, and fast_hot ff, 0.85 V, 70 C. Misses stand on signoff/pending with their reasons.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | product_typical | ≤ 8 % | 6.23 | | | met |
-| product_corners | ≤ 8 % | 6.23 | no value (transient stops) | 7.28 | open |
-| error_low | ≤ 8 % | 10.5 | no value (time-out) | 25.9 | open |
-| error_high | ≤ 8 % | no value (time-out) | no value (time-out) | 11.6 | open |
-| feedthrough | -15 to 15 % | 8 of 30 samples without a DC point; the rest -14.2 to +1.3 | | | open |
-| thd | ≤ 2 % | 0.72 | no value (transient stops) | 1.20 | open |
-| bandwidth_in1 | ≥ 40 kHz | 58.4 | 3.3 (fallback) | 53.1 | open |
-| bandwidth_in2 | ≥ 40 kHz | 1.5 (fallback) | 2.2 (fallback) | 45.6 | open |
-| loop_stability, loop_sign, loop_settling, input_loop_damping | | no value (time-out) | no value (time-out) | no value (time-out) | open |
-| ripple_10k | ≤ 64 pA | 87.2 | 13.2 | 70.8 | open |
+| product_corners | ≤ 8 % | 6.23 | 5.87 | 7.28 | met |
+| error_low | ≤ 8 % | 10.5 | 9.67 | 25.9 | open |
+| error_high | ≤ 8 % | 7.71 | 7.93 | 11.6 | open |
+| feedthrough | -15 to 15 % | 3 sigma -18.3 (30 samples, -14.2 to +1.5) | | | open |
+| thd | ≤ 2 % | 0.72 | 0.73 | 1.20 | met |
+| bandwidth_in1 | ≥ 40 kHz | 58.4 | 61.7 | 53.1 | met |
+| bandwidth_in2 | ≥ 40 kHz | 50.8 | 54.3 | 45.6 | met |
+| ripple_10k | ≤ 64 pA | 87.2 | 91.3 | 70.8 | open |
 | quiescent_power | ≤ 65 nW | 64.3 | | | met |
 | model_agreement | ≤ 3 % | no value | no value | no value | open |
-| headroom_saturation | ≥ 4 UT | no value (time-out) | no value (time-out) | 2.07 | open |
-| headroom_pin_iin1, iin2, ib1_in | ≤ 100 mV | no value (time-out) | no value (time-out) | 85.8 | open |
-| headroom_dtmos_vsg | ≤ 300 mV | no value (time-out) | no value (time-out) | 161 | open |
-| headroom_nmos_diode | ≥ 4 UT | no value (time-out) | no value (time-out) | 1.03 | open |
-| headroom_tail | ≥ 4 UT | no value (time-out) | no value (time-out) | 10.5 | open |
+| headroom_saturation | ≥ 4 UT | 4.29 | 3.46 | 2.07 | open |
+| headroom_pin_iin1, iin2, ib1_in | ≤ 100 mV | 76.2 | 70.4 | 85.8 | met |
+| headroom_dtmos_vsg | ≤ 300 mV | 237 | 295 | 161 | met |
+| headroom_nmos_diode | ≥ 4 UT | 3.72 | 7.32 | 1.03 | open |
+| headroom_tail | ≥ 4 UT | 8.29 | 5.91 | 10.5 | met |
 | headroom_tail_slow_hot | ≥ 4 UT | | 3.72 (ss, 0.75 V, 70 C) | | open |
-| range_change_low, range_change_high | ≤ 1 % | no value (transient stops) | no value (transient stops) | 0.02, 0.0002 | open |
-| divide_transistors | ≤ 5 % | 9.67 | no value (fallback) | 14.2 | open |
-| pair_off_leakage | ≤ 10 pA | | | 5.12 | met |
+| loop_stability, loop_sign, loop_settling | ≥ 60 deg, +1, ≤ 1 mV | no value (75-minute limit) | no value (75-minute limit) | no value (75-minute limit) | open |
+| input_loop_damping | ≤ 10 % | 0.025 | 0.027 | 0.037 | met |
+| range_change_low, range_change_high | ≤ 1 % | 0.022, 0.0006 | 0.014, 0.0005 | 0.010, 0.0002 | met |
+| divide_transistors | ≤ 5 % | 9.67 | 8.57 | 14.2 | open |
+| pair_off_leakage | ≤ 10 pA | | | 5.12 (low), 3.10 (high) | met |
 
-At slow transistors, 0.75 V, 70 C the headroom bench gives pins at 84.6 mV, the largest V_SG 242 mV, the least NMOS diode 3.19 UT and vcm at 334 mV (low range) and 401 mV (high range). Both planted faults of the top miss their catch: the OTA3 fault's run stops before it gives a figure, and model_agreement has no value without its fault.
+The muldiv configuration's specification check ended OPEN in that run: 15 of its 27 rows passed, and every row that failed is on signoff/pending. The loop bench ran past its 75-minute limit at every corner, because its six settling transients took about 10 minutes each on the loaded machine, and in seeded runs before the sign-off its return ratio was negative at DC at I_in1 = 0 at typical and fast_hot (loop sign note). The model bench had no value at any corner, because one of its block runs fell back to a transient operating point. Of the two planted faults of the top, the OTA3 fault was caught, and the wrong-chain fault of the model cannot count while model_agreement has no value. muldiv ended SIGNOFF OPEN, and bias ended SIGNOFF PASS (DRC zero, LVS match, bias_ib1 within 4.75 to 5.25 nA). ota and tails ended SIGNOFF PASS in the same run (DRC zero, LVS match, the ota offset row and the floating-well fault caught, the tails chain-match row), and all 234 tests passed. .ci/run exited 0 after 116 minutes.
 
-The bias configuration ended SIGNOFF PASS in the same run (DRC zero, LVS match, extraction, bias_ib1 within 4.75 to 5.25 nA, 30671 um²). `make signoff` stops at the first failing configuration, so ota and tails were not run there, and neither were the tests. `signoff run signoff/ota.toml` and `signoff run signoff/tails.toml` on the same cells, run while they were drawn, ended SIGNOFF PASS (the ota offset within the tightened ±3 %, 12743 um², the floating-well fault caught; tails_chain_match within ±2 %, about 33900 um²). One-OTA figures, stack mismatch and power by branch are in the OTA load stack, short-unit stacks and range change notes.
+At slow transistors, 0.75 V, 70 C the headroom bench gives pins at 84.6 mV, the largest V_SG 242 mV, the least NMOS diode 3.19 UT and vcm at 334 mV (low range) and 401 mV (high range), in the same run.
 
 ## Use
 
@@ -94,7 +95,7 @@ The bias, ota and tails cells are drawn from the kit's device generators by shor
 | ota | 12743 um² | 259 fF | doc/layout/ota.png |
 | tails | about 33900 um² | not read since the redraw | doc/layout/tails.png |
 
-Every NMOS mirror is a series stack of short units (0.25 to 0.5 um), one geometry for both ranges, typed out by circuit/stack.tcl. At fast_hot a 10 um NMOS passes 11.3 nA per square at V_GS = 0 and a 0.5 um unit 1.7 nA, so the short stacks stay out of triode down to a nanoamp. The kit's device subcircuits fill in the junction areas and perimeters (checked on one OTA device in an operating-point listing), and the schematics carry the kit's cparasitic on internal nodes as estimated wire load. Every run uses `method=gear reltol=1e-4 abstol=1e-15 rshunt=1e12`. The 1 TOhm shunts and the node guesses in the benches are there so that ngspice reaches the operating point at slow_cold. The shunts on the internal nodes of a 102-unit stack draw 30 to 70 pA, about 6.6% of a 0.5 nA copy at typical (OTA load stack note), so the low-current figures carry that simulation error; a DC bench refuses a run that fell back to a transient operating point.
+Every NMOS mirror is a series stack of short units (0.25 to 0.5 um), one geometry for both ranges, typed out by circuit/stack.tcl. At fast_hot a 10 um NMOS passes 11.3 nA per square at V_GS = 0 and a 0.5 um unit 1.7 nA, so the short stacks stay out of triode down to a nanoamp. The kit's device subcircuits fill in the junction areas and perimeters (checked on one OTA device in an operating-point listing), and the schematics carry the kit's cparasitic on internal nodes as estimated wire load. Every run uses `method=gear reltol=1e-4 abstol=1e-15 rshunt=1e12`. The 1 TOhm shunts are there so that ngspice reaches the operating point at slow_cold. Every bench on the top runs through benches/seeded.tcl, which first solves the top at zero input in each range at the run's own corner and sample and hands every node voltage to the deck as a starting value (operating points on the short-unit core note). The shunts on the internal nodes of a 102-unit stack draw 30 to 70 pA, about 6.6% of a 0.5 nA copy at typical (OTA load stack note), so the low-current figures carry that simulation error; a DC bench refuses a run that fell back to a transient operating point.
 
 ## Repository
 

@@ -29,3 +29,13 @@ At slow_cold the transient still stops at about 0.84 ms, before the first edge, 
 3. The low range solved again just before the transient: all three separate operating points converged at slow_cold, and the transient's own still fell back and stopped at 0.84 ms. The bench keeps its two operating points.
 
 The next step is the transient's starting point itself, for example a converged operating point written out and loaded as its initial state, or a circuit change that makes the whole top converge without guesses. Neither was tried.
+
+## Seeded runs
+
+The next step above is what the seeded runs do (operating points on the short-unit core note). The bench now reaches its high-range static point through the range parameter, so that its starting values follow the range, and the transient runs at a 2 us step. With a 20 us step and a fallback starting point, the slow_cold transient had stopped at the falling edge (4.0003 ms, 'timestep too small', iin1).
+
+| Corner | Low (nA) | High (nA) | Back (nA) | range_change_low | range_change_high |
+|---|---|---|---|---|---|
+| slow_cold | 1.5541 | 0.21096 | 1.5538 | 0.0135% | 0.0005% |
+
+The slow_cold figures come from `signoff sim` of the seeded bench on bias, ota and tails extracted, input and outsum from their schematics.

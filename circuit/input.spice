@@ -29,12 +29,6 @@ XPBB g2 c pb2 vdd sg13_lv_pmos w=0.5u l=8u
 * The cascode current also passes the sink, so an equal source returns it to x.
 XPX x pb vdd vdd sg13_lv_pmos w=4u l=8u ng=2
 
-* WIRE LOADS
-XC1 nd vss cparasitic c=3f
-XC2 x vss cparasitic c=5f
-XC3 c vss cparasitic c=2f
-XC4 g2 vss cparasitic c=2f
-
 * STACKS
 * Typed out by circuit/stack.tcl. The cascode matches the vbl generator's
 * 0.5/0.5 units. Sink and copy are 100 units of 3/0.5 (1/17, 150 um2), as

@@ -212,7 +212,4 @@ XC_99 c_98 sum c_99 vss sg13_lv_nmos w=2.93u l=0.5u
 XC_100 c_99 sum c_100 vss sg13_lv_nmos w=2.93u l=0.5u
 XC_101 c_100 sum c_101 vss sg13_lv_nmos w=2.93u l=0.5u
 XC_102 c_101 sum vss vss sg13_lv_nmos w=2.93u l=0.5u
-
-* WIRE LOADS
-XC1 sum vss cparasitic c=5f
 .ends outsum

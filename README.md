@@ -87,15 +87,17 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | bias | PMOS master of ten 2/8 units on iref, nine of them switched off by range for the x10 high range and held at vdd while off, with about 24 pF of accumulation PMOS (1600 um²) from its gate to vdd; ten-unit outputs for I_B1, I_B2, I_B3, I_S and I_S', eight-unit outputs for I_0 and I_0'; the range inverter that makes lo; three stacked self-cascodes of 0.3/0.25 units for vcm, fed from the master gate at a current that does not scale with the range; a stack of 128 units of 0.5/0.5 for the cascode gate vbl |
 | outsum | NMOS diode of 102 units of 2.93/0.5 in series on sum, carrying I_0 + I_sum, and an equal copy on iout against I_0', with no drain loop |
 
-The bias, ota and tails cells are drawn from the kit's device generators by short Magic Tcl scripts in layout/, one per cell with its own rows, sharing layout/rows.tcl, which places the rows and draws every wire on a fixed pattern of tracks and trunks. I_B2 and I_B3 are a common-centroid pair in bias, the two OTA load stacks share one centroid, and chains 2 and 3 of tails sit in identical rows with their PMOS mirrors interleaved 2 3 3 2. Each drawn cell has its own configuration (signoff/bias.toml, ota.toml, tails.toml), which checks DRC, LVS, extraction and one row on that cell alone, and the ota configuration plants a floating DTMOS well, which LVS catches. Every bench on the top simulates these three cells extracted.
+Every leaf cell is drawn from the kit's device generators by short Magic Tcl scripts in layout/, one per cell with its own rows, sharing layout/rows.tcl, which places the rows and draws every wire on a fixed pattern of tracks and trunks. I_B2 and I_B3 are a common-centroid pair in bias, the two OTA load stacks share one centroid, chains 2 and 3 of tails sit in identical rows with their PMOS mirrors interleaved 2 3 3 2, and the sink and copy stacks of input and the diode and copy stacks of outsum each share one centroid. Each drawn cell has its own configuration (signoff/bias.toml, ota.toml, tails.toml, input.toml, outsum.toml), which checks DRC, LVS, extraction and one row on that cell alone, and the ota configuration plants a floating DTMOS well, which LVS catches. Every bench on the top simulates bias, ota and tails extracted, and input and outsum still from their schematics.
 
 | Cell | Area | Wiring capacitance | Picture |
 |---|---|---|---|
 | bias | 30671 um² | not read since the redraw | doc/layout/bias.png |
 | ota | 12743 um² | 259 fF | doc/layout/ota.png |
 | tails | about 33900 um² | not read since the redraw | doc/layout/tails.png |
+| input | 11356 um² | 457 fF | doc/layout/input.png |
+| outsum | 1609 um² | 154 fF | doc/layout/outsum.png |
 
-Every NMOS mirror is a series stack of short units (0.25 to 0.5 um), one geometry for both ranges, typed out by circuit/stack.tcl. At fast_hot a 10 um NMOS passes 11.3 nA per square at V_GS = 0 and a 0.5 um unit 1.7 nA, so the short stacks stay out of triode down to a nanoamp. The kit's device subcircuits fill in the junction areas and perimeters (checked on one OTA device in an operating-point listing), and the schematics carry the kit's cparasitic on internal nodes as estimated wire load. Every run uses `method=gear reltol=1e-4 abstol=1e-15 rshunt=1e12`. The 1 TOhm shunts are there so that ngspice reaches the operating point at slow_cold. Every bench on the top runs through benches/seeded.tcl, which first solves the top at zero input in each range at the run's own corner and sample and hands every node voltage to the deck as a starting value (operating points on the short-unit core note). The shunts on the internal nodes of a 102-unit stack draw 30 to 70 pA, about 6.6% of a 0.5 nA copy at typical (OTA load stack note), so the low-current figures carry that simulation error; a DC bench refuses a run that fell back to a transient operating point.
+Every NMOS mirror is a series stack of short units (0.25 to 0.5 um), one geometry for both ranges, typed out by circuit/stack.tcl. At fast_hot a 10 um NMOS passes 11.3 nA per square at V_GS = 0 and a 0.5 um unit 1.7 nA, so the short stacks stay out of triode down to a nanoamp. The kit's device subcircuits fill in the junction areas and perimeters (checked on one OTA device in an operating-point listing), and a drawn cell's extracted wiring replaces the estimated wire load that its schematic carried. Every run uses `method=gear reltol=1e-4 abstol=1e-15 rshunt=1e12`, except the outsum configuration's own row, which reaches its operating points without the shunts. The 1 TOhm shunts are there so that ngspice reaches the operating point at slow_cold. Every bench on the top runs through benches/seeded.tcl, which first solves the top at zero input in each range at the run's own corner and sample and hands every node voltage to the deck as a starting value (operating points on the short-unit core note). The shunts on the internal nodes of a 102-unit stack draw 30 to 70 pA, about 6.6% of a 0.5 nA copy at typical (OTA load stack note), so the low-current figures carry that simulation error; a DC bench refuses a run that fell back to a transient operating point.
 
 ## Repository
 

@@ -1,6 +1,6 @@
 # Layout flow
 
-The bias, ota and tails cells are each drawn by a short Magic Tcl script, holding the cell's rows, and one shared drawing script (layout/rows.tcl), all using the kit's MOS generators (sg13g2::sg13_lv_pmos_draw and sg13g2::sg13_lv_nmos_draw). `make layout` runs every script in layout/ and writes build/layout/CELL.gds, and `make pictures` draws doc/layout/CELL.png from that GDS with KLayout.
+The bias, ota, tails, input and outsum cells are each drawn by a short Magic Tcl script, holding the cell's rows, and one shared drawing script (layout/rows.tcl), all using the kit's MOS generators (sg13g2::sg13_lv_pmos_draw and sg13g2::sg13_lv_nmos_draw). `make layout` runs every script in layout/ and writes build/layout/CELL.gds, and `make pictures` draws doc/layout/CELL.png from that GDS with KLayout.
 
 ## Script structure
 
@@ -175,3 +175,46 @@ The offset row drives a 5 nA tail from a 2/8 PMOS mirror and holds both inputs a
 | fast_hot | -0.436 % | -0.477 % | 125 mV |
 
 The first cut's 1/20 loads gave -9.96 % at fast_hot, where the load diode sat near 2 U_T. With the short-unit stacks the row's bound is 3 %. The extracted cell has 12743 um² and 259 fF of wiring capacitance. DRC runs in about 15 s.
+
+## Input cell
+
+The input cell has eleven rows, drawn with the same shared script. Each drawn cell drops the estimated wire loads of its schematic, so circuit/input.spice and circuit/outsum.spice no longer carry their cparasitic elements.
+
+| Rows, bottom up | Devices |
+|---|---|
+| 1 to 4 | XNA_1 to XNA_16 and XNB_1 to XNB_16 in quarters of four units, crossed as A B, B A, B A, A B, a vss dummy at each end |
+| 5, 6 | XS1_1 to XS1_50 then XS2_1 to XS2_50, and XS2_51 to XS2_100 then XS1_51 to XS1_100, a vss dummy at each end |
+| 7 | XNC_1 to XNC_8, a vss dummy at each end |
+| 8 | XNX, a vss dummy at each end |
+| 9 | XCD in its own well on vss |
+| 10 | XPAA with XPAB, then XPBA with XPBB, a vdd dummy at each end |
+| 11 | XPR and XPX as R X X R, then XPT, a vdd dummy at each end |
+
+- Sink and copy are split into halves of 50 units that cross between rows 5 and 6, as the ota loads are, so both stacks share one centroid. The comparator mirror is crossed the same way over four rows, which share its centroid in both directions.
+- With the comparator mirror in two rows of eight units a side, as in tails, the cell was 190 um wide and 15609 um². Four rows bring it to 11356 um².
+- pb is the cell's quiet net, and nd and x are its apart nets, for the reasons given under Supply ripple.
+
+The pin-level row drives 1, 5 and 9 nA (low range) and 10, 50 and 90 nA (high range) into the pin, with x held at 0.2 or 0.3 V. Its deck builds the master gate and vbl as the bias cell does (ten 2/8 master units on the reference, a 2/8 unit feeding a diode of 128 units of 0.5/0.5), because with the bias schematic in the deck the operating points at slow_cold fell back to a transient. Each range is one DC sweep from its lowest current for the same reason. The limit is the specification's 100 mV. The figures below are from `signoff run signoff/input.toml`.
+
+| Corner | Pin at 1 / 5 / 9 nA | Pin at 10 / 50 / 90 nA | Highest pin, extracted |
+|---|---|---|---|
+| typical | 59.5 / 60.4 / 61.0 mV | 75.3 / 76.0 / 76.6 mV | 76.6 mV |
+| slow_cold | 53.9 / 53.4 / 53.9 mV | 69.9 / 70.3 / 70.6 mV | 70.6 mV |
+| fast_hot | 62.9 / 68.5 / 70.5 mV | 83.3 / 85.1 / 86.7 mV | 86.7 mV |
+
+The bench also prints the copy out of x against the pin current. These figures include the 1 TOhm shunts on the stack nodes, 30 to 40 pA, which put the copy 4.4 % low at 1 nA at typical. In standalone reruns of the extracted decks without the shunts the copy read 0.66 % low at 1 nA and 0.35 to 0.39 % low from 5 to 50 nA at typical, and 2.9 to 4.3 % low in the low range at fast_hot, while the low-range operating points at slow_cold fell back to a transient. The shunts therefore stay in this configuration, and the pin level moves by less than 0.3 mV without them. The extracted cell has 11356 um² and 457 fF of wiring capacitance.
+
+## Outsum cell
+
+outsum is two rows drawn as the ota loads are: diode and copy in halves of 51 units that cross between the rows, a vss dummy at each end. The extracted cell has 1609 um² and 154 fF of wiring capacitance.
+
+The copy-error row drives I_0 + I_sum into sum, with I_0 at 4 nA (low range) or 40 nA (high range) and I_sum at minus, zero and plus full scale (3.2 or 32 nA), and holds the copy drain at the 0.3 V of the output. The figure is the copy less the diode current, in percent of the range's full scale, and the limit is the 0.6 % of full scale that the error budget gives to outsum. The configuration leaves out the 1 TOhm shunts of the top. On the 202 stack nodes they took about 50 pA from the copy, which read 2.1 % of full scale low at typical in the low range with them, against 0.45 % without, and this cell reaches its operating points without them.
+
+| Corner | Low range, minus / zero / plus | High range, minus / zero / plus | Worst, extracted |
+|---|---|---|---|
+| typical | -0.02 / -0.23 / -0.45 % | -0.05 / -0.33 / -0.68 % | -0.68 % |
+| slow_cold | -0.03 / -0.19 / -0.38 % | -0.04 / -0.29 / -0.58 % | -0.58 % |
+| fast_hot | +1.82 / +0.81 / +0.15 % | 0.00 / -0.58 / -1.20 % | +1.82 % |
+
+The figures are from `signoff run signoff/outsum.toml`. The schematic (`signoff sim signoff/outsum.toml outsum_copy --corner CORNER --schematic`) gives the same within 0.1 % of full scale. The row is missed at typical and fast_hot. At fast_hot in the low range sum sits far under the 0.3 V output and DIBL raises the copy (outsum DIBL note). In the high range the copy at 72 nA runs 0.30 % (typical) to 0.53 % (fast_hot) of its current low, more than the DIBL that the outsum_point bench shows there, and we have not traced the rest. Neither moves with the layout.
+

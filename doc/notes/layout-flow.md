@@ -194,13 +194,13 @@ The input cell has eleven rows, drawn with the same shared script. Each drawn ce
 - With the comparator mirror in two rows of eight units a side, as in tails, the cell was 190 um wide and 15609 um². Four rows bring it to 11356 um².
 - pb is the cell's quiet net, and nd and x are its apart nets, for the reasons given under Supply ripple.
 
-The pin-level row drives 1, 5 and 9 nA (low range) and 10, 50 and 90 nA (high range) into the pin, with x held at 0.2 or 0.3 V. Its deck builds the master gate and vbl as the bias cell does (ten 2/8 master units on the reference, a 2/8 unit feeding a diode of 128 units of 0.5/0.5), because with the bias schematic in the deck the operating points at slow_cold fell back to a transient. Each range is one DC sweep from its lowest current for the same reason. The limit is the specification's 100 mV. The figures below are from `signoff run signoff/input.toml`.
+The pin-level row drives 1, 5 and 9 nA (low range) and 10, 50 and 90 nA (high range) into the pin, with x held at 0.2 or 0.3 V. Its deck builds the master gate and vbl as the bias cell does (ten 2/8 master units on the reference, a 2/8 unit feeding a diode of 128 units of 0.5/0.5), because with the bias schematic in the deck the operating points at slow_cold fell back to a transient. Each range is one DC sweep from its lowest current for the same reason. The limit is the specification's 100 mV. The extracted figures below are from `signoff run signoff/input.toml` and the schematic ones from `signoff sim signoff/input.toml input_pin --corner CORNER --schematic`.
 
-| Corner | Pin at 1 / 5 / 9 nA | Pin at 10 / 50 / 90 nA | Highest pin, extracted |
-|---|---|---|---|
-| typical | 59.5 / 60.4 / 61.0 mV | 75.3 / 76.0 / 76.6 mV | 76.6 mV |
-| slow_cold | 53.9 / 53.4 / 53.9 mV | 69.9 / 70.3 / 70.6 mV | 70.6 mV |
-| fast_hot | 62.9 / 68.5 / 70.5 mV | 83.3 / 85.1 / 86.7 mV | 86.7 mV |
+| Corner | Pin at 1 / 5 / 9 nA, extracted | Pin at 10 / 50 / 90 nA, extracted | Highest pin, extracted | Highest pin, schematic |
+|---|---|---|---|---|
+| typical | 59.5 / 60.4 / 61.0 mV | 75.3 / 76.0 / 76.6 mV | 76.6 mV | 76.6 mV |
+| slow_cold | 53.9 / 53.4 / 53.9 mV | 69.9 / 70.3 / 70.6 mV | 70.6 mV | 70.6 mV |
+| fast_hot | 62.9 / 68.5 / 70.5 mV | 83.3 / 85.1 / 86.7 mV | 86.7 mV | 86.8 mV |
 
 The bench also prints the copy out of x against the pin current. These figures include the 1 TOhm shunts on the stack nodes, 30 to 40 pA, which put the copy 4.4 % low at 1 nA at typical. In standalone reruns of the extracted decks without the shunts the copy read 0.66 % low at 1 nA and 0.35 to 0.39 % low from 5 to 50 nA at typical, and 2.9 to 4.3 % low in the low range at fast_hot, while the low-range operating points at slow_cold fell back to a transient. The shunts therefore stay in this configuration, and the pin level moves by less than 0.3 mV without them. The extracted cell has 11356 um² and 457 fF of wiring capacitance.
 
@@ -217,4 +217,15 @@ The copy-error row drives I_0 + I_sum into sum, with I_0 at 4 nA (low range) or 
 | fast_hot | +1.82 / +0.81 / +0.15 % | 0.00 / -0.58 / -1.20 % | +1.82 % |
 
 The figures are from `signoff run signoff/outsum.toml`. The schematic (`signoff sim signoff/outsum.toml outsum_copy --corner CORNER --schematic`) gives the same within 0.1 % of full scale. The row is missed at typical and fast_hot. At fast_hot in the low range sum sits far under the 0.3 V output and DIBL raises the copy (outsum DIBL note). In the high range the copy at 72 nA runs 0.30 % (typical) to 0.53 % (fast_hot) of its current low, more than the DIBL that the outsum_point bench shows there, and we have not traced the rest. Neither moves with the layout.
+
+## Input and outsum in the top
+
+The top benches still simulate input and outsum from their schematics. On a copy of signoff/muldiv.toml that gives both cells their layout keys, `signoff sim CONFIG modulator --corner typical` and `signoff sim CONFIG grid_low --corner typical` ran with all five cells extracted, and every operating point of both decks was a DC one (the low-range seed came from the settling transient, as in the sign-off).
+
+| Figure at typical | input and outsum from schematics (sign-off run) | All five cells extracted |
+|---|---|---|
+| modulator error_pct | 6.23 % | 6.22 % |
+| grid_low error_pct | 10.5 % | 10.49 % |
+
+The operating bench probes the XPR and XPX devices of the input cell by name, so it must read their currents another way once input has its layout key, as it does for bias and tails.
 

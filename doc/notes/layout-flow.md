@@ -222,7 +222,7 @@ The figures are from `signoff run signoff/outsum.toml`. The schematic (`signoff 
 
 The top benches still simulate input and outsum from their schematics. On a copy of signoff/muldiv.toml that gives both cells their layout keys, `signoff sim CONFIG modulator --corner typical` and `signoff sim CONFIG grid_low --corner typical` ran with all five cells extracted, and every operating point of both decks was a DC one (the low-range seed came from the settling transient, as in the sign-off).
 
-| Figure at typical | input and outsum from schematics (sign-off run) | All five cells extracted |
+| Figure at typical | input and outsum from their schematics (sign-off run of ff7a001) | All five cells extracted |
 |---|---|---|
 | modulator error_pct | 6.23 % | 6.22 % |
 | grid_low error_pct | 10.5 % | 10.49 % |

@@ -1,6 +1,6 @@
-* loop: OTA1 return ratio broken at x, both ranges, and settling from x = 0 and x = vdd
+* loop: OTA1 return ratio broken at x, both ranges
 .include $ROOT/benches/fixture.sp
-.param range=0 kick=0
+.param range=0
 
 vdd vdd 0 {vdd}
 iin1 0 iin1 dc 0
@@ -24,13 +24,6 @@ xoutsum sum iout 0 outsum
 lbreak x xb 1e12
 cbreak xb inject 1
 vinject inject 0 dc 0 ac 1
-
-* START-UP CLAMP
-* A 10 uS pull takes x to ground (kick = -1) or to the rail (kick = 1) over
-* the first 200 us and then dies away within about 100 us. Held from the
-* operating point instead, the clamp sent that operating point to the
-* transient fallback at slow_cold.
-bkick x 0 i = {abs(kick) * 1e-5} * (v(x) - {(kick + 1) * vdd / 2}) * (time < 200u ? min(time / 10u, 1) : exp(-(time - 200u) / 20u))
 
 .control
 set num_threads=1
@@ -58,20 +51,6 @@ foreach range 0 1
     let re_rr = real(rr)
     let im_rr = imag(rr)
     wrdata ac_{$range}_{$point}.dat re_rr im_rr
-  end
-end
-
-* SETTLING
-foreach range 0 1
-  foreach kick 0 -1 1
-    alterparam range = $range
-    alterparam kick = $kick
-    reset
-    alter lbreak = 1e-9
-    alter cbreak = 1e-18
-    tran 1u 2m 0 1u
-    let vx = v(x)
-    wrdata tran_{$range}_{$kick}.dat vx
   end
 end
 

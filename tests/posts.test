@@ -361,38 +361,19 @@ test loop-3 {missing log fails} -body {
     post loop [folder loop3 {} {}]
 } -returnCodes error -match glob -result {*no log*}
 
-# One-pole return ratios of 1000 with the pole at 10 Hz at all six points,
-# and x runs of 2 ms that end at 0.3 V plus the given offsets (volts, range
-# 0 then 1, kick -1 then 1). A kick holds x at HELD volts from the rail.
-proc loop_runs {name log offsets {held 0.01}} {
+# One-pole return ratios with the pole at 10 Hz at all six points, of 1000
+# or of the DC values given for range 0 then 1, point 0 to 2.
+proc loop_runs {name log {gains {{1000 1000 1000} {1000 1000 1000}}}} {
     set path [folder $name $log {}]
     foreach range {0 1} {
         foreach point {0 1 2} {
+            set gain [lindex $gains $range $point]
             set handle [open [file join $path ac_${range}_$point.dat] w]
             puts $handle " frequency re_rr im_rr"
             for {set index 0} {$index <= 160} {incr index} {
                 set f [expr {10 ** ($index / 20.0)}]
                 set denominator [expr {1 + ($f / 10.0) ** 2}]
-                puts $handle " $f [expr {1000 / $denominator}] [expr {-1000 * $f / 10.0 / $denominator}]"
-            }
-            close $handle
-        }
-        foreach kick {0 -1 1} {
-            set offset 0.0
-            if {$kick != 0} {
-                set offset [lindex $offsets $range [expr {$kick < 0 ? 0 : 1}]]
-            }
-            set rail [expr {$kick < 0 ? $held : 0.8 - $held}]
-            set handle [open [file join $path tran_${range}_$kick.dat] w]
-            puts $handle " time vx"
-            for {set index 0} {$index <= 2000} {incr index} {
-                set t [expr {$index * 1e-6}]
-                if {$kick != 0 && $t <= 200e-6} {
-                    set value $rail
-                } else {
-                    set value [expr {0.3 + $offset}]
-                }
-                puts $handle " $t $value"
+                puts $handle " $f [expr {$gain / $denominator}] [expr {-$gain * $f / 10.0 / $denominator}]"
             }
             close $handle
         }
@@ -400,30 +381,93 @@ proc loop_runs {name log offsets {held 0.01}} {
     return $path
 }
 
-test loop-4 {largest residual of any kick, in millivolts, with the margin} -setup {
-    set ::env(SIGNOFF_VDD) 0.8
-} -cleanup {
-    unset ::env(SIGNOFF_VDD)
-} -body {
-    set figures [post loop [loop_runs loop4 op_clean.log {{0.2e-3 -0.5e-3} {0.1e-3 0.3e-3}}]]
-    list [dict get $figures settle_mv] [dict get $figures return_sign] [dict get $figures phase_margin_deg]
-} -match near -result {{0.5 1 90} 0.5}
+test loop-4 {sign and phase margin of one-pole return ratios} -body {
+    set figures [post loop [loop_runs loop4 op_clean.log]]
+    list [dict get $figures return_sign] [dict get $figures phase_margin_deg]
+} -match near -result {{1 90} 0.5}
 
-test loop-5 {the worst residual in the high range is found too} -setup {
-    set ::env(SIGNOFF_VDD) 0.8
-} -cleanup {
-    unset ::env(SIGNOFF_VDD)
-} -body {
-    dict get [post loop [loop_runs loop5 op_clean.log {{0.2e-3 0.1e-3} {-0.9e-3 0.3e-3}}]] settle_mv
-} -match near -result {0.9 0.01}
+test loop-5 {a negative return ratio at one point gives the sign and no margin} -body {
+    post loop [loop_runs loop5 op_clean.log {{1000 1000 1000} {1000 1000 -1000}}]
+} -returnCodes error -match glob -result {return_sign = -1*negative at DC*}
 
-test loop-6 {a kick that leaves x away from the rail fails} -setup {
+test loop-6 {missing point fails} -body {
+    set path [loop_runs loop6 op_clean.log]
+    file delete [file join $path ac_1_2.dat]
+    post loop $path
+} -returnCodes error -match glob -result {*ac_1_2.dat*}
+
+# SETTLING
+
+# Runs of x over 2 ms from 0.3 V, pulled to HELD volts from each rail up to
+# 200 us, that end at 0.3 V plus the given offsets (volts, kick -1 then 1).
+proc settle_runs {name log offsets {held 0.01}} {
+    set path [folder $name $log {}]
+    foreach kick {-1 1} offset $offsets {
+        set rail [expr {$kick < 0 ? $held : 0.8 - $held}]
+        set handle [open [file join $path tran_$kick.dat] w]
+        puts $handle " time vx"
+        for {set index 0} {$index <= 2000} {incr index} {
+            set t [expr {$index * 1e-6}]
+            if {$t == 0} {
+                set value 0.3
+            } elseif {$t <= 200e-6} {
+                set value $rail
+            } else {
+                set value [expr {0.3 + $offset}]
+            }
+            puts $handle " $t $value"
+        }
+        close $handle
+    }
+    return $path
+}
+
+test settle-1 {largest residual against the operating point, in millivolts} -setup {
     set ::env(SIGNOFF_VDD) 0.8
 } -cleanup {
     unset ::env(SIGNOFF_VDD)
 } -body {
-    post loop [loop_runs loop6 op_clean.log {{0 0} {0 0}} 0.2]
+    list [dict get [post settle [settle_runs settle1 op_clean.log {0.2e-3 -0.5e-3}]] settle_mv] \
+        [dict get [post settle [settle_runs settle1b op_clean.log {-0.9e-3 0.3e-3}]] settle_mv]
+} -match near -result {{0.5 0.9} 0.01}
+
+test settle-2 {a pull that leaves x away from the rail fails} -setup {
+    set ::env(SIGNOFF_VDD) 0.8
+} -cleanup {
+    unset ::env(SIGNOFF_VDD)
+} -body {
+    post settle [settle_runs settle2 op_clean.log {0 0} 0.2]
 } -returnCodes error -match glob -result {*held x only at*}
+
+test settle-3 {transient fallback fails} -setup {
+    set ::env(SIGNOFF_VDD) 0.8
+} -cleanup {
+    unset ::env(SIGNOFF_VDD)
+} -body {
+    post settle [settle_runs settle3 op_fallback.log {0 0}]
+} -returnCodes error -match glob -result {*fell back to a transient*}
+
+test settle-4 {missing run fails} -setup {
+    set ::env(SIGNOFF_VDD) 0.8
+} -cleanup {
+    unset ::env(SIGNOFF_VDD)
+} -body {
+    set path [settle_runs settle4 op_clean.log {0 0}]
+    file delete [file join $path tran_1.dat]
+    post settle $path
+} -returnCodes error -match glob -result {*tran_1.dat*}
+
+test settle-5 {garbled run fails} -setup {
+    set ::env(SIGNOFF_VDD) 0.8
+} -cleanup {
+    unset ::env(SIGNOFF_VDD)
+} -body {
+    set path [settle_runs settle5 op_clean.log {0 0}]
+    set handle [open [file join $path tran_-1.dat] a]
+    puts $handle " 2.1e-3 -"
+    close $handle
+    post settle $path
+} -returnCodes error -match glob -result {*non-numeric*}
 
 # LOOP STEPS
 

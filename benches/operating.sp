@@ -13,11 +13,9 @@ xdut iin1 iin2 ib1 ib1 iout iref range vdd 0 muldiv
 set num_threads=1
 op
 
-* SUPPLY BRANCHES
-* Drawn cells lose their device names once they run extracted, so the bias
-* and tails currents come from their own testbenches.
-let regulation = 1e9 * (@n.xdut.xinput.xpr.nsg13_lv_pmos[ids] + @n.xdut.xinput.xpx.nsg13_lv_pmos[ids])
-echo "regulation_na = $&regulation"
+* SUPPLY
+* Drawn cells lose their device names once they run extracted, so the
+* currents of each branch come from the cells' own testbenches.
 let supply = -1e9 * i(vdd)
 echo "supply_na = $&supply"
 

@@ -388,7 +388,11 @@ test loop-4 {sign and phase margin of one-pole return ratios} -body {
 
 test loop-5 {a negative return ratio at one point gives the sign and no margin} -body {
     post loop [loop_runs loop5 op_clean.log {{1000 1000 1000} {1000 1000 -1000}}]
-} -returnCodes error -match glob -result {return_sign = -1*negative at DC*}
+} -result {return_sign -1}
+
+test loop-5b {a negative return ratio in the low range is found too} -body {
+    post loop [loop_runs loop5b op_clean.log {{-1000 1000 1000} {1000 1000 1000}}]
+} -result {return_sign -1}
 
 test loop-6 {missing point fails} -body {
     set path [loop_runs loop6 op_clean.log]

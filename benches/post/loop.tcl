@@ -25,9 +25,12 @@ foreach range {0 1} {
         }
     }
 }
+# A negative DC value leaves the margin unjudged: with a pole of the open
+# loop in the right half plane, the margin alone says nothing of stability.
 measure::report return_sign $sign
 if {$sign < 0} {
-    error "return ratio negative at DC in at least one operating point"
+    puts "loop: return ratio negative at DC in at least one operating point, so no phase margin is reported"
+} else {
+    measure::report phase_margin_deg $worst
 }
-measure::report phase_margin_deg $worst
 

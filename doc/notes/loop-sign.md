@@ -6,4 +6,19 @@ The closed loop is stable in the same runs: the undisturbed settling run holds x
 
 **Cause, as far as it was taken.** A 1e18 H break in place of 1e12 H gave the same return ratios at typical, so the break closes nothing at 1 Hz. With the loop broken, node x sees only OTA1's output, the input copy's cascode, the source of I_S' and the DTMOS gates and wells of OTA2 and OTA3. A negative return ratio of -1250 then means that these leave x a conductance of about -1/1250 of OTA1's g_m at balance: the broken loop is unstable on its own, and the closed loop, with one open-loop pole in the right half plane, is stable. The regulated copy is the likely source, because its comparator holds the copy drain at the pin and so can hand x a slightly negative output conductance. Which device sets it was not found.
 
-**Open.** The next step is the conductance of x with OTA1 removed, per block, at typical, and then either the regulation's gain or a different break point for the loop rows (for example at OTA1's output), so that the sign test means what it says. Neither was done.
+**Per block.** A scratch run at typical, low range, I_in1 = 0 (bias, ota and tails extracted, input and outsum from their schematics) split node x into a 0 V source per block, held OTA1's inverting input and drove x with an AC current at 0.01 Hz. The conductance that each block hands x was +35 pS from bias (the source of I_S'), +4 pS from the input copy, +20 pS from each of OTA2 and OTA3, and -151 pS from OTA1's own output, -70 pS in all. So it is OTA1's output, not the regulated copy, that makes the broken loop unstable, by about 1/500 of its g_m.
+
+**Margins at crossover.** The loop bench at typical (same cells, seeded, both ranges) gave these return ratios. Read at the unity crossing, the phase margin is 68 degrees or more at every point, and the two points with a negative DC value cross the negative real axis outside -1 from above, which is the one counter-clockwise encirclement that a single open-loop pole in the right half plane needs for a stable closed loop.
+
+| Range | I_in1 | DC value | Crossing | Margin at crossing |
+|---|---|---|---|---|
+| low | 0 | -1250 | 50 kHz | 78.5 deg |
+| low | +4 nA | 1768 | 22 kHz | 96.6 deg |
+| low | -4 nA | 250 | 25 kHz | 67.6 deg |
+| high | 0 | -1820 | 501 kHz | 88.5 deg |
+| high | +40 nA | 420 | 224 kHz | 104.6 deg |
+| high | -40 nA | 214 | 200 kHz | 69.4 deg |
+
+The post still reports the sign and refuses a margin wherever the DC value is negative, because a sign test on a loop whose open loop is unstable needs the count of its right-half-plane poles, which the bench does not take. Either OTA1's output conductance is made positive, or the bench counts those poles.
+
+**Settling.** The settling transients now run in a bench of each range (settle_low, settle_high), and the residual is taken against x at the start of the transient, which is the operating point. settle_low gave 0.033 mV at typical, 0.0037 mV at slow_cold and 0.042 mV at fast_hot (`signoff sim` of that bench, same cells).

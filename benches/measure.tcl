@@ -1,6 +1,6 @@
 namespace eval measure {
     namespace export read_table column first_values phasor magnitude phasor_error thd \
-        worst_signed grid_error quotient_error statistics corner_frequency at phase_margin mean report \
+        worst_signed grid_error quotient_error statistics corner_frequency at phase_margin double_injection mean report \
         require_dc_operating_points transient_fallback require_clean_log overshoot slope bilinear agreement gain_floor cascade crossing
     variable pi [expr {acos(-1.0)}]
 }
@@ -711,6 +711,39 @@ proc measure::at {freqs values f} {
     set f0 [lindex $freqs $index-1]
     set v0 [lindex $values $index-1]
     return [expr {$v0 + ($v1 - $v0) * [log_fraction $f0 $f1 $f]}]
+}
+
+# Return ratio from a series voltage and a shunt current injected at one
+# point of the loop (Middlebrook's double injection): 1/(1+T) = 1/(1+Tv) +
+# 1/(1+Ti). Returns the real and the imaginary parts as two lists.
+proc measure::double_injection {re_tv im_tv re_ti im_ti} {
+    set lists {}
+    foreach name {re_tv im_tv re_ti im_ti} {
+        lappend lists [numbers double_injection $name [set $name]]
+    }
+    lassign $lists re_tv im_tv re_ti im_ti
+    same_length double_injection $re_tv $im_tv
+    same_length double_injection $re_tv $re_ti
+    same_length double_injection $re_tv $im_ti
+    if {![llength $re_tv]} {
+        error "double_injection: no points"
+    }
+    set re {}
+    set im {}
+    foreach a $re_tv b $im_tv c $re_ti d $im_ti {
+        # (Tv Ti - 1) / (Tv + Ti + 2)
+        set num_re [expr {$a * $c - $b * $d - 1}]
+        set num_im [expr {$a * $d + $b * $c}]
+        set den_re [expr {$a + $c + 2}]
+        set den_im [expr {$b + $d}]
+        set den [expr {$den_re ** 2 + $den_im ** 2}]
+        if {$den == 0} {
+            error "double_injection: Tv + Ti = -2, the loop cannot be resolved"
+        }
+        lappend re [expr {($num_re * $den_re + $num_im * $den_im) / $den}]
+        lappend im [expr {($num_im * $den_re - $num_re * $den_im) / $den}]
+    }
+    return [list $re $im]
 }
 
 proc measure::phase_margin {freqs re im} {

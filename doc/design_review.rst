@@ -273,9 +273,11 @@ into the core before it was built.
        corner, and the settling runs pull x to the rail in the transient
        instead of holding it there in the operating point, which fell back
        at slow_cold.
-     - The loop and loop_steps benches at three corners; tests loop-1 to
-       loop-6 and loop_steps-1 to loop_steps-5. The sign test itself is
-       open at typical and fast_hot (loop sign note).
+     - The loop, settle_low, settle_high and loop_steps benches at three
+       corners; tests loop-1 to loop-6, settle-1 to settle-5 and
+       loop_steps-1 to loop_steps-5. The sign test itself is open at
+       typical and fast_hot, where OTA1's own output conductance is
+       negative at balance (loop sign note).
    * - R23
      - A range change with a 1 us edge through 1 kOhm stopped the transient
        about 86 us later at slow_cold ('timestep too small', node iref).

@@ -331,6 +331,53 @@ test phase_margin-5 {never crosses unity} -body {
     measure::phase_margin [decades 0.1 100 20] $re $im
 } -returnCodes error -match glob -result {*never falls below 1*}
 
+# Series voltage and shunt current injections for a driver of
+# transconductance 1 uS and output conductance 1 nS into a load of 2 nS and
+# 1 pF: T = gm / (go + gl + jwC).
+proc injections {freqs} {
+    set lists {{} {} {} {}}
+    foreach f $freqs {
+        set wc [expr {2 * $::pi * $f * 1e-12}]
+        set gl 2e-9
+        # Tv = (gm + gl + jwC) / go, Ti = (gm + go) / (gl + jwC)
+        lset lists 0 end+1 [expr {(1e-6 + $gl) / 1e-9}]
+        lset lists 1 end+1 [expr {$wc / 1e-9}]
+        set den [expr {$gl ** 2 + $wc ** 2}]
+        lset lists 2 end+1 [expr {(1e-6 + 1e-9) * $gl / $den}]
+        lset lists 3 end+1 [expr {-(1e-6 + 1e-9) * $wc / $den}]
+    }
+    return $lists
+}
+
+test double_injection-1 {return ratio of a one-pole loop, both parts} -body {
+    lassign [measure::double_injection {*}[injections {1 477 1e4}]] re im
+    set result {}
+    foreach f {1 477 1e4} r $re i $im {
+        set wc [expr {2 * $::pi * $f * 1e-12}]
+        set den [expr {3e-9 ** 2 + $wc ** 2}]
+        lappend result [expr {$r / (1e-6 * 3e-9 / $den) - 1}] [expr {$i / (-1e-6 * $wc / $den) - 1}]
+    }
+    set result
+} -match near -result {{0 0 0 0 0 0} 1e-9}
+
+test double_injection-2 {neither injection alone is the return ratio} -body {
+    lassign [injections 1] re_tv - re_ti
+    lassign [measure::double_injection {*}[injections 1]] re
+    list [expr {round($re_tv)}] [expr {round($re_ti)}] [expr {round([lindex $re 0])}]
+} -result {1002 500 333}
+
+test double_injection-3 {garbled value} -body {
+    measure::double_injection {1 2} {0 0} {1 x} {0 0}
+} -returnCodes error -match glob -result {*re_ti has a non-numeric value*}
+
+test double_injection-4 {unequal lengths} -body {
+    measure::double_injection {1 2} {0 0} {1} {0 0}
+} -returnCodes error -match glob -result {*unequal length*}
+
+test double_injection-5 {no points} -body {
+    measure::double_injection {} {} {} {}
+} -returnCodes error -match glob -result {*no points*}
+
 # AVERAGES
 
 test mean-1 {ramp over a window between samples} -body {

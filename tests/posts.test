@@ -355,27 +355,32 @@ test loop-1 {transient fallback under the AC runs fails} -body {
 
 test loop-2 {a clean log passes on to the AC data} -body {
     post loop [folder loop2 op_clean.log {}]
-} -returnCodes error -match glob -result {*ac_0_0.dat*}
+} -returnCodes error -match glob -result {*tv_0_0.dat*}
 
 test loop-3 {missing log fails} -body {
     post loop [folder loop3 {} {}]
 } -returnCodes error -match glob -result {*no log*}
 
 # One-pole return ratios with the pole at 10 Hz at all six points, of 1000
-# or of the DC values given for range 0 then 1, point 0 to 2.
+# or of the DC values given for range 0 then 1, point 0 to 2, written as
+# equal voltage and current injections Tv = Ti = 2T + 1.
 proc loop_runs {name log {gains {{1000 1000 1000} {1000 1000 1000}}}} {
     set path [folder $name $log {}]
     foreach range {0 1} {
         foreach point {0 1 2} {
             set gain [lindex $gains $range $point]
-            set handle [open [file join $path ac_${range}_$point.dat] w]
-            puts $handle " frequency re_rr im_rr"
-            for {set index 0} {$index <= 160} {incr index} {
-                set f [expr {10 ** ($index / 20.0)}]
-                set denominator [expr {1 + ($f / 10.0) ** 2}]
-                puts $handle " $f [expr {$gain / $denominator}] [expr {-$gain * $f / 10.0 / $denominator}]"
+            foreach injection {tv ti} {
+                set handle [open [file join $path ${injection}_${range}_$point.dat] w]
+                puts $handle " frequency re_$injection im_$injection"
+                for {set index 0} {$index <= 160} {incr index} {
+                    set f [expr {10 ** ($index / 20.0)}]
+                    set denominator [expr {1 + ($f / 10.0) ** 2}]
+                    set re [expr {2 * $gain / $denominator + 1}]
+                    set im [expr {-2 * $gain * $f / 10.0 / $denominator}]
+                    puts $handle " $f $re $im"
+                }
+                close $handle
             }
-            close $handle
         }
     }
     return $path
@@ -396,9 +401,9 @@ test loop-5b {a negative return ratio in the low range is found too} -body {
 
 test loop-6 {missing point fails} -body {
     set path [loop_runs loop6 op_clean.log]
-    file delete [file join $path ac_1_2.dat]
+    file delete [file join $path ti_1_2.dat]
     post loop $path
-} -returnCodes error -match glob -result {*ac_1_2.dat*}
+} -returnCodes error -match glob -result {*ti_1_2.dat*}
 
 # SETTLING
 

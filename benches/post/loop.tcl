@@ -12,24 +12,29 @@ set sign 1
 set worst {}
 foreach range {0 1} {
     foreach point {0 1 2} {
-        set table [data ac_${range}_$point]
-        set real [measure::column $table re_rr]
+        set voltage [data tv_${range}_$point]
+        set current [data ti_${range}_$point]
+        set freqs [measure::column $voltage frequency]
+        if {$freqs ne [measure::column $current frequency]} {
+            error "loop: the two injections at range $range, point $point differ in frequency"
+        }
+        lassign [measure::double_injection \
+            [measure::column $voltage re_tv] [measure::column $voltage im_tv] \
+            [measure::column $current re_ti] [measure::column $current im_ti]] real imaginary
         if {[lindex $real 0] <= 0} {
             set sign -1
             continue
         }
-        set margin [measure::phase_margin [measure::column $table frequency] \
-            $real [measure::column $table im_rr]]
+        set margin [measure::phase_margin $freqs $real $imaginary]
         if {$worst eq "" || $margin < $worst} {
             set worst $margin
         }
     }
 }
-# A negative DC value leaves the margin unjudged: with a pole of the open
-# loop in the right half plane, the margin alone says nothing of stability.
+# A negative DC value is positive feedback, and no margin is reported for it.
 measure::report return_sign $sign
 if {$sign < 0} {
-    puts "loop: return ratio negative at DC in at least one operating point, so no phase margin is reported"
+    puts "loop: positive feedback at DC in at least one operating point, so no phase margin is reported"
 } else {
     measure::report phase_margin_deg $worst
 }

@@ -33,10 +33,12 @@ set wr_singlescale
 set wr_vecnames
 
 * RELEASE FROM EACH RAIL
+* Steps up to 10 us. At 1 us a high-range run took 31 minutes at typical,
+* and the longer steps moved its residual by 5 uV.
 foreach kick -1 1
   alterparam kick = $kick
   reset
-  tran 1u 2m 0 1u
+  tran 10u 2m
   let vx = v(x)
   wrdata tran_{$kick}.dat vx
 end

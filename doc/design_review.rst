@@ -275,9 +275,10 @@ into the core before it was built.
        at slow_cold.
      - The loop, settle_low, settle_high and loop_steps benches at three
        corners; tests loop-1 to loop-6, settle-1 to settle-5 and
-       loop_steps-1 to loop_steps-5. The sign test itself is open at
-       typical and fast_hot, where OTA1's own output conductance is
-       negative at balance (loop sign note).
+       loop_steps-1 to loop_steps-5. Broken at OTA1's inverting input, the
+       loop left a second loop through vcm closed and read negative at
+       typical and fast_hot, so the return ratio is now taken by double
+       injection at OTA1's output (loop sign note).
    * - R23
      - A range change with a 1 us edge through 1 kOhm stopped the transient
        about 86 us later at slow_cold ('timestep too small', node iref).

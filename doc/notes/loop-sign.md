@@ -4,9 +4,7 @@
 
 The closed loop is stable in the same runs: the undisturbed settling run holds x within 0.1 mV, and x pulled to the rail comes back to within 0.05 mV. Pulled to ground it had come back to within 2.9 mV (typical) and 4.8 mV (fast_hot) at 2 ms, still moving.
 
-**Cause, as far as it was taken.** A 1e18 H break in place of 1e12 H gave the same return ratios at typical, so the break closes nothing at 1 Hz. With the loop broken, node x sees only OTA1's output, the input copy's cascode, the source of I_S' and the DTMOS gates and wells of OTA2 and OTA3. A negative return ratio of -1250 then means that these leave x a conductance of about -1/1250 of OTA1's g_m at balance: the broken loop is unstable on its own, and the closed loop, with one open-loop pole in the right half plane, is stable. The regulated copy is the likely source, because its comparator holds the copy drain at the pin and so can hand x a slightly negative output conductance. Which device sets it was not found.
-
-**Per block.** A scratch run at typical, low range, I_in1 = 0 (bias, ota and tails extracted, input and outsum from their schematics) split node x into a 0 V source per block, held OTA1's inverting input and drove x with an AC current at 0.01 Hz. The conductance that each block hands x was +35 pS from bias (the source of I_S'), +4 pS from the input copy, +20 pS from each of OTA2 and OTA3, and -151 pS from OTA1's own output, -70 pS in all. So it is OTA1's output, not the regulated copy, that makes the broken loop unstable, by about 1/500 of its g_m.
+**Cause.** A 1e18 H break in place of 1e12 H gave the same return ratios at typical, so the break closes nothing at 1 Hz. A scratch run at typical, low range, I_in1 = 0 (bias, ota and tails extracted, input and outsum from their schematics) split node x into a 0 V source per block, held OTA1's inverting input and drove x with an AC current at 0.01 Hz. The conductance that each block hands x was +35 pS from bias (the source of I_S'), +4 pS from the input copy, +20 pS from each of OTA2 and OTA3, and -151 pS at OTA1's output, -70 pS in all. The -151 pS is not OTA1's own output conductance, which is positive at every corner. It is OTA1's g_m acting on vcm, which x pulls through the gates and wells of OTA2 and OTA3 while OTA1's inverting input alone is broken (OTA output conductance note). That second loop has a gain of 1.25 to 1.63 at typical and fast_hot, so the broken loop is unstable on its own, while the closed loop, held by OTA1's whole g_m, is stable.
 
 **Margins at crossover.** The loop bench at typical (same cells, seeded, both ranges) gave these return ratios. Read at the unity crossing, the phase margin is 68 degrees or more at every point, and the two points with a negative DC value cross the negative real axis outside -1 from above, which is the one counter-clockwise encirclement that a single open-loop pole in the right half plane needs for a stable closed loop.
 
@@ -19,6 +17,6 @@ The closed loop is stable in the same runs: the undisturbed settling run holds x
 | high | +40 nA | 420 | 224 kHz | 104.6 deg |
 | high | -40 nA | 214 | 200 kHz | 69.4 deg |
 
-The post still reports the sign and refuses a margin wherever the DC value is negative, because a sign test on a loop whose open loop is unstable needs the count of its right-half-plane poles, which the bench does not take. Either OTA1's output conductance is made positive, or the bench counts those poles.
+**Probe at OTA1's output.** The loop bench now takes the return ratio by double injection (a series voltage and a shunt current, 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)) where OTA1's output joins x. Every loop through x passes there, the vcm loop included, and with OTA1's output cut nothing is left to close a loop, so the DC sign means what the row says. The margins of the table above, read from the inverting input, are not the loop rows' figures.
 
 **Settling.** The settling transients now run in a bench of each range (settle_low, settle_high), and the residual is taken against x at the start of the transient, which is the operating point. settle_low gave 0.033 mV at typical, 0.0037 mV at slow_cold and 0.042 mV at fast_hot (`signoff sim` of that bench, same cells).

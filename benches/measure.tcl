@@ -558,47 +558,6 @@ proc measure::crossing {x first second} {
     error "crossing: the curves do not cross between [lindex $x 0] and $x0"
 }
 
-# Node voltages that ngspice's wrnodev wrote, as .nodeset lines for a
-# larger circuit. The mapping pairs a block's node with the top's; a name
-# ending in a dot renames every node under that prefix. Nodes that it does
-# not name are left out.
-proc measure::node_guesses {path mapping} {
-    if {![file isfile $path]} {
-        error "node_guesses: no file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-
-    set lines {}
-    foreach line [split $text \n] {
-        if {![regexp {^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$} $line - node value]} {
-            continue
-        }
-        foreach {from to} $mapping {
-            if {[string index $from end] eq "."} {
-                if {[string first $from $node] != 0} {
-                    continue
-                }
-                set name $to[string range $node [string length $from] end]
-            } elseif {$node eq $from} {
-                set name $to
-            } else {
-                continue
-            }
-            if {![number $value]} {
-                error "node_guesses: $path gives $node the value \"$value\""
-            }
-            lappend lines ".nodeset v($name)=$value"
-            break
-        }
-    }
-    if {![llength $lines]} {
-        error "node_guesses: $path holds no node of the mapping"
-    }
-    return $lines
-}
-
 # Where y = g(y) on the line through two trials, each a level held and the
 # level that it led to. Equal held levels give the second outcome.
 proc measure::fixed_point {held1 found1 held2 found2} {

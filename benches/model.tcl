@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] seeds.tcl]
 
 # RUN SET-UP
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
@@ -9,7 +10,8 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 set root [pwd]
 set decks [file join $root benches model]
 foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-        [file join $root circuit muldiv.spice] [file join $root model muldiv.sv] \
+        [file join $root circuit muldiv.spice] [file join $root benches seed.sp] \
+        [file join $root model muldiv.sv] \
         [file join $root model muldiv_tb.sv]] {
     if {![file isfile $path]} {
         error "model: no file $path"
@@ -21,17 +23,48 @@ set full_scale_in {0 4e-9 1 40e-9}
 set full_scale_out {0 3.2e-9 1 32e-9}
 set range_name {0 low 1 high}
 
+# SEEDS
+# Every block run and the top start from the top's own operating point at
+# zero input, solved at the run's corner in each range. Each block's nodes
+# take the seeds of the instance that it stands for in the top. Nodes that
+# a block deck drives from a voltage source are left out, because a guess
+# there leaves the source's current undetermined.
+set seeds [seeds::solve $root {0 1}]
+set mapping(top) {xdut. xdut. iin1 iin1 iin2 iin2 ib1 ib1 iref iref}
+set mapping(bias) {xdut.xbias. xdut. iref iref xdut.vcm vcm xdut.vbl vbl xdut.lo lo}
+set mapping(tails) {xdut.xtails. xdut. ib1 in1 iin2 in2 xdut.ib3 in3}
+set mapping(input) {xdut.xinput. xdut. iin1 pin}
+set mapping(xload) {xdut.xota1. xota1. xdut.xota2. xota2. xdut.xota3. xota3.
+    xdut.tail1 tail1 xdut.tail2 tail2 xdut.tail3 tail3}
+set mapping(core) [concat $mapping(xload) {xdut.x x}]
+set mapping(outsum) {xdut.xoutsum. xdut. xdut.sum sum}
+
+# Writes seed_NAME.sp, the .nodeset lines of one block in one range, with
+# the nodes of GUESSES set to their own values.
+proc seed {name block range {guesses {}}} {
+    global seeds mapping
+    set voltages [dict merge [seeds::rename [dict get $seeds $range] $mapping($block)] $guesses]
+    set path [file join [pwd] seed_$name.sp]
+    set handle [open $path w]
+    puts $handle [join [seeds::nodesets [dict create $range $voltages] {}] \n]
+    close $handle
+    return $path
+}
+
 # SIMULATION
 
 # Writes the deck from its body under benches/model, with the corner's
-# header, the cells and the parameters after its title line, runs it and
-# checks its log. Files maps further path names in the body, such as
-# {$GUESS}.
-proc simulate {name body parameters {files {}}} {
+# header, the cells and the parameters after its title line, and with the
+# seed file in place of $SEED, runs it and checks its log.
+proc simulate {name body parameters seed} {
     global decks root env
     set handle [open [file join $decks $body]]
-    set text [string map [list {$ROOT} $root {*}$files] [read $handle]]
+    set text [read $handle]
     close $handle
+    if {[string first {.include $SEED} $text] < 0} {
+        error "model: $body does not include its seed"
+    }
+    set text [string map [list {$ROOT} $root {$SEED} $seed] $text]
     set lines [split $text \n]
 
     set deck [list [lindex $lines 0] \
@@ -105,21 +138,21 @@ foreach range {0 1} {
     set fs_out [dict get $full_scale_out $range]
     set suffix [dict get $range_name $range]
 
-    simulate bias_$suffix bias.sp [dict create range $range]
-    file rename -force bias_nodes.ic bias_nodes_$suffix.ic
+    simulate bias_$suffix bias.sp [dict create range $range] [seed bias_$suffix bias $range]
     foreach name {ib1 ib2 ib3 is isx i0 i0x vcm vbl pb} {
         set bias($name) [value bias.dat $name]
     }
 
-    set guess [expr {$bias(vcm) + 0.22 + 0.07 * $range}]
     simulate balance_$suffix core.sp [dict create range $range vcm $bias(vcm) \
         t1 $bias(ib1) t2_mid $bias(ib2) t2_half $fs_in t3 $bias(ib3) \
-        ix_mid 0 ix_half $fs_in vsum_mid $bias(vcm) vsum_1 0 vsum_2 0 vsum_12 0 \
-        tail1_guess $guess tail2_guess $guess tail3_guess $guess x_guess $bias(vcm)]
-    file rename -force core_nodes.ic core_nodes_$suffix.ic
+        ix_mid 0 ix_half $fs_in vsum_mid $bias(vcm) vsum_1 0 vsum_2 0 vsum_12 0] \
+        [seed balance_$suffix core $range]
     set core [dict create range $range vcm $bias(vcm)]
+
+    # The later core and xload runs take the balance run's tails and x.
+    set balance [dict create]
     foreach node {tail1 tail2 tail3 x} {
-        dict set core ${node}_guess [value core_op.dat $node]
+        dict set balance $node [value core_op.dat $node]
     }
     # Rows step I_in1 inside I_in2: (-, -), (+, -), (-, +), (+, +).
     lassign [corners tail2] level1 level2 level3 level4
@@ -128,9 +161,9 @@ foreach range {0 1} {
 
     simulate tails_$suffix tails.sp [dict create range $range fs_in $fs_in \
         ib1 $bias(ib1) ib2 $bias(ib2) ib3 $bias(ib3) vbl $bias(vbl) pb $bias(pb) \
-        vt1 [dict get $core tail1_guess] vt3 [dict get $core tail3_guess] \
-        vt2_mid [expr {($tail_plus + $tail_minus) / 2}] vt2_half [expr {($tail_plus - $tail_minus) / 2}]]
-    file rename -force tails_nodes.ic tails_nodes_$suffix.ic
+        vt1 [dict get $balance tail1] vt3 [dict get $balance tail3] \
+        vt2_mid [expr {($tail_plus + $tail_minus) / 2}] vt2_half [expr {($tail_plus - $tail_minus) / 2}]] \
+        [seed tails_$suffix tails $range]
     lassign [rows tails_dc.dat tail1 3] - t1
     lassign [rows tails_dc.dat tail3 3] - t3
     set t2 [rows tails_dc.dat tail2 3]
@@ -139,8 +172,8 @@ foreach range {0 1} {
 
     # The most that OTA2 and OTA3 push into sum, with T2 at full scale.
     simulate outsum_$suffix outsum.sp [dict create range $range fs_out $fs_out \
-        i0 $bias(i0) i0x $bias(i0x) sum_max [expr {[lindex $t2 2] + $t3}]]
-    file rename -force outsum_nodes.ic outsum_nodes_$suffix.ic
+        i0 $bias(i0) i0x $bias(i0x) sum_max [expr {[lindex $t2 2] + $t3}]] \
+        [seed outsum_$suffix outsum $range]
     set output [rows outsum_dc.dat iout 5]
     set output_gain [expr {-[measure::slope [list -$fs_out 0 $fs_out] [lrange $output 0 2]]}]
     set out_min [lindex $output 3]
@@ -155,18 +188,19 @@ foreach range {0 1} {
     set x_mid [expr {0.02 + 0.002 * round(($bias(vcm) - 0.02) / 0.002)}]
     set x_high [expr {$x_mid + 0.15}]
     set input [dict create range $range fs_in $fs_in is $bias(is) vbl $bias(vbl) pb $bias(pb)]
+    set input_seed [seed input_$suffix input $range]
     simulate input_$suffix input.sp [dict merge $input \
-        [dict create side 0 x_from $x_mid x_to $x_mid x_by 0.002]]
+        [dict create side 0 x_from $x_mid x_to $x_mid x_by 0.002]] $input_seed
     file rename -force input_ac.dat input_balance_ac.dat
-    file rename -force input_nodes.ic input_nodes_$suffix.ic
     set load [dict merge $core [dict create t1 $t1 t2 [lindex $t2 1] t3 $t3 vsum $sum_mid]]
+    set load_seed [seed xload_$suffix xload $range [dict remove $balance x]]
     foreach direction {up down} end [list $x_high 0.02] by {0.002 -0.002} {
         set sweep [dict create x_from $x_mid x_to $end x_by $by]
-        simulate xload_${suffix}_$direction xload.sp [dict merge $load $sweep]
+        simulate xload_${suffix}_$direction xload.sp [dict merge $load $sweep] $load_seed
         file rename -force xload.dat xload_$direction.dat
         foreach side {minus plus} sign {-1 1} {
             simulate input_${suffix}_${side}_$direction input.sp \
-                [dict merge $input $sweep [dict create side $sign]]
+                [dict merge $input $sweep [dict create side $sign]] $input_seed
             file rename -force input_dc.dat input_${side}_$direction.dat
         }
     }
@@ -207,12 +241,13 @@ foreach range {0 1} {
         ix_half [expr {($drive_plus - $drive_minus) / 2}]]]
     set levels [sum_levels $curve_current $curve_sum \
         [list [expr {-$fs_out}] $fs_out $fs_out [expr {-$fs_out}]]]
+    set core_seed [seed core_$suffix core $range $balance]
     for {set pass 1} {$pass <= 3} {incr pass} {
         lassign [measure::bilinear_terms [lmap u {-1 1 -1 1} v {-1 -1 1 1} level $levels {
             list $u $v $level
         }]] level_mid level_1 level_2 level_12
         simulate core_${suffix}_$pass core.sp [dict merge $core_sweep [dict create \
-            vsum_mid $level_mid vsum_1 $level_1 vsum_2 $level_2 vsum_12 $level_12]]
+            vsum_mid $level_mid vsum_1 $level_1 vsum_2 $level_2 vsum_12 $level_12]] $core_seed
         set delivered [corners sum]
         set held($pass) $levels
         set found($pass) [sum_levels $curve_current $curve_sum $delivered]
@@ -272,27 +307,14 @@ foreach range {0 1} {
 
 # TRANSISTORS
 # The whole macro at (+-FS, +-FS) of each range, in the order of the points
-# file below. The top starts from every node that the block runs solved at
-# zero input: Newton from the top's usual guesses on a few dozen nodes
-# fails at slow_cold, because it needs the inner nodes of the long stacks.
+# file below.
 set quadrants {pp 1 1 pn 1 -1 np -1 1 nn -1 -1}
 set transistors {}
 set model_points {}
 foreach range {0 1} {
     set fs_in [dict get $full_scale_in $range]
     set suffix [dict get $range_name $range]
-    set guesses [concat \
-        [measure::node_guesses bias_nodes_$suffix.ic {xdut. xdut.xbias. iref iref vcm xdut.vcm vbl xdut.vbl lo xdut.lo}] \
-        [measure::node_guesses tails_nodes_$suffix.ic {xdut. xdut.xtails. in1 ib1 in2 iin2 in3 xdut.ib3}] \
-        [measure::node_guesses input_nodes_$suffix.ic {xdut. xdut.xinput. pin iin1}] \
-        [measure::node_guesses core_nodes_$suffix.ic {xota1. xdut.xota1. xota2. xdut.xota2. xota3. xdut.xota3.
-            x xdut.x tail1 xdut.tail1 tail2 xdut.tail2 tail3 xdut.tail3}] \
-        [measure::node_guesses outsum_nodes_$suffix.ic {xdut. xdut.xoutsum. sum xdut.sum}]]
-    set handle [open top_guess_$suffix.sp w]
-    puts $handle [join $guesses \n]
-    close $handle
-    simulate top_$suffix top.sp [dict create range $range fs_in $fs_in] \
-        [list {$GUESS} [file join [pwd] top_guess_$suffix.sp]]
+    simulate top_$suffix top.sp [dict create range $range fs_in $fs_in] [seed top_$suffix top $range]
     foreach {name sign1 sign2} $quadrants {
         set path top_$name.dat
         set table [measure::read_table $path]

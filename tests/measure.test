@@ -574,26 +574,6 @@ test crossing-6 {garbled value} -body {
     measure::crossing {0 1} {1 -1} {0 zero}
 } -returnCodes error -match glob -result {*non-numeric*}
 
-test node_guesses-1 {inner nodes take the top's prefix, one port is renamed} -body {
-    measure::node_guesses [file join $cases nodes.ic] {xdut. xdut.xtails. in2 iin2}
-} -result {{.nodeset v(xdut.xtails.s1_2)=0.00235123} {.nodeset v(xdut.xtails.nd1)=0.250265} {.nodeset v(iin2)=0.0599925}}
-
-test node_guesses-2 {a port is matched whole, not as a prefix} -body {
-    measure::node_guesses [file join $cases nodes.ic] {tail tail9 tail1 xdut.tail1 xota2. xdut.xota2.}
-} -result {{.nodeset v(xdut.tail1)=0.501829} {.nodeset v(xdut.xota2.n1)=2.14e-01}}
-
-test node_guesses-3 {a node that failed to solve} -body {
-    measure::node_guesses [file join $cases nodes_nan.ic] {xdut. xdut.xtails.}
-} -returnCodes error -match glob -result {*xdut.s2_88 the value "nan"*}
-
-test node_guesses-4 {nothing of the mapping in the file} -body {
-    measure::node_guesses [file join $cases nodes.ic] {xbias. xdut.xbias.}
-} -returnCodes error -match glob -result {*no node of the mapping*}
-
-test node_guesses-5 {missing file} -body {
-    measure::node_guesses [file join $cases absent.ic] {xdut. xdut.xtails.}
-} -returnCodes error -match glob -result {*no file*}
-
 test fixed_point-1 {a map of slope -0.5, as an overshooting pass} -body {
     # g(y) = 0.2 - 0.5 y, fixed at 0.2 / 1.5
     measure::fixed_point 0 0.2 0.2 0.1

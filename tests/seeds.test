@@ -65,5 +65,25 @@ test seeds-9 {only the high range keeps its own values} -body {
     seeds::nodesets [dict create 1 [dict create xdut.vcm 0.349]] {}
 } -result {{.nodeset v(xdut.vcm)=0.349}}
 
+# RENAMING
+
+set top {xdut.xtails.nd1 0.250 xdut.xtails.c1 0.060 xdut.x 0.297 xdut.xota1.n1 0.216 xdut.xinput.nd 0.251 iin2 0.059}
+
+test seeds-10 {a prefix renames the nodes under it, a whole name only itself} -body {
+    seeds::rename $top {xdut.xtails. xdut. iin2 in2 xdut.xota1. xota1. xdut.x x}
+} -result {xdut.nd1 0.250 xdut.c1 0.060 x 0.297 xota1.n1 0.216 in2 0.059}
+
+test seeds-11 {a whole name is not taken as a prefix} -body {
+    seeds::rename $top {xdut.xota xota xdut.xinput. xdut.}
+} -result {xdut.nd 0.251}
+
+test seeds-12 {a mapping that matches nothing fails} -body {
+    seeds::rename $top {xdut.xbias. xdut.}
+} -returnCodes error -match glob -result {*no seed matches*}
+
+test seeds-13 {a mapping with an unpaired name fails} -body {
+    seeds::rename $top {xdut.xtails. xdut. iin2}
+} -returnCodes error -match glob -result {*does not pair*}
+
 file delete -force $scratch
 cleanupTests

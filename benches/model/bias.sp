@@ -25,12 +25,14 @@ vi0 i0 sumlevel 0
 esum sumlevel 0 vcm 0 1
 vi0x i0x 0 0.3
 
+* OPERATING POINT
+.include $SEED
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-wrnodev bias_nodes.ic
 let ib1 = i(vib1)
 let ib2 = i(vib2)
 let ib3 = i(vib3)

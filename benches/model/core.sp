@@ -45,10 +45,7 @@ bsum sumlevel 0 v = {vsum_mid} + v(index1) * {vsum_1} + v(index2) * {vsum_2} + v
 * is still 1e-5 of the smallest current the model uses. The iteration
 * limits are those of the input deck.
 .options abstol=1e-14 itl1=400 itl2=400
-.nodeset v(tail1)={tail1_guess} v(tail2)={tail2_guess} v(tail3)={tail3_guess} v(x)={x_guess}
-.nodeset v(xota1.n1)={0.216 + 0.087 * range} v(xota2.n1)={0.214 + 0.089 * range} v(xota3.n1)={0.216 + 0.087 * range}
-.nodeset v(xota1.sl)={0.501 - 0.325 * range} v(xota2.sl)={0.501 - 0.326 * range} v(xota3.sl)={0.501 - 0.326 * range}
-.nodeset v(xota1.sh)={0.247 + 0.301 * range} v(xota2.sh)={0.247 + 0.301 * range} v(xota3.sh)={0.247 + 0.301 * range}
+.include $SEED
 
 .control
 set num_threads=1
@@ -56,7 +53,6 @@ set wr_singlescale
 set wr_vecnames
 save i(vsum) v(x) v(tail1) v(tail2) v(tail3)
 op
-wrnodev core_nodes.ic
 let tail1 = v(tail1)
 let tail2 = v(tail2)
 let tail3 = v(tail3)

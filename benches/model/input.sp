@@ -24,15 +24,12 @@ vx x 0 {x_from}
 .csparam x_by={x_by}
 
 * OPERATING POINT
-* As in the core: 1e-15 A ends the swept operating points in NaN. The
-* guesses are the top's levels at typical with zero input, for every node
-* but the stack units. Up to 400 Newton iterations a point, because the
-* 100-unit stacks can take more than the default 50 in weak inversion, and
-* the gmin and source stepping that follow failed at the full-scale point
-* at slow_cold.
+* As in the core: 1e-15 A ends the swept operating points in NaN. Up to
+* 400 Newton iterations a point, because the 100-unit stacks can take more
+* than the default 50 in weak inversion, and the gmin and source stepping
+* that follow failed at the full-scale point at slow_cold.
 .options abstol=1e-14 itl1=400 itl2=400
-.nodeset v(pin)={0.060 + 0.015 * range} v(xdut.nd)={0.250 + 0.105 * range} v(xdut.c)={0.060 + 0.015 * range}
-.nodeset v(xdut.g2)={0.225 + 0.113 * range} v(xdut.cs)={0.379 + 0.081 * range} v(xdut.ca)={0.149 + 0.092 * range}
+.include $SEED
 
 .control
 set num_threads=1
@@ -40,7 +37,6 @@ set wr_singlescale
 set wr_vecnames
 save i(vx)
 op
-wrnodev input_nodes.ic
 
 ac dec 10 1 10meg
 let transfer = mag(i(vx))

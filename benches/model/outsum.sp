@@ -17,8 +17,10 @@ ibias 0 out {i0x}
 vload out 0 0.3
 cload out 0 200f
 
+* OPERATING POINT
 * iteration limits as in the input deck
 .options itl1=400 itl2=400
+.include $SEED
 
 .control
 set num_threads=1
@@ -26,7 +28,6 @@ set wr_singlescale
 set wr_vecnames
 save i(vload) v(sum)
 op
-wrnodev outsum_nodes.ic
 
 dc vindex -1 3 1
 let iout = i(vload)

@@ -23,19 +23,10 @@ vtail2 tail2 level2 0
 bt2 level2 0 v = {vt2_mid} + v(index) * {vt2_half}
 vtail3 tail3 0 {vt3}
 
-* OPERATING POINT GUESS
-* The top's levels at typical with zero input, for every chain node but
-* the stack units.
-.nodeset v(in1)={0.060 + 0.016 * range} v(in2)={0.060 + 0.016 * range} v(in3)={0.060 + 0.016 * range}
-.nodeset v(xdut.nd1)={0.250 + 0.105 * range} v(xdut.nd2)={0.250 + 0.105 * range} v(xdut.nd3)={0.250 + 0.105 * range}
-.nodeset v(xdut.c1)={0.060 + 0.015 * range} v(xdut.c2)={0.060 + 0.015 * range} v(xdut.c3)={0.060 + 0.015 * range}
-.nodeset v(xdut.g1)={0.221 + 0.115 * range} v(xdut.g2)={0.220 + 0.115 * range} v(xdut.g3)={0.221 + 0.115 * range}
-.nodeset v(xdut.cs1)={0.379 + 0.081 * range} v(xdut.cs2)={0.379 + 0.081 * range} v(xdut.cs3)={0.379 + 0.081 * range}
-.nodeset v(xdut.ca1)={0.149 + 0.092 * range} v(xdut.ca2)={0.149 + 0.092 * range} v(xdut.ca3)={0.149 + 0.092 * range}
-.nodeset v(xdut.pd1)={vdd - 0.235 - 0.076 * range} v(xdut.pd2)={vdd - 0.235 - 0.077 * range} v(xdut.pd3)={vdd - 0.235 - 0.076 * range}
-
+* OPERATING POINT
 * iteration limits as in the input deck
 .options itl1=400 itl2=400
+.include $SEED
 
 .control
 set num_threads=1
@@ -43,7 +34,6 @@ set wr_singlescale
 set wr_vecnames
 save i(vtail1) i(vtail2) i(vtail3)
 op
-wrnodev tails_nodes.ic
 
 dc vindex -1 1 1
 let tail1 = i(vtail1)

@@ -1,7 +1,6 @@
 * model top: the whole macro at the four full-scale points of one range
 .include $ROOT/circuit/muldiv.spice
 .include $ROOT/benches/fixture.sp
-.include $GUESS
 
 vdd vdd 0 {vdd}
 xdut iin1 iin2 ib1 ib1 iout iref range vdd 0 muldiv
@@ -12,8 +11,10 @@ iin2 0 iin2 dc 0
 .csparam fs_in={fs_in}
 .csparam half_in={fs_in / 2}
 
+* OPERATING POINT
 * iteration limits as in the input deck
 .options itl1=400 itl2=400
+.include $SEED
 
 .control
 set num_threads=1

@@ -24,14 +24,10 @@ vx x 0 {x_from}
 .csparam x_by={x_by}
 
 * OPERATING POINT
+* Without a guess on the load diodes a sweep from 0.15 V above vcm left a
+* singular matrix in OTA3's load.
 .options abstol=1e-14 itl1=400 itl2=400
-.nodeset v(tail1)={tail1_guess} v(tail2)={tail2_guess} v(tail3)={tail3_guess}
-* The OTA nodes take the top's levels at typical with zero input. Without
-* a guess on the load diodes a sweep from 0.15 V above vcm left a singular
-* matrix in OTA3's load.
-.nodeset v(xota1.n1)={0.216 + 0.087 * range} v(xota2.n1)={0.214 + 0.089 * range} v(xota3.n1)={0.216 + 0.087 * range}
-.nodeset v(xota1.sl)={0.501 - 0.325 * range} v(xota2.sl)={0.501 - 0.326 * range} v(xota3.sl)={0.501 - 0.326 * range}
-.nodeset v(xota1.sh)={0.247 + 0.301 * range} v(xota2.sh)={0.247 + 0.301 * range} v(xota3.sh)={0.247 + 0.301 * range}
+.include $SEED
 
 .control
 set num_threads=1

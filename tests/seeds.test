@@ -24,6 +24,21 @@ proc seed_file {name count {extra {}}} {
     return $path
 }
 
+# A deck body with a control section.
+proc seed_deck {name} {
+    set path [file join $::scratch $name]
+    set handle [open $path w]
+    puts $handle "* title"
+    puts $handle {.include $ROOT/circuit/muldiv.spice}
+    puts $handle "vdd vdd 0 {vdd}"
+    puts $handle ".control"
+    puts $handle "tran 1u 1m"
+    puts $handle ".endc"
+    puts $handle ".end"
+    close $handle
+    return $path
+}
+
 # READING
 
 test seeds-1 {node voltages come back, driven nodes left out} -body {
@@ -84,6 +99,30 @@ test seeds-12 {a mapping that matches nothing fails} -body {
 test seeds-13 {a mapping with an unpaired name fails} -body {
     seeds::rename $top {xdut.xtails. xdut. iin2}
 } -returnCodes error -match glob -result {*does not pair*}
+
+# DECKS
+
+test seeds-14 {a deck keeps its title, takes the corner and cells, and loses its control section} -setup {
+    set saved [array get env SIGNOFF_*]
+    set env(SIGNOFF_HEADER) /run/header.spice
+    set env(SIGNOFF_NETLIST) /run/cells.spice
+    set here [pwd]
+    cd $scratch
+} -body {
+    seeds::write_deck fourteen [seeds::text [seed_deck fourteen.body] /project] {op}
+    set handle [open fourteen.sp]
+    set text [read $handle]
+    close $handle
+    split [string trimright $text \n] \n
+} -cleanup {
+    cd $here
+    array unset env SIGNOFF_*
+    array set env $saved
+} -result {{* title} {.include /run/header.spice} {.include /run/cells.spice} {.include /project/circuit/muldiv.spice} {vdd vdd 0 {vdd}} {} op .end}
+
+test seeds-15 {a missing deck body fails} -body {
+    seeds::text [file join $scratch none.sp] /project
+} -returnCodes error -match glob -result {*none.sp*}
 
 file delete -force $scratch
 cleanupTests

@@ -25,8 +25,12 @@ vx x 0 {x_from}
 
 * OPERATING POINT
 * Without a guess on the load diodes a sweep from 0.15 V above vcm left a
-* singular matrix in OTA3's load.
-.options abstol=1e-14 itl1=400 itl2=400
+* singular matrix in OTA3's load. Under abstol = 1e-14 A the sweep below
+* vcm lost a point where OTA1 starves, at typical and slow_cold, and the
+* transient fallback left the next 50 points 50 pA high. At 100 fA every
+* point follows from the one before, and the points that converged under
+* both agree within 10 fA.
+.options abstol=1e-13 itl1=400 itl2=400
 .include $SEED
 
 .control

@@ -31,4 +31,5 @@
 - In the high range, a transient started there stopped at 0.54 ms even at a 1 us step, a transient op with the supply ramped failed, and a DC sweep of the range source from the low-range solution failed near 0.36 V. A transient from the low-range solution with the range pin ramped up over 100 us settled, and its last point let Newton converge in 6 s (vcm 315 mV, iref 396 mV).
 
 **Fix.** Every bench on the top runs through benches/seeded.tcl, a command bench. At the run's own corner and sample it solves the top at zero input in each range that the deck uses: a plain operating point where it converges, otherwise the settling transient (low range) or the range ramp from the low-range seed (high range). It writes every node voltage as a .nodeset line in place of benches/nodeset.sp and runs the deck, whose operating point must then be a DC one. A seed is only a starting value, so a bench's figures still come from a converged DC solution, and a deck whose operating point falls back fails as before. The high-range seed is first tried as a plain operating point from the low-range seed, with the range inverter's output at ground and the off master units' drain at the rail. That converged at fast_hot, and in a standalone run at slow_cold, but not in the seeded runs at typical and slow_cold, where the ramp then ran 6 to 9 minutes. The seeds took about 11 minutes of the typical bandwidth run and 13 minutes of the slow_cold one.
+- The seeds are solved in benches/seeds.tcl, which the model bench uses as well. Its block runs take the seeds of the instance that each block stands for in the top (model note).
 - The loop bench breaks OTA1's input out on its own net (xb), which the top does not have. Without a guess there, the high-range operating point failed at typical in a standalone run of the bench's deck, and the fast_hot and slow_cold runs each had one fallback operating point. With the seed of x it converged at typical in 8 s, so the runner lets a deck's net take another's seed (-alias xb=x).

@@ -143,9 +143,12 @@ foreach range {0 1} {
         set bias($name) [value bias.dat $name]
     }
 
+    # sum sits where the top puts it at zero input, which is the level of
+    # the seeds. At fast_hot that is 165 mV under vcm, and with sum held at
+    # vcm the balance run fell back to a transient.
     simulate balance_$suffix core.sp [dict create range $range vcm $bias(vcm) \
         t1 $bias(ib1) t2_mid $bias(ib2) t2_half $fs_in t3 $bias(ib3) \
-        ix_mid 0 ix_half $fs_in vsum_mid $bias(vcm) vsum_1 0 vsum_2 0 vsum_12 0] \
+        ix_mid 0 ix_half $fs_in vsum_mid [dict get $seeds $range xdut.sum] vsum_1 0 vsum_2 0 vsum_12 0] \
         [seed balance_$suffix core $range]
     set core [dict create range $range vcm $bias(vcm)]
 

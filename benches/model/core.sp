@@ -41,10 +41,13 @@ bsum sumlevel 0 v = {vsum_mid} + v(index1) * {vsum_1} + v(index2) * {vsum_2} + v
 
 * OPERATING POINT
 * With ideal sources on the tails and on x, fresh operating points away
-* from balance failed under abstol = 1e-15 A. At 10 fA they converge, which
-* is still 1e-5 of the smallest current the model uses. The iteration
-* limits are those of the input deck.
-.options abstol=1e-14 itl1=400 itl2=400
+* from balance failed under abstol = 1e-15 A, and at 1e-14 A the second
+* high-range pass at fast_hot fell back to a transient. At 100 fA every
+* run converges, which is still a ten-thousandth of the smallest current
+* the model uses, and the corner currents of the first high-range pass at
+* fast_hot moved by 24 fA at most from 10 fA. The iteration limits are
+* those of the input deck.
+.options abstol=1e-13 itl1=400 itl2=400
 .include $SEED
 
 .control

@@ -32,11 +32,25 @@ The pole is the −3 dB point of the slower of the two block cascades in AC (inp
 
 ### Operating points
 
-Every block deck and the top must reach a true DC operating point, and the bench refuses any log that shows the transient fallback. On the short-unit core this needed three changes:
+Every block deck and the top must reach a true DC operating point, and the bench refuses any log that shows the transient fallback. The bench first solves the seeds of the benches on the top (dc-convergence note, operating points on the short-unit core): the top at zero input at the run's own corner in each range, every node voltage kept. Every block run then starts from the seeds of its own range, mapped onto its nodes:
 
-- The tails, input and core decks take the short-unit core's node levels as guesses (the top's levels at typical with zero input), where they had the landed blocks' levels.
+| Run | Seeds taken from the top |
+|---|---|
+| bias | bias instance, iref, vcm, vbl, lo |
+| balance, core passes | the three OTA instances, x, the three tails |
+| xload | the three OTA instances, the three tails |
+| tails | tails instance, ib1, iin2 and ib3 as the chain inputs |
+| input | input instance, iin1 as the pin |
+| outsum | outsum instance, sum |
+| top | every node |
+
+Nodes that a block deck drives from a voltage source (x in xload, the tails in the tails deck, sum in the core) take no seed, because a guess there leaves the source's current undetermined. The core passes and the xload sweeps take the tails and x of the balance run in place of the top's. The block decks held hand-written guesses from the typical corner before, and the top started from what the block runs had solved. With those, balance_high fell back to a transient at typical in the clean-clone sign-off run.
+
+Three further rules keep the runs near the seeds and on a DC path:
+
+- The balance run holds sum at the top's own level at zero input, taken from the seeds, where it held it at vcm. At fast_hot the top puts sum 165 mV under vcm, and with sum at vcm the seeded balance run of the low range fell back to a transient.
 - Each x sweep starts at balance and runs one way, in an ngspice run of its own. A sweep from 0.15 V above vcm found points in the starved load branches where Newton, gmin and source stepping all failed, and a second sweep in the same run starts from the end of the first, which lost the first point at slow_cold.
-- The top starts from every node that the block runs solved at zero input, mapped onto its instances (bias, tails, input, the three OTAs, outsum). From benches/nodeset.sp the top fell back to a transient in the high range even at typical.
+- The xload and core runs use abstol = 100 fA. Under 10 fA the seeded sweep below vcm (xload_low_down) lost a point where OTA1 starves, at typical and at slow_cold. ngspice then restarts that point from the seeds, and gmin and source stepping failed there, so it fell back to a transient. At slow_cold the sweep then stayed on a wrong solution from 0.252 V down to 0.158 V, up to 51 pA above the curve (3.96 against 3.92 nA at 0.22 V, where a fresh operating point from the seeds gives 3.917 nA). At 100 fA every point converges from the one before, and the points that both runs solved agree within 10 fA. Under 10 fA the second core pass of the high range at fast_hot fell back too. At 100 fA it converges in 1.5 s, and the first pass, which converged under both, moves its corner currents by 24 fA at most.
 
 The core passes hold sum where outsum puts it. The first holds it at outsum's level for the full-scale product of each sign, the second at the level for the current that the first delivered, and the third at the secant of the first two at each corner, because the second overshoots by about half. sum_moved_mv is what a fourth pass would still move sum by.
 

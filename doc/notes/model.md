@@ -58,23 +58,27 @@ The core passes hold sum where outsum puts it. The first holds it at outsum's le
 
 The bench runs the top (fixture, bias, ota and tails extracted, input and outsum schematic) at the four full-scale points of each range and the model in Icarus at the same points. The figure is the worst difference in percent of that range's full scale. The gain floor is the least worst difference that a gain-only model would reach at those four points.
 
-Runs of `signoff sim signoff/muldiv.toml model --corner CORNER`, one corner at a time, every operating point a DC one:
+Runs of `signoff sim signoff/muldiv.toml model --corner CORNER`, two at a time, with the seeded block runs, bias, ota and tails extracted and input and outsum from their schematics. Every operating point of the block runs and the top was a DC one, and the only transient in the logs is the seed solver's own (its first high-range try at typical and slow_cold, and its settling transient of the low range at slow_cold):
 
 | Corner | Low range (% of FS) | High range (% of FS) | fullscale_error_pct | Gain floor, low / high | divide_error_pct | sum_moved_mv, low / high |
 |---|---|---|---|---|---|---|
-| typical | 0.48 | −0.33 | 0.48 | 6.29 / 3.45 | 17.2 | 0.0004 / 0.00002 |
+| typical | 0.48 | −0.33 | 0.48 | 6.29 / 3.45 | 17.2 | 0.0003 / 0.00003 |
+| slow_cold | 0.38 | −0.70 | 0.70 | 6.41 / 3.56 | 16.5 | 0.0001 / 0.00002 |
+| fast_hot | 1.03 | 0.41 | 1.03 | 9.09 / 4.57 | 31.5 | 0.33 / 0.046 |
 
-| Figure | typical |
-|---|---|
-| gain_low, gain_high | 0.9886, 0.9650 |
-| feed1_low, feed1_high (nA) | −0.091, −0.667 |
-| feed2_low, feed2_high | −0.0327, −0.0143 |
-| offset_low, offset_high (nA) | −0.040, −0.059 |
-| pole_low_hz, pole_high_hz | 10679, 44088 |
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| gain_low, gain_high | 0.9886, 0.9650 | 0.9968, 0.9648 | 0.8917, 0.9348 |
+| feed1_low, feed1_high (nA) | −0.091, −0.667 | −0.090, −0.730 | −0.071, −0.824 |
+| feed2_low, feed2_high | −0.0327, −0.0143 | −0.0340, −0.0140 | −0.0456, −0.0196 |
+| offset_low, offset_high (nA) | −0.040, −0.059 | −0.050, −0.029 | −0.094, −0.305 |
+| pole_low_hz, pole_high_hz | 10681, 44089 | 11654, 47294 | 10602, 40191 |
+
+model_agreement (3%) is met at the three corners. At typical the figures round to those of the run before the seeds, whose block runs converged from the hand-written guesses, and holding the balance run's sum at the top's level moved fullscale_error_pct by 0.0015% (0.4806% with sum at vcm). divide_model (5%, a stretch row) is missed at every corner, with divide_signed_pct negative at all three. We have not traced that error.
 
 ### Attempts
 
-Attempts 1 and 2 are runs of benches/model.tcl outside signoff, with the same extracted netlists and the corner's models, temperature and supply written out by hand. Attempt 3 is the present bench.
+Attempts 1 and 2 are runs of benches/model.tcl outside signoff, with the same extracted netlists and the corner's models, temperature and supply written out by hand. Attempt 3 is the present bench, first run at typical only with the hand-written guesses and then seeded at the three corners.
 
 1. Gain-only model, every deck at a DC operating point: 7.95% at typical (low range; 3.88% high) and 8.26% at slow_cold (3.79% high). The top's four low-range points at typical (2.864, −3.097, −3.213 and 3.267 nA at (+, +), (+, −), (−, +) and (−, −)) hold a product term of 3.110 nA, which the block gain matches within 0.3%, and besides it −0.130 nA in I_in2 alone, −0.072 nA in I_in1 alone and −0.045 nA of offset. No gain absorbs them, hence the floor of 6.3%.
 2. The single-input terms and the offset from the core's four points, sum held at outsum's level for the full-scale product of each sign: 0.51% at typical and 7.96% at fast_hot (low range; 1.14% high). At fast_hot in the low range the core delivered 2.13 nA at (+, +) with sum held at 0.0895 V, the level for 3.2 nA, and the top gave 2.37 nA. The load copies on sum lose current in triode at that level.
@@ -84,7 +88,12 @@ Attempts 1 and 2 are runs of benches/model.tcl outside signoff, with the same ex
 
 tests/faults/iin2_wrong_chain.patch wires iin2 to chain 3's input and I_B3 to chain 2's, which inverts the product in the top. The block runs do not include circuit/muldiv.spice, so the model keeps its figures and fullscale_error_pct measures the inversion. signoff sim has no option to apply a fault, so we ran `signoff sim signoff/muldiv.toml model` on a patched copy of the project:
 
-FAULT_TABLE
+| Run at typical | Low range (% of FS) | High range (% of FS) | fullscale_error_pct |
+|---|---|---|---|
+| without the fault | 0.48 | −0.33 | 0.48 |
+| iin2_wrong_chain | 206.5 | 198.6 | 206.5 |
+
+The seeds of the patched run come from the patched top, but they are only starting values, so the model's figures came out as in the clean run (gain_low 0.98865 in both). The transistors' full-scale outputs change sign (−2.98 nA at (+, +) in the low range). The other corners were not run with the fault.
 
 ## Earlier circuits
 
@@ -162,4 +171,4 @@ Sidebands are given against 3 nA · 3 nA / (2 I_B1) with the corner's I_B1. The 
 
 ## Run time
 
-In two runs of `signoff run signoff/muldiv.toml -j 2` the model bench took 25 to 34 s a corner on one core (26 and 32 s at typical, 33 and 34 s at slow_cold, 29 and 25 s at fast_hot). The records outside CI take 10 s (linearity) and 3.7 min (spectrum, Tcl phasors) for the three corners.
+In the seeded runs above, two at a time on a machine shared with other runs, the model bench took 17.8 min at typical, 15.7 min at slow_cold and 2.5 min at fast_hot. The seeds take most of it: 12.7 and 13.7 min at typical and slow_cold, where the high-range seed needs the range ramp (and the low-range seed the settling transient at slow_cold), and 40 s at fast_hot. The block runs took 1.4 to 4.4 min and the top under a minute. The bench's limit is 40 minutes. Before the seeds it took 25 to 34 s a corner in the sign-off. The records outside CI take 10 s (linearity) and 3.7 min (spectrum, Tcl phasors) for the three corners.

@@ -24,6 +24,21 @@ proc seed_file {name count {extra {}}} {
     return $path
 }
 
+# A deck body with a control section.
+proc seed_deck {name} {
+    set path [file join $::scratch $name]
+    set handle [open $path w]
+    puts $handle "* title"
+    puts $handle {.include $ROOT/circuit/muldiv.spice}
+    puts $handle "vdd vdd 0 {vdd}"
+    puts $handle ".control"
+    puts $handle "tran 1u 1m"
+    puts $handle ".endc"
+    puts $handle ".end"
+    close $handle
+    return $path
+}
+
 # READING
 
 test seeds-1 {node voltages come back, driven nodes left out} -body {
@@ -64,6 +79,50 @@ test seeds-8 {a node without a high-range seed fails} -body {
 test seeds-9 {only the high range keeps its own values} -body {
     seeds::nodesets [dict create 1 [dict create xdut.vcm 0.349]] {}
 } -result {{.nodeset v(xdut.vcm)=0.349}}
+
+# RENAMING
+
+set top {xdut.xtails.nd1 0.250 xdut.xtails.c1 0.060 xdut.x 0.297 xdut.xota1.n1 0.216 xdut.xinput.nd 0.251 iin2 0.059}
+
+test seeds-10 {a prefix renames the nodes under it, a whole name only itself} -body {
+    seeds::rename $top {xdut.xtails. xdut. iin2 in2 xdut.xota1. xota1. xdut.x x}
+} -result {xdut.nd1 0.250 xdut.c1 0.060 x 0.297 xota1.n1 0.216 in2 0.059}
+
+test seeds-11 {a whole name is not taken as a prefix} -body {
+    seeds::rename $top {xdut.xota xota xdut.xinput. xdut.}
+} -result {xdut.nd 0.251}
+
+test seeds-12 {a mapping that matches nothing fails} -body {
+    seeds::rename $top {xdut.xbias. xdut.}
+} -returnCodes error -match glob -result {*no seed matches*}
+
+test seeds-13 {a mapping with an unpaired name fails} -body {
+    seeds::rename $top {xdut.xtails. xdut. iin2}
+} -returnCodes error -match glob -result {*does not pair*}
+
+# DECKS
+
+test seeds-14 {a deck keeps its title, takes the corner and cells, and loses its control section} -setup {
+    set saved [array get env SIGNOFF_*]
+    set env(SIGNOFF_HEADER) /run/header.spice
+    set env(SIGNOFF_NETLIST) /run/cells.spice
+    set here [pwd]
+    cd $scratch
+} -body {
+    seeds::write_deck fourteen [seeds::text [seed_deck fourteen.body] /project] {op}
+    set handle [open fourteen.sp]
+    set text [read $handle]
+    close $handle
+    split [string trimright $text \n] \n
+} -cleanup {
+    cd $here
+    array unset env SIGNOFF_*
+    array set env $saved
+} -result {{* title} {.include /run/header.spice} {.include /run/cells.spice} {.include /project/circuit/muldiv.spice} {vdd vdd 0 {vdd}} {} op .end}
+
+test seeds-15 {a missing deck body fails} -body {
+    seeds::text [file join $scratch none.sp] /project
+} -returnCodes error -match glob -result {*none.sp*}
 
 file delete -force $scratch
 cleanupTests

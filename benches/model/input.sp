@@ -24,11 +24,13 @@ vx x 0 {x_from}
 .csparam x_by={x_by}
 
 * OPERATING POINT
-* As in the core: 1e-15 A ends the swept operating points in NaN. Up to
-* 400 Newton iterations a point, because the 100-unit stacks can take more
-* than the default 50 in weak inversion, and the gmin and source stepping
-* that follow failed at the full-scale point at slow_cold.
-.options abstol=1e-14 itl1=400 itl2=400
+* As in the core: 1e-15 A ends the swept operating points in NaN, and with
+* the input extracted the high-range sweep at fast_hot lost its point at
+* x = 0.41 V under 1e-14 A. Up to 400 Newton iterations a point, because
+* the 100-unit stacks can take more than the default 50 in weak inversion,
+* and the gmin and source stepping that follow failed at the full-scale
+* point at slow_cold.
+.options abstol=1e-13 itl1=400 itl2=400
 .include $SEED
 
 .control

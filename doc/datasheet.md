@@ -6,9 +6,9 @@ This datasheet states what the circuit did in the runs below. It misses several 
 
 ## Runs
 
-Every run below was made on the circuit before the drain of the input's copy was regulated (the copy-drain regulation note), and none has been repeated since. The readme's results table gives the present circuit's figures from its own sign-off run; where the two differ, the readme's figures hold for the committed sources, and the high-range figures, curves and divide case here are those of the earlier circuit.
+Every run below was made on the circuit before the drain of the input's copy was regulated (the copy-drain regulation note), before the short-unit NMOS stacks and the range-switched DTMOS pairs, and before input and outsum were drawn. None has been repeated since. The readme's results table gives the present circuit's figures from its own sign-off run; where the two differ, the readme's figures hold for the committed sources, and the high-range figures, curves and divide case here are those of the earlier circuit.
 
-Every figure below names one of these runs. bias, ota and tails are simulated from their extracted layouts (capacitance only) wherever a run says extracted, and input and outsum from their schematics, because they are not drawn yet.
+Every figure below names one of these runs. bias, ota and tails are simulated from their extracted layouts (capacitance only) wherever a run says extracted, and input and outsum from their schematics, as they were at the time.
 
 | Run | Command | Netlist |
 |---|---|---|
@@ -182,7 +182,7 @@ The largest V_SG comes from the high range, where the device carries up to 81 nA
 
 ## Layout
 
-bias, ota and tails are drawn from the kit's device generators by Magic Tcl scripts. Each has its own sign-off configuration with DRC, LVS and extraction, and the runs above that say extracted use these extractions. input and outsum are not drawn, and the top is not assembled yet, so the macro has no total area.
+bias, ota, tails, input and outsum are drawn from the kit's device generators by Magic Tcl scripts. Each has its own sign-off configuration with DRC, LVS and extraction. The runs above that say extracted used the extractions of bias, ota and tails only, because input and outsum were drawn after them. The top is not assembled yet, so the macro has no total area.
 
 | Cell | Area | Wiring capacitance | Instances in the top |
 |---|---|---|---|

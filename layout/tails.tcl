@@ -80,8 +80,10 @@ set rows [list \
 # The cascode source gate is the master gate of the bias cell.
 set quiet {pb}
 
-# The sink gates and the tail outputs must not see the rail, which the
-# PMOS diode gates follow, so their tracks keep apart.
-set apart {nd1 nd2 nd3 tail1 tail2 tail3}
+# The sink gates, the tail outputs and the comparator sources must not see
+# the rail, which the PMOS diode gates follow, so their tracks keep apart.
+# A comparator source that picks up rail ripple unbalances its mirror at
+# 10 kHz and moves the copy drain off the input.
+set apart {nd1 nd2 nd3 tail1 tail2 tail3 cs1 cs2 cs3 g1 g2 g3}
 
 source [file join [file dirname [info script]] rows.tcl]

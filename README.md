@@ -93,7 +93,7 @@ Every leaf cell is drawn from the kit's device generators by short Magic Tcl scr
 |---|---|---|---|
 | bias | 30671 um² | not read since the redraw | doc/layout/bias.png |
 | ota | 12743 um² | 259 fF | doc/layout/ota.png |
-| tails | about 33900 um² | not read since the redraw | doc/layout/tails.png |
+| tails | 35326 um² | 1615 fF | doc/layout/tails.png |
 | input | 11356 um² | 457 fF | doc/layout/input.png |
 | outsum | 1609 um² | 154 fF | doc/layout/outsum.png |
 

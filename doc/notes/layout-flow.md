@@ -15,7 +15,7 @@ The script holds no placement or routing by hand. It reads a list of rows and dr
 - Below each row there is one horizontal Metal2 track for every other source or drain net, and each strip drops to its track on Metal1. The gate strap gets a Via1 on the first finger of each segment and a Metal3 track just above it.
 - Every port, gate and tie net, and every net used in more than one row, gets a vertical Metal3 trunk left of the rows. Tracks end on the trunks with a Via2. Ports are labelled on their trunks with the names read from the `.subckt` line of the schematic.
 - The n-well of a PMOS row covers the whole row, its tracks and the first trunks, which carry the cell's quiet nets (iref and nsw in bias, pb in tails, see Supply ripple below).
-- A cell may name apart nets (the sink gates and tail outputs in tails). In every row their tracks come last, nearest the devices, two empty track pitches above the row's other tracks, so that no track that follows the rail runs beside them (see Supply ripple below).
+- A cell may name apart nets (the sink gates, tail outputs, comparator sources and comparator outputs in tails). In every row their tracks come last, nearest the devices, two empty track pitches above the row's other tracks, so that no track that follows the rail runs beside them (see Supply ripple below).
 - Wires are 0.3 um wide and tracks 0.8 um apart. The Metal1 wide-line rule starts above 0.3 um and the Metal2 rule above 0.39 um, so neither applies anywhere.
 
 A section is redrawn by editing its row. A stack of a different length is a longer or shorter strip list, and a new width or length is a new row.

@@ -64,11 +64,11 @@ Every attempt redraws tails only. The figures are from `signoff sim signoff/muld
 
 | Row at typical, attempt 3 | Figure | Before | Limit |
 |---|---|---|---|
-| bandwidth_in1 | 71.7 kHz | not run | ≥ 40 kHz |
-| bandwidth_in2 | 61.3 kHz | not run | ≥ 40 kHz |
+| bandwidth_in1 | 71.7 kHz | 71.8 kHz | ≥ 40 kHz |
+| bandwidth_in2 | 61.3 kHz | 52.2 kHz | ≥ 40 kHz |
 | product_typical | 6.20 % | 6.22 % | ≤ 8 % |
 
-These are from `signoff sim signoff/muldiv.toml bandwidth --corner typical` and `signoff sim signoff/muldiv.toml modulator --corner typical`, extracted, on each layout. The bandwidth run on the earlier layout did not finish in time to be recorded. Both bandwidth rows stay well above their limit on the new layout.
+These are from `signoff sim signoff/muldiv.toml bandwidth --corner typical` and `signoff sim signoff/muldiv.toml modulator --corner typical`, extracted, on each layout. bandwidth_in2 gains 9 kHz, which was not traced.
 
 ## Open
 

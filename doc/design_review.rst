@@ -416,3 +416,98 @@ The faults are below.
      - minor
      - Open. The bench at the generator's own levels.
      - pair_off_leakage at fast_hot.
+
+Model with single-input terms
+-----------------------------
+
+The model now adds to the gain, saturation and pole of each range a term in
+I_in1 alone, a term in I_in2 alone and an output offset, all from the block
+runs. A reviewer who had no part in the change worked cases through the
+model, its testbench and the model bench, with Icarus runs of the model at
+hand-chosen figures and the data of the model bench runs at the three
+corners on the sources of commit 1bce430 (all five cells extracted). No
+ngspice run was made for the review.
+
+These cases held:
+
+- Every added term comes from the block runs of the same corner (core
+  passes, outsum, input, chain 2 and the bias output), never from the
+  top's full-scale points. The only figure of the top that reaches the
+  block runs is sum at zero input, which the balance run holds, and in the
+  model note's run it moved fullscale_error_pct by 0.0015% at typical.
+- With the three terms at zero the model is gain·I_in1·I_in2/I_B1 with
+  its clamps and pole (3.848 nA at 10 and 20 nA in the high range with the
+  typical gain). The I_in1 term scales with I_in1/I_B1, as the product
+  does, and the I_in2 term and the offset do not depend on I_B1.
+- The model reproduces the typical divide run (17.236%), holds 18.29 nA
+  without a NaN with I_B1 driven from -1 to 1 nA, and stops at out_max
+  (40.05 nA) at -80 nA on both inputs.
+- The planted fault still inverts the top, and no block run includes the
+  top's netlist. The added terms reach at most 10.3% of full scale at a
+  corner (fast_hot, low range), far from the inversion of about twice full
+  scale, and the model note's fault run gave 206.5% at typical with them.
+- The bench stops with an error on a failed ngspice run, a log with a
+  transient fallback or an error line, a table with a missing row or a
+  non-numeric field, and a $fatal in vvp (exit status 1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R37
+     - High range, typical: at I_in1 = +40 nA, I_in2 = 0 the top gives
+       -0.086 nA and the model -0.593 nA, at I_in1 = 0, I_in2 = +40 nA
+       -0.284 against -0.631 nA, and at zero input -0.016 against
+       -0.061 nA. At fast_hot the first point is -0.159 against -0.978 nA
+       (-2.56% of full scale, where the gain-only model is within 0.50%).
+       The fit through the four corners reads the even-order bends of the
+       blocks at full scale as single-input terms: chain 2 gives T2 of
+       10.04 and 88.94 nA about 49.84 nA, and the drive into x is -40.04
+       and +38.98 nA. With the three terms taken from the top's axis
+       points and the block gains kept, the high range's corners would be
+       off by 2.88, 3.03 and 4.47%. In the divide case at the bias
+       divisor (10 and 20 nA, typical) the model gives -15.5%, the
+       gain-only model -3.5%, and an interpolation of the top's own points
+       -10.1% (-15.0, -3.5 and -8.5% at slow_cold, -28.0, -6.5 and -14.4%
+       at fast_hot). The low range holds: the top passes -0.126 nA of
+       I_in2 alone at 4 nA against the model's -0.129 nA.
+     - serious
+     - Open. Walk the core to the axis points as well and take the three
+       terms there, and carry the full-scale bend of chain 2 and of the
+       input copy in the gain or saturation of each range. Until then the
+       model note should call the high range's terms a fit of the corners,
+       not single-input terms.
+     - The model against every point of the top sweeps (R38).
+   * - R38
+     - model_agreement judges four points per range, and the gain and the
+       three added terms pass exactly through four points, so the figure
+       is the linearized block chain against the top and cannot see an
+       error of the model's form. At typical in the high range the core's
+       corners through outsum give 31.824725, -30.807837, -30.883648 and
+       29.621701 nA, which are the model's points within 0.00001 pA. The
+       top sweeps already hold 15 points per range (I_in1 at 0, +-FS/2 and
+       +-FS with I_in2 at 0 and +-FS). Over them the model's worst is
+       -1.19 and -1.69% (low and high range, typical), -1.41 and -2.00%
+       (slow_cold) and -2.35 and -2.56% (fast_hot), against 8.00, 3.92,
+       8.28, 3.82, 11.3 and 5.89% for the gain-only model.
+     - minor
+     - Open. Print the model's worst difference over every point of the
+       top sweeps beside fullscale_error_pct, which needs no further
+       simulation.
+     - None yet.
+   * - R39
+     - The model note's tables give input and outsum from their
+       schematics, but the bench now simulates all five cells extracted.
+       The runs on 1bce430 give fullscale_error_pct 0.503, 0.721 and
+       1.015% and divide_error_pct 17.2, 16.5 and 31.6% (typical,
+       slow_cold, fast_hot) against the note's 0.48, 0.70 and 1.03% and
+       17.2, 16.5 and 31.5%, and the tails layout has changed since.
+     - minor
+     - Open. Rerun the model bench on the present sources and replace the
+       tables, naming the run.
+     - model bench at every corner.

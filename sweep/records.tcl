@@ -87,8 +87,12 @@ proc linearity {corner figures image out} {
                 lappend inside_out $current
             }
             # Along I_in2 = FS/2 the output stays inside its own limits, so
-            # a departure from the law there is the divisor limit.
-            set linear [expr {[dict get $figures gain_$suffix] * $a * $b / [dict get $figures ib1_$suffix]}]
+            # a departure from the model's unclipped law there is the
+            # divisor limit.
+            set ratio [expr {$a / [dict get $figures ib1_$suffix]}]
+            set linear [expr {[dict get $figures gain_$suffix] * $ratio * $b \
+                + [dict get $figures feed1_$suffix] * $ratio \
+                + [dict get $figures feed2_$suffix] * $b + [dict get $figures offset_$suffix]}]
             if {abs($b - $scale / 2) < 1e-3 * $scale && abs($current - $linear) > 1e-3 * $full_scale} {
                 lappend departures [expr {abs($a)}]
             }

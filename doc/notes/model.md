@@ -155,19 +155,19 @@ The high range no longer carries the offset into x, so its gain floor falls from
 
 ## Long records
 
-These records were taken on the landed blocks with the gain-only model, and have not been rerun on the short-unit core.
+These records were rerun with the model as it now stands, on the parameters that the model bench printed in its seeded runs with all five cells extracted (`signoff sim signoff/muldiv.toml model` at each corner, before the tails redraw that keeps the comparator nodes apart from the rail). They were made with `tclsh sweep/records.tcl linearity|spectrum` on those run folders, which is what `make linearity` and `make spectrum` do after `make model`.
 
-`make linearity` maps both inputs from −2 to +2 times full scale in 81 steps each, in each range, on the model at each corner. Inside full scale the map is bilinear by construction, so its worst error is the gain error alone: 1.65, 0.33 and −35.8% of full scale in the low range and −27.3, −27.5 and 16.9% in the high range (typical, slow_cold, fast_hot). At I_in2 = FS/2 the output leaves the law once |I_in1| passes I_B1 (first map points 5.2 and 52 nA, and 5.4 and 50 nA at fast_hot). Over the map the output runs from −7.9 to 4.0 nA in the low range and from −102 to 40 nA in the high range at typical. The positive limit is the class-A limit of outsum. The map says nothing about the shape error of the transistors, which grid_low and grid_high measure.
+`make linearity` maps both inputs from −2 to +2 times full scale in 81 steps each, in each range, on the model at each corner. Inside full scale the worst error against the ideal product is −8.68, −8.33 and −20.6% of full scale in the low range and −7.12, −7.16 and −12.0% in the high range (typical, slow_cold, fast_hot). These follow from the gain and the single-input terms, which the four-corner fit sets (design review R37 and R38), so the map says little about the shape error of the transistors, which grid_low and grid_high measure. At I_in2 = FS/2 the output leaves the model's unclipped law once |I_in1| passes I_B1 (first map points 5.2 and 52 nA at typical and slow_cold, 5.4 and 50 nA at fast_hot). Over the map the output runs from −8.1 to 4.0 nA in the low range and from −78 to 40 nA in the high range at typical. The positive limit is the class-A limit of outsum.
 
 `make spectrum` runs the low-range modulator case (3 nA at 50 Hz times 3 nA at 1 kHz) for one second after 100 ms of settling and takes every multiple of 50 Hz up to 5 kHz:
 
 | Corner | 950 Hz | 1050 Hz | Lag at 950 / 1050 Hz | Largest other line |
 |---|---|---|---|---|
-| typical | −2.32% | −2.47% | 6.4 / 7.1 deg | −211 dB |
-| slow_cold | −0.23% | −0.36% | 5.9 / 6.5 deg | −209 dB |
-| fast_hot | −37.8% | −37.8% | 5.5 / 6.1 deg | −215 dB |
+| typical | −1.49% | −1.57% | 4.8 / 5.3 deg | 1000 Hz, −19.3 dB |
+| slow_cold | −0.62% | −0.69% | 4.4 / 4.8 deg | 1000 Hz, −18.9 dB |
+| fast_hot | −11.1% | −11.2% | 4.8 / 5.3 deg | 1000 Hz, −16.2 dB |
 
-Sidebands are given against 3 nA · 3 nA / (2 I_B1) with the corner's I_B1. The model holds no distortion term, so the other lines are rounding, and the spectrum shows only gain and the pole. Five real poles in cascade lag more at 1 kHz than the single pole with the same −3 dB point, so the model's lag is smaller than the 10 degrees of the transistors in the modulator phase note.
+Sidebands are given against 3 nA · 3 nA / (2 I_B1) with the corner's I_B1, and the other lines against a sideband. The 1000 Hz line is the term in I_in2 alone, which passes the 1 kHz input straight to the output. The model holds no distortion term, so every other line is rounding. Five real poles in cascade lag more at 1 kHz than the single pole with the same −3 dB point, so the model's lag is smaller than the 10 degrees of the transistors in the modulator phase note.
 
 ## Run time
 

@@ -34,36 +34,38 @@ OTA1, tailed by I_B1 and fed back on itself, is a current-controlled grounded re
 
 ## Results
 
-Figures from the sign-off run inside `.ci/run` on a clean clone of commit ff7a001 (bias, ota and tails extracted from their layouts, input and outsum from their schematics). Every bench on the top started from a seed solved at its own corner (operating points on the short-unit core note), so every figure below comes from a DC operating point. Commits after ff7a001 change only documents and the reasons on signoff/pending, not its rows. Typical is tt, 0.8 V, 27 C, slow_cold ss, 0.75 V, 0 C, and fast_hot ff, 0.85 V, 70 C. Misses stand on signoff/pending with their reasons.
+Figures from the sign-off run inside `.ci/run` on a clean clone of commit ae59545, with all five cells extracted from their layouts. Every bench on the top started from a seed solved at its own corner (operating points on the short-unit core note), so every figure below comes from a DC operating point. Commits after ae59545 change documents, the reasons on signoff/pending and the long records on the model, not the circuit, the benches or the rows. Typical is tt, 0.8 V, 27 C, slow_cold ss, 0.75 V, 0 C, and fast_hot ff, 0.85 V, 70 C. Misses stand on signoff/pending with their reasons.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| product_typical | ≤ 8 % | 6.23 | | | met |
-| product_corners | ≤ 8 % | 6.23 | 5.87 | 7.28 | met |
+| product_typical | ≤ 8 % | 6.20 | | | met |
+| product_corners | ≤ 8 % | 6.20 | 5.84 | 7.15 | met |
 | error_low | ≤ 8 % | 10.5 | 9.67 | 25.9 | open |
-| error_high | ≤ 8 % | 7.71 | 7.93 | 11.6 | open |
-| feedthrough | -15 to 15 % | 3 sigma -18.3 (30 samples, -14.2 to +1.5) | | | open |
-| thd | ≤ 2 % | 0.72 | 0.73 | 1.20 | met |
-| bandwidth_in1 | ≥ 40 kHz | 58.4 | 61.7 | 53.1 | met |
-| bandwidth_in2 | ≥ 40 kHz | 50.8 | 54.3 | 45.6 | met |
-| ripple_10k | ≤ 64 pA | 87.2 | 91.3 | 70.8 | open |
-| quiescent_power | ≤ 65 nW | 64.3 | | | met |
-| model_agreement | ≤ 3 % | no value | no value | no value | open |
-| headroom_saturation | ≥ 4 UT | 4.29 | 3.46 | 2.07 | open |
-| headroom_pin_iin1, iin2, ib1_in | ≤ 100 mV | 76.2 | 70.4 | 85.8 | met |
+| error_high | ≤ 8 % | 7.72 | 7.95 | 11.6 | open |
+| feedthrough | -15 to 15 % | 3 sigma -15.8 to +11.6 (30 samples, -11.4 to +6.2) | | | open |
+| thd | ≤ 2 % | 0.72 | 0.74 | 1.20 | met |
+| bandwidth_in1 | ≥ 40 kHz | 71.8 | 76.0 | 64.4 | met |
+| bandwidth_in2 | ≥ 40 kHz | 61.3 | 65.6 | 54.9 | met |
+| ripple_10k | ≤ 64 pA | 51.1 | 49.6 | 42.9 | met |
+| quiescent_power | ≤ 65 nW | 64.4 | | | met |
+| model_agreement | ≤ 3 % | 0.51 | 0.72 | 1.02 | met, but see model-form on signoff/pending |
+| headroom_saturation | ≥ 4 UT | 4.29 | 3.46 | 2.08 | open |
+| headroom_pin_iin1, iin2, ib1_in | ≤ 100 mV | 76.2 | 70.4 | 85.7 | met |
 | headroom_dtmos_vsg | ≤ 300 mV | 237 | 295 | 161 | met |
-| headroom_nmos_diode | ≥ 4 UT | 3.72 | 7.32 | 1.03 | open |
+| headroom_nmos_diode | ≥ 4 UT | 3.73 | 7.33 | 1.03 | open |
 | headroom_tail | ≥ 4 UT | 8.29 | 5.91 | 10.5 | met |
 | headroom_tail_slow_hot | ≥ 4 UT | | 3.72 (ss, 0.75 V, 70 C) | | open |
-| loop_stability, loop_sign, loop_settling | ≥ 60 deg, +1, ≤ 1 mV | no value (75-minute limit) | no value (75-minute limit) | no value (75-minute limit) | open |
-| input_loop_damping | ≤ 10 % | 0.025 | 0.027 | 0.037 | met |
-| range_change_low, range_change_high | ≤ 1 % | 0.022, 0.0006 | 0.014, 0.0005 | 0.010, 0.0002 | met |
-| divide_transistors | ≤ 5 % | 9.67 | 8.57 | 14.2 | open |
-| pair_off_leakage | ≤ 10 pA | | | 5.12 (low), 3.10 (high) | met |
+| loop_stability | ≥ 60 deg | 72.4 | 72.3 | 76.9 | met |
+| loop_sign | +1 | 1 | 1 | 1 | met |
+| loop_settling_low, loop_settling_high | ≤ 1 mV | 0.032, 0.016 | 0.0044, 0.0057 | 0.053, 0.059 | met |
+| input_loop_damping | ≤ 10 % | 0.12 | 0.028 | 0.013 | met |
+| range_change_low, range_change_high | ≤ 1 % | 0.022, 0.0006 | 0.0081, 0.0005 | 0.013, 0.0005 | met |
+| divide_transistors | ≤ 5 % | 9.68 | 8.57 | 14.3 | open |
+| pair_off_leakage | ≤ 10 pA | | | 5.12 | met |
+| ripple_100k (stretch) | ≤ 64 pA | 149 | 148 | 147 | printed |
+| divide_model (stretch) | ≤ 5 % | 17.2 | 16.5 | 31.6 | printed |
 
-The muldiv configuration's specification check ended OPEN in that run: 15 of its 27 rows passed, and every row that failed is on signoff/pending. The loop bench ran past its 75-minute limit at every corner, because its six settling transients took about 10 minutes each on the loaded machine, and in seeded runs before the sign-off its return ratio was negative at DC at I_in1 = 0 at typical and fast_hot (loop sign note). The model bench had no value at any corner, because one of its block runs fell back to a transient operating point. Of the two planted faults of the top, the OTA3 fault was caught, and the wrong-chain fault of the model cannot count while model_agreement has no value. muldiv ended SIGNOFF OPEN, and bias ended SIGNOFF PASS (DRC zero, LVS match, bias_ib1 within 4.75 to 5.25 nA). ota and tails ended SIGNOFF PASS in the same run (DRC zero, LVS match, the ota offset row and the floating-well fault caught, the tails chain-match row), and all 234 tests passed. .ci/run exited 0 after 116 minutes.
-
-At slow transistors, 0.75 V, 70 C the headroom bench gives pins at 84.6 mV, the largest V_SG 242 mV, the least NMOS diode 3.19 UT and vcm at 334 mV (low range) and 401 mV (high range), in the same run.
+The muldiv configuration's specification check ended OPEN in that run: 21 of its 28 rows passed, and every row that failed is on signoff/pending. Both planted faults of the top were caught, the OTA3 fault by product_typical (169%) and the wrong-chain fault by model_agreement (196 to 209%). model_agreement is met, but a review found that in the high range the model's added terms are fitted through the very points that the row judges, so the row cannot see an error of the model's form (design review R37 to R39, model-form on signoff/pending). muldiv ended SIGNOFF OPEN. bias, input, ota and tails ended SIGNOFF PASS (DRC zero, LVS match and each cell's own row: bias_ib1 5.06, 5.05 and 5.17 nA, input_pin_level 76.6, 70.6 and 86.7 mV, ota_offset 1.07, 1.37 and -0.48%, tails_chain_match within 0.0004%, and the floating-well fault of ota caught). outsum ended SIGNOFF OPEN with DRC zero and LVS match, and its copy-error row at -0.68, -0.58 and +1.82% against 0.6% is on the pending list. All 246 tests passed, and .ci/run exited 0 after 75 minutes.
 
 ## Use
 

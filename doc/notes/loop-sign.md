@@ -17,6 +17,6 @@ The closed loop is stable in the same runs: the undisturbed settling run holds x
 | high | +40 nA | 420 | 224 kHz | 104.6 deg |
 | high | -40 nA | 214 | 200 kHz | 69.4 deg |
 
-**Probe at OTA1's output.** The loop bench now takes the return ratio by double injection (a series voltage and a shunt current, 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)) where OTA1's output joins x. Every loop through x passes there, the vcm loop included, and with OTA1's output cut nothing is left to close a loop, so the DC sign means what the row says. The margins of the table above, read from the inverting input, are not the loop rows' figures.
+**Probe at OTA1's output.** The loop bench now takes the return ratio by double injection (a series voltage and a shunt current, 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)) where OTA1's output joins x. Every loop through x passes there, the vcm loop included, and with OTA1's output cut nothing is left to close a loop, so the DC sign means what the row says. The margins of the table above, read from the inverting input, are not the loop rows' figures. In the sign-off run of .ci/run on a clean clone of ae59545 (all five cells extracted) the sign is +1 at every point of every corner, and the least margin is 72.4, 72.3 and 76.9 degrees at typical, slow_cold and fast_hot.
 
-**Settling.** The settling transients now run in a bench of each range (settle_low, settle_high), and the residual is taken against x at the start of the transient, which is the operating point. settle_low gave 0.033 mV at typical, 0.0037 mV at slow_cold and 0.042 mV at fast_hot (`signoff sim` of that bench, same cells).
+**Settling.** The settling transients now run in a bench of each range (settle_low, settle_high), and the residual is taken against x at the start of the transient, which is the operating point. settle_low gave 0.033 mV at typical, 0.0037 mV at slow_cold and 0.042 mV at fast_hot (`signoff sim` of that bench at 1 us steps, same cells). With steps up to 10 us and all five cells extracted, the same sign-off run gave 0.032, 0.0044 and 0.053 mV in the low range and 0.016, 0.0057 and 0.059 mV in the high range.

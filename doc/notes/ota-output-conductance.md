@@ -56,4 +56,4 @@ Nothing inside OTA1 needs to change, and we left circuit/ota.spice as it is. The
 - Holding the deselected pair's common source would remove its share of the current into vcm: 33 % at typical and 45 % at fast_hot in the low range, but 6 % and 10 % in the high range. That is not enough in the high range, so we did not draw it.
 - The selected vcm device's share comes from its gate area and its source-to-well junction at V_SG, which set the pair's transfer, offset and V_SG.
 - An extra 8 nS on vcm made x positive at typical and fast_hot in both ranges (ideal shunt, table above). With 17.4 nS in all, L is 0.88 at fast_hot, high range. This is a change to the bias cell's vcm output (for example a larger current in its last self-cascode), which was not tried.
-- The loop rows can instead break the loop where both paths pass, at OTA1's output. There the return ratio is g_m (1 - a) over everything else at x, where a is vcm / x above, so its sign tells stability again.
+- The loop rows can instead break the loop where both paths pass, at OTA1's output. There the return ratio is g_m (1 - a) over everything else at x, where a is vcm / x above, so its sign tells stability again. The loop bench now does this by double injection (loop sign note).

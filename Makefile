@@ -6,7 +6,7 @@ space := $(empty) $(empty)
 comma := ,
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/rows.tcl,$(wildcard layout/*.tcl)))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/rows.tcl layout/stacks.tcl,$(wildcard layout/*.tcl)))
 PICTURES := $(patsubst build/layout/%.gds,doc/layout/%.png,$(LAYOUTS))
 
 .PHONY: sim test signoff sweep bench layout pictures crossings mismatch datasheet-runs pnp plots model linearity spectrum clean
@@ -23,7 +23,7 @@ test:
 layout: $(LAYOUTS)
 
 # Magic exits cleanly after a script error, so the GDS itself is the check.
-build/layout/%.gds: layout/%.tcl layout/rows.tcl
+build/layout/%.gds: layout/%.tcl layout/rows.tcl layout/stacks.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	test -f $@

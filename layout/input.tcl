@@ -5,18 +5,7 @@ set cell input
 # one gate net for each segment that is not a dummy, its tap net and its
 # segments, drawn bottom to top, as in the tails cell.
 
-# Strips of a series stack from its top down, inner nodes named as
-# circuit/stack.tcl names them
-proc strips {name top bottom units {first 1} {last ""}} {
-    if {$last eq ""} {
-        set last $units
-    }
-    set nets {}
-    for {set unit $first} {$unit <= $last} {incr unit} {
-        lappend nets [expr {$unit == 1 ? $top : "${name}_[expr {$unit - 1}]"}]
-    }
-    lappend nets [expr {$last == $units ? $bottom : "${name}_$last"}]
-}
+source [file join [file dirname [info script]] stacks.tcl]
 
 # Sink and copy in two rows, each stack's upper half in the first and its
 # lower half in the second, crossed so that both share a centroid

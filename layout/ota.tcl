@@ -1,13 +1,6 @@
 set cell ota
 
-# Inner nodes of a load stack, named as circuit/stack.tcl names them
-proc nodes {name first last} {
-    set list {}
-    for {set unit $first} {$unit <= $last} {incr unit} {
-        lappend list ${name}_$unit
-    }
-    return $list
-}
+source [file join [file dirname [info script]] stacks.tcl]
 
 # ROWS
 # Rows as in the bias cell: device type, finger width and length in um, gate

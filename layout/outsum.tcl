@@ -1,13 +1,6 @@
 set cell outsum
 
-# Inner nodes of a stack, named as circuit/stack.tcl names them
-proc nodes {name first last} {
-    set list {}
-    for {set unit $first} {$unit <= $last} {incr unit} {
-        lappend list ${name}_$unit
-    }
-    return $list
-}
+source [file join [file dirname [info script]] stacks.tcl]
 
 # ROWS
 # As the ota loads: diode and copy are split into halves of 51 units that

@@ -8,18 +8,7 @@ set cell tails
 # right. A segment of one net is a dummy finger on that net. A net listed
 # once and used nowhere else is the inner node of a series stack.
 
-# Strips of a series stack from its top down, inner nodes named as
-# circuit/stack.tcl names them
-proc strips {name top bottom units {first 1} {last ""}} {
-    if {$last eq ""} {
-        set last $units
-    }
-    set nets {}
-    for {set unit $first} {$unit <= $last} {incr unit} {
-        lappend nets [expr {$unit == 1 ? $top : "${name}_[expr {$unit - 1}]"}]
-    }
-    lappend nets [expr {$last == $units ? $bottom : "${name}_$last"}]
-}
+source [file join [file dirname [info script]] stacks.tcl]
 
 # Sink and copy of chain k share one diffusion. The copy's upper half
 # comes first, then the whole sink down to vss, then the copy's lower half

@@ -89,7 +89,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | bias | PMOS master of ten 2/8 units on iref, nine of them switched off by range for the x10 high range and held at vdd while off, with about 24 pF of accumulation PMOS (1600 um²) from its gate to vdd; ten-unit outputs for I_B1, I_B2, I_B3, I_S and I_S', eight-unit outputs for I_0 and I_0'; the range inverter that makes lo; three stacked self-cascodes of 0.3/0.25 units for vcm, fed from the master gate at a current that does not scale with the range; a stack of 128 units of 0.5/0.5 for the cascode gate vbl |
 | outsum | NMOS diode of 102 units of 2.93/0.5 in series on sum, carrying I_0 + I_sum, and an equal copy on iout against I_0', with no drain loop |
 
-Every leaf cell is drawn from the kit's device generators by short Magic Tcl scripts in layout/, one per cell with its own rows, sharing layout/rows.tcl, which places the rows and draws every wire on a fixed pattern of tracks and trunks. I_B2 and I_B3 are a common-centroid pair in bias, the two OTA load stacks share one centroid, chains 2 and 3 of tails sit in identical rows with their PMOS mirrors interleaved 2 3 3 2, and the sink and copy stacks of input and the diode and copy stacks of outsum each share one centroid. Each drawn cell has its own configuration (signoff/bias.toml, ota.toml, tails.toml, input.toml, outsum.toml), which checks DRC, LVS, extraction and one row on that cell alone, and the ota configuration plants a floating DTMOS well, which LVS catches. Every bench on the top simulates all five cells extracted.
+Every leaf cell is drawn from the kit's device generators by short Magic Tcl scripts in layout/, one per cell with its own rows, sharing layout/stacks.tcl, which names the strips of a series stack, and layout/rows.tcl, which places the rows and draws every wire on a fixed pattern of tracks and trunks. I_B2 and I_B3 are a common-centroid pair in bias, the two OTA load stacks share one centroid, chains 2 and 3 of tails sit in identical rows with their PMOS mirrors interleaved 2 3 3 2, and the sink and copy stacks of input and the diode and copy stacks of outsum each share one centroid. Each drawn cell has its own configuration (signoff/bias.toml, ota.toml, tails.toml, input.toml, outsum.toml), which checks DRC, LVS, extraction and one row on that cell alone, and the ota configuration plants a floating DTMOS well, which LVS catches. Every bench on the top simulates all five cells extracted.
 
 | Cell | Area | Wiring capacitance | Picture |
 |---|---|---|---|
@@ -108,7 +108,7 @@ Every NMOS mirror is a series stack of short units (0.25 to 0.5 um), one geometr
 | circuit/ | One hand-written subcircuit per block (ota, input, tails, bias, outsum) and the top, muldiv.spice |
 | model/ | Real-number SystemVerilog model of the macro and its Icarus testbench |
 | benches/ | ngspice benches, the shared fixture, the Tcl measurements (measure.tcl and the post scripts), and the model bench (model.tcl with its block decks in benches/model/) |
-| layout/ | Magic Tcl scripts of the five drawn cells and their shared row script |
+| layout/ | Magic Tcl scripts of the five drawn cells and their shared row and stack scripts |
 | signoff/ | The locked limits, the project configuration, one configuration per drawn cell and the pending list |
 | sweep/ | Device sweep that chose the sizes, the parasitic PNP estimate, the crossings configuration, the mismatch statistics, each cell's share of the feedthrough spread, the supply current by branch, and the long records on the model |
 | tests/ | tcltest tests of the measurements, of the model and of the netlist rules, their cases, and the planted faults |

@@ -34,7 +34,7 @@ OTA1, tailed by I_B1 and fed back on itself, is a current-controlled grounded re
 
 ## Results
 
-Figures from the sign-off run inside `.ci/run` on a clean clone of commit ae59545, with all five cells extracted from their layouts. Every bench on the top started from a seed solved at its own corner (operating points on the short-unit core note), so every figure below comes from a DC operating point. Commits after ae59545 change documents, the reasons on signoff/pending and the long records on the model, not the circuit, the benches or the rows. Typical is tt, 0.8 V, 27 C, slow_cold ss, 0.75 V, 0 C, and fast_hot ff, 0.85 V, 70 C. Misses stand on signoff/pending with their reasons.
+Figures from the sign-off run inside `.ci/run` on a clean clone of commit ae59545, with all five cells extracted from their layouts. Every bench on the top started from a seed solved at its own corner (operating points on the short-unit core note), so every figure below comes from a DC operating point. Commits after ae59545 change documents, the reasons on signoff/pending, the long records on the model and where the layout scripts keep their shared procedures (every cell's GDS compares equal in a KLayout layout diff), not the circuit, the benches or the rows. Typical is tt, 0.8 V, 27 C, slow_cold ss, 0.75 V, 0 C, and fast_hot ff, 0.85 V, 70 C. Misses stand on signoff/pending with their reasons.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|

@@ -511,3 +511,22 @@ These cases held:
      - Open. Rerun the model bench on the present sources and replace the
        tables, naming the run.
      - model bench at every corner.
+
+Documents
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R40
+     - The datasheet gave an earlier circuit's figures as the macro's, and
+       the product rows (a per-line phasor error) read as an error in time.
+     - minor
+     - Earlier figures removed and the product figure defined.
+     - No run.

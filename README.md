@@ -65,6 +65,8 @@ Figures from the sign-off run inside `.ci/run` on a clean clone of commit ae5954
 | ripple_100k (stretch) | ≤ 64 pA | 149 | 148 | 147 | printed |
 | divide_model (stretch) | ≤ 5 % | 17.2 | 16.5 | 31.6 | printed |
 
+product_typical and product_corners give the worst error of one spectral line of the output (the 950 and 1050 Hz sidebands and the 50 Hz and 1 kHz lines) against the ideal product, and the error of the output in time is larger, because the sidebands lag and the errors of the lines add.
+
 The muldiv configuration's specification check ended OPEN in that run: 21 of its 28 rows passed, and every row that failed is on signoff/pending. Both planted faults of the top were caught, the OTA3 fault by product_typical (169%) and the wrong-chain fault by model_agreement (196 to 209%). model_agreement is met, but a review found that in the high range the model's added terms are fitted through the very points that the row judges, so the row cannot see an error of the model's form (design review R37 to R39, model-form on signoff/pending). muldiv ended SIGNOFF OPEN. bias, input, ota and tails ended SIGNOFF PASS (DRC zero, LVS match and each cell's own row: bias_ib1 5.06, 5.05 and 5.17 nA, input_pin_level 76.6, 70.6 and 86.7 mV, ota_offset 1.07, 1.37 and -0.48%, tails_chain_match within 0.0004%, and the floating-well fault of ota caught). outsum ended SIGNOFF OPEN with DRC zero and LVS match, and its copy-error row at -0.68, -0.58 and +1.82% against 0.6% is on the pending list. All 246 tests passed, and .ci/run exited 0 after 75 minutes.
 
 ## Use

@@ -84,12 +84,7 @@ The transfer, grid-error, bandwidth, ripple, divider and noise curves are drawn 
 
 In the high range with I_in1 = 10 nA and I_in2 = 20 nA, a divisor current on ib1_in replaces I_B1, with ib1_out returned to vss. The divide bench of run S drives 40, 50 and 60 nA into ib1_in through a bench sensor and takes the worst error of I_out against 200 nA²/I_B1, in percent of the ideal quotient.
 
-| Figure | typical | slow_cold | fast_hot | Limit |
-|---|---|---|---|---|
-| divide_transistors, divisor of 40, 50 and 60 nA (%) | 9.68 | 8.57 | 14.3 | ≤ 5 |
-| divide_model (stretch), 250 Hz triangle from 40 to 60 nA, model (%) | 17.2 | 16.5 | 31.6 | ≤ 5 |
-
-The project's row for the transistors is missed at every corner, and it follows error_high (pending list). The specification's stretch row for the divider is on the model, whose bench judges the second period of the triangle. The triangle on the transistors (divide_wave bench) has not been run on the committed sources, so no figure of it is given.
+That figure is divide_transistors in the performance table, a project row that is missed at every corner and follows error_high (pending list). The specification's stretch row for the divider, divide_model in the same table, is on the model, whose bench judges the second period of a 250 Hz triangle from 40 to 60 nA. The triangle on the transistors (divide_wave bench) has not been run on the committed sources, so no figure of it is given.
 
 ## Output offset
 

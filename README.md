@@ -48,7 +48,7 @@ Figures from the sign-off run inside `.ci/run` on a clean clone of commit ae5954
 | bandwidth_in2 | ≥ 40 kHz | 61.3 | 65.6 | 54.9 | met |
 | ripple_10k | ≤ 64 pA | 51.1 | 49.6 | 42.9 | met |
 | quiescent_power | ≤ 65 nW | 64.4 | | | met |
-| model_agreement | ≤ 3 % | 0.51 | 0.72 | 1.02 | met, but see model-form on signoff/pending |
+| model_agreement (model against extracted top) | ≤ 3 % | 0.51 | 0.72 | 1.02 | met, but see model-form on signoff/pending |
 | headroom_saturation | ≥ 4 UT | 4.29 | 3.46 | 2.08 | open |
 | headroom_pin_iin1, iin2, ib1_in | ≤ 100 mV | 76.2 | 70.4 | 85.7 | met |
 | headroom_dtmos_vsg | ≤ 300 mV | 237 | 295 | 161 | met |
@@ -63,7 +63,7 @@ Figures from the sign-off run inside `.ci/run` on a clean clone of commit ae5954
 | divide_transistors | ≤ 5 % | 9.68 | 8.57 | 14.3 | open |
 | pair_off_leakage | ≤ 10 pA | | | 5.12 | met |
 | ripple_100k (stretch) | ≤ 64 pA | 149 | 148 | 147 | printed |
-| divide_model (stretch) | ≤ 5 % | 17.2 | 16.5 | 31.6 | printed |
+| divide_model (stretch, model) | ≤ 5 % | 17.2 | 16.5 | 31.6 | printed |
 
 product_typical and product_corners give the worst error of one spectral line of the output (the 950 and 1050 Hz sidebands and the 50 Hz and 1 kHz lines) against the ideal product, and the error of the output in time is larger, because the sidebands lag and the errors of the lines add.
 
